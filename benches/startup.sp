@@ -1,0 +1,80 @@
+* Reference pair start-up and sampler load
+
+* supply ramp over 100 ns
+Vdd vdd 0 pwl(0 0 100n {vdd})
+
+* reference pair under test
+.include $ROOT/circuits/refpair.sp
+Xref r1 r0 vdd 0 refpair
+
+* sampler stand-in for 64 receivers, one bank for each sense amplifier phase
+XS1one r1 trk1 h1one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XS1zero r0 trk1 h1zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XS1share h1one shr1 h1zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XC1one h1one 0 cap_cmim w=25.3u l=25.3u
+XC1zero h1zero 0 cap_cmim w=25.3u l=25.3u
+XS2one r1 trk2 h2one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XS2zero r0 trk2 h2zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XS2share h2one shr2 h2zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XC2one h2one 0 cap_cmim w=25.3u l=25.3u
+XC2zero h2zero 0 cap_cmim w=25.3u l=25.3u
+
+* sampler phases at 400 MHz, stopped at 240 ns
+Vrun run 0 pwl(0 {vdd} 240n {vdd} 240.05n 0)
+Vtrk1 trk1p 0 pulse(0 {vdd} 0.1n 50p 50p 1.1n 2.5n)
+Vshr1 shr1p 0 pulse(0 {vdd} 1.35n 50p 50p 0.25n 2.5n)
+Vtrk2 trk2p 0 pulse(0 {vdd} 1.35n 50p 50p 1.1n 2.5n)
+Vshr2 shr2p 0 pulse(0 {vdd} 2.6n 50p 50p 0.25n 2.5n)
+Xgate1 trk1g trk1p run vdd 0 sg13g2_and2_2
+Xgate2 shr1g shr1p run vdd 0 sg13g2_and2_2
+Xgate3 trk2g trk2p run vdd 0 sg13g2_and2_2
+Xgate4 shr2g shr2p run vdd 0 sg13g2_and2_2
+Xdrive1 trk1 trk1g vdd 0 sg13g2_buf_8
+Xdrive2 shr1 shr1g vdd 0 sg13g2_buf_8
+Xdrive3 trk2 trk2g vdd 0 sg13g2_buf_8
+Xdrive4 shr2 shr2g vdd 0 sg13g2_buf_8
+
+.control
+set num_threads=1
+save v(r1) v(r0) v(vdd) v(trk1) v(shr1) v(h1one) v(h1zero) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
+tran 5p 270n
+wrdata wave.txt v(r1) v(r0) v(trk1) v(shr1) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
+
+* settled levels once the samplers have stopped
+meas tran one avg v(r1) from=262n to=270n
+meas tran zero avg v(r0) from=262n to=270n
+
+* r1 and r0 just before every sampling edge
+let settle = 0
+let worst_one = 0
+let worst_zero = 0
+let edge = 101.25n
+while edge < 240n
+  meas tran sampled find v(r1) at=$&edge
+  meas tran sampled_zero find v(r0) at=$&edge
+  if abs(sampled - one) > 0.05*one
+    let settle = edge - 100n
+  end
+  if edge > 200n
+    if abs(sampled - one) > worst_one
+      let worst_one = abs(sampled - one)
+    end
+    if abs(sampled_zero - zero) > worst_zero
+      let worst_zero = abs(sampled_zero - zero)
+    end
+  end
+  let edge = edge + 1.25n
+end
+
+let settle_ns = settle*1e9
+let one_mv = one*1000
+let zero_mv = zero*1000
+let r1_error_mv = worst_one*1000
+let r0_error_mv = worst_zero*1000
+echo settle_ns = $&settle_ns
+echo one_mv = $&one_mv
+echo zero_mv = $&zero_mv
+echo r1_error_mv = $&r1_error_mv
+echo r0_error_mv = $&r0_error_mv
+.endc
+.end

@@ -1,0 +1,100 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work by reviewers who had no part in it, working concrete cases
+through it by hand. A second reading of the plan added three cases (R2-1 to R2-3). Each finding below has the
+run that covers it. A finding whose run is not built yet is also listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - 1
+     - The 2:1:1 pseudo-differential input decides where 2 I(hd) = I(r1) + I(r0). PMOS current is convex in
+       gate voltage, so the threshold sits 8 to 28 mV below the midpoint at 1.2 V, 27 C and 19 to 56 mV at
+       1.08 V, -40 C, and trim at one condition cannot remove the change.
+     - blocking
+     - A share switch joins h1 and h0 after the samplers open, so both reference devices see the exact midpoint.
+       clkgen orders the edges.
+     - ``offset`` bench at 1.2 V, 27 C and at 1.08 V, -40 C and 105 C (rows ``offset_untrimmed``,
+       ``offset_trimmed``, ``offset_trimmed_low_supply``)
+   * - 2
+     - The long-L sensor threshold spreads over 0.16 to 0.24 V with process and about 0.09 V more with
+       temperature, so a 0.30 to 0.45 V one-level window cannot hold, and a minimum-length sampler has almost no
+       overdrive at slow_cold.
+     - serious
+     - One-level window 0.20 to 0.40 V. Sampler length chosen from ``tables/gmid_nmos.csv`` and
+       ``tables/vth_lv.csv`` for at least 0.15 V of overdrive at the data one level at slow_cold.
+     - ``channel`` bench prints ``swing_mv`` and ``one_mv`` at every corner; ``rx_slice`` bench at slow_cold
+   * - 3
+     - A data one overshoots the static r1 by the edge rate times the loop delay (50 to 140 mV), so zeros set
+       the eye and a model that takes vd as half the swing reads 56% high at fast_hot.
+     - serious
+     - Overshoot at most 0.10 V. The model takes the swing from the sampled h1 and h0 and the one level from
+       the line.
+     - ``channel`` bench prints ``one_mv``, ``swing_mv`` and ``vd_min_mv`` at every corner; ``vtdrv`` bench
+       prints ``overshoot_mv``; row ``model_agreement`` (model not built yet)
+   * - 4
+     - The switch charge of 64 receivers lifts r1 by about 39 mV, which a pull-up-only loop cannot remove.
+       A static load capacitor in the bench hides it.
+     - serious
+     - r1 carries a standing bleed, so its loop conducts both ways. The channel bench loads r1 and r0 with
+       a 63-times scaled copy of one receiver's reference samplers and share switch (``refload``), clocked
+       with the lane.
+     - ``channel`` bench prints ``r1_lift_mv`` with ``refload`` in place, at every corner
+   * - 5
+     - With hold capacitors of 5 times the gate capacitance, the channel charge of the input devices
+       compresses vd by 11 to 14% during evaluation.
+     - serious
+     - Every hold capacitor at least 10 times the gate capacitance on its node.
+     - row ``drift`` (``channel.drift_pct``) at every corner
+   * - 6
+     - A trim divider drawing 25 uA from r1 raises the pull-up's gm until the holding loop has almost no
+       phase margin.
+     - serious
+     - Divider legs of at least 100 kOhm with a tap capacitor, so the divider draws under 2 uA. The trim
+       procedure waits for the tap to settle.
+     - ``loop`` bench with and without the divider current (row ``driver_stability``); ``offset`` bench
+   * - 7
+     - At the first plan's budgets the sign-off needs about 300 CPU-minutes.
+     - serious
+     - Offset and model runs of at most 40 s on a lean receiver slice in one ngspice session. The model fault
+       aims at ``model_agreement``.
+     - CI log: the time of each bench, recorded in the README
+   * - 8
+     - The 128-bit frame has fewer rising edges than random data, so power read on it is about 45% low.
+     - serious
+     - ``power_uw`` is integrated over the 64 PRBS7 bits only.
+     - row ``power``
+   * - 9
+     - A decision-only trim leaves up to one LSB, not half.
+     - minor
+     - LSB at most 1.5 mV, range at least +-22 mV, trimmed budget of one LSB, divider error and nonlinearity.
+     - row ``offset_trimmed``; ``tests/test_trim.py`` against a comparator with known offsets
+   * - R2-1
+     - Sharing leaves h1 and h0 at the midpoint, so 64 receivers pull r1 down and r0 up every bit by a
+       large step that the reference drivers must restore before the next sampling edge. No row limits it.
+     - serious
+     - The reference side is sized for the charge of 64 hold capacitors at half the swing each bit, and the
+       channel bench carries that load through ``refload``.
+     - ``channel`` bench (``r1_lift_mv``, ``swing_mv`` at every corner); ``vtdrv`` bench
+   * - R2-2
+     - The trim tap follows the time average of r1 and r0, while hm follows their values at the sampling
+       instant. Ripple from the bus load moves one against the other, and the lean offset slice, with steady
+       references, cannot see it.
+     - serious
+     - Simulate the tap against the sampled hm once at each trim condition with the reference pair, lines
+       and bus load, and add that difference to the trim step of the offset and model runs.
+     - not built yet (listed in ``signoff/pending``)
+   * - R2-3
+     - Shifting a new trim code through the same register as tm drops tm, so the data hold capacitors return
+       to the line and pull the tap down when tm comes back, for about 44 cycles.
+     - serious
+     - The trim register gets an update stage, so tm and the codes change together only after a complete
+       load and tm stays high throughout the trim.
+     - not built yet: the logic is listed in ``signoff/pending``

@@ -1,0 +1,1 @@
+"""Low-swing link channel: pattern, measurements, trim and model."""

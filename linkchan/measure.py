@@ -1,0 +1,107 @@
+"""Channel measurements on simulated waveforms"""
+from dataclasses import dataclass
+
+import numpy as np
+
+
+class MeasureError(RuntimeError):
+    """A measurement that cannot be made on the waveforms given."""
+
+
+def value_at(time, wave, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasureError(f"{when:.4g} s is outside the waveform ({time[0]:.4g} to {time[-1]:.4g} s)")
+    return float(np.interp(when, time, wave))
+
+
+def crossings(time, wave, level, edge):
+    """Times at which wave crosses level, rising or falling, interpolated."""
+    above = wave > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    elif edge == "fall":
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = wave[index], wave[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def count_errors(time, dout, bits, sample_times, threshold):
+    """Compare dout, sampled at one time per bit, with the bits sent.
+
+    Returns the number of errors and the number of bits compared.
+    """
+    if len(bits) != len(sample_times):
+        raise MeasureError("one sample time per bit is needed")
+    if not bits:
+        raise MeasureError("no bits to compare")
+    errors = 0
+    for bit, when in zip(bits, sample_times):
+        received = 1 if value_at(time, dout, when) > threshold else 0
+        errors += received != bit
+    return errors, len(bits)
+
+
+def average_power(time, current, voltage, start, stop):
+    """Mean power drawn from a supply over [start, stop].
+
+    ngspice reports a source's branch current flowing into its positive node, so a supply
+    that delivers power shows a negative current.
+    """
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError("power window outside the waveform")
+    grid = np.linspace(start, stop, 4001)
+    power = -np.interp(grid, time, current) * np.interp(grid, time, voltage)
+    return float(np.trapezoid(power, grid) / (stop - start))
+
+
+@dataclass
+class Evaluation:
+    """One decision of a sense amplifier, read from its hold nodes."""
+    share_start: float
+    share_end: float
+    evaluate_end: float
+    swing: float
+    reference_one: float
+    held: float
+    drift: float
+
+
+def evaluations(time, hd, h1, h0, shr, ev, vdd):
+    """Each decision of one sense amplifier.
+
+    The swing is v(h1) - v(h0) just before the share switch closes. The held differential is
+    v(hd) less the midpoint once the share switch has opened, and its drift is the largest change
+    of that difference until evaluation ends.
+    """
+    half = vdd / 2
+    share_rise = crossings(time, shr, half, "rise")
+    share_fall = crossings(time, shr, half, "fall")
+    evaluate_fall = crossings(time, ev, half, "fall")
+    result = []
+    for start in share_rise:
+        ends = share_fall[share_fall > start]
+        if not len(ends):
+            break
+        end = ends[0]
+        stops = evaluate_fall[evaluate_fall > end]
+        if not len(stops):
+            break
+        stop = stops[0]
+        before = start - 5e-12
+        swing = value_at(time, h1, before) - value_at(time, h0, before)
+        differential = hd - (h1 + h0) / 2
+        held = value_at(time, differential, end)
+        window = (time >= end) & (time <= stop)
+        drift = float(np.max(np.abs(differential[window] - held))) if window.any() else 0.0
+        result.append(Evaluation(start, end, stop, swing, value_at(time, h1, before), held, drift))
+    if not result:
+        raise MeasureError("no complete share and evaluation found")
+    return result
+
+
+def drift_percent(decisions):
+    """Worst drift of the held differential as a share of the sampled swing."""
+    return max(100 * item.drift / item.swing for item in decisions)
