@@ -32,6 +32,9 @@ Xbs2 lshr2 bshr2 vbench 0 sg13g2_buf_8
 Xbus1 r1 r0 ltrk1 lshr1 0 refload
 Xbus2 r1 r0 ltrk2 lshr2 0 refload
 
+* A weak shunt on every node helps the operating point at the slow corner.
+.option rshunt=1e12
+
 .control
 set num_threads=1
 set wr_vecnames

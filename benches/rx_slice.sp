@@ -16,7 +16,7 @@ Vrx rxs 0 pwl(0 0 0.10n 0 0.15n {one} 1.35n {one} 1.40n {one} 2.60n {one} 2.65n 
 Rrx rxs rx 50
 
 * phases of sense amplifier 1, clk rising at every 2.5 ns
-Vtrk trks 0 pulse({vdd} 0 1.25n 50p 50p 1.30n 2.5n)
+Vtrk trks 0 pulse({vdd} 0 1.25n 50p 50p 1.40n 2.5n)
 Rtrk trks trk 100
 Vshr shrs 0 pulse(0 {vdd} 1.35n 50p 50p 150p 2.5n)
 Rshr shrs shr 100
@@ -33,8 +33,8 @@ XL dout q 0 0 vdd 0 sg13g2_mux2_1
 
 .control
 set num_threads=1
-save v(q) v(hd) v(h1) v(h0) v(xsa.outr) v(xsa.outd) v(vdd)
-tran 2p 25n
+save v(q) v(hd) v(h1) v(h0) v(xsa.outr) v(xsa.outd) v(vdd) i(vr1) i(vr0)
+tran 2p 26n
 let vd = v(hd) - (v(h1) + v(h0)) / 2
 let dout = abs(v(xsa.outr) - v(xsa.outd))
 meas tran vsup find v(vdd) at=1n
@@ -45,17 +45,26 @@ let expect = vector(10)
 compose expect values 1 0 0 1 1 0 0 1 1 0
 let errors = 0
 let driftmax = 0
+let returnmax = 0
 let k = 0
 while k lt 10
   let tclose = k * 2.5e-9 + 1.33e-9
   let tshare = k * 2.5e-9 + 1.64e-9
-  let tread = k * 2.5e-9 + 2.45e-9
+  let tread = k * 2.5e-9 + 3.0e-9
   meas tran qk find v(q) at=$&tread
   meas tran h1k find v(h1) at=$&tclose
   meas tran h0k find v(h0) at=$&tclose
   meas tran vd0 find vd at=$&tshare
   meas tran tdec when dout=$&half td=$&tshare rise=1
   meas tran vd1 find vd at=$&tdec
+  let tsampled = k * 2.5e-9 + 1.34e-9
+  let treturn = k * 2.5e-9 + 2.69e-9
+  meas tran hds find v(hd) at=$&tsampled
+  meas tran hdr find v(hd) at=$&treturn
+  let back = abs(hdr - hds) * 1000
+  if back gt returnmax
+    let returnmax = back
+  end
   let swing = h1k - h0k
   let drift = (vd1 - vd0) / swing * 100
   let decision = qk gt half
@@ -90,5 +99,14 @@ echo "decision_m5 = $&dec_m5"
 echo "errors = $&errors"
 echo "drift_pct = $&driftmax"
 echo "swing_mv = $&swing_mv"
+echo "hd_return_mv = $&returnmax"
+
+* reference charge per decision, drawn from r1 and returned into r0
+meas tran ir1 avg i(vr1) from=5n to=25n
+meas tran ir0 avg i(vr0) from=5n to=25n
+let r1_fc = -ir1 * 2.5e-9 * 1e15
+let r0_fc = -ir0 * 2.5e-9 * 1e15
+echo "r1_charge_fc = $&r1_fc"
+echo "r0_charge_fc = $&r0_fc"
 .endc
 .end

@@ -7,6 +7,14 @@ Vdd vdd 0 pwl(0 0 100n {vdd})
 .include $ROOT/circuits/refpair.sp
 Xref r1 r0 vdd 0 refpair
 
+* static copy with its samplers tracking, for the settled levels
+Vsteady vsteady 0 {vdd}
+Xsteady r1steady r0steady vsteady 0 refpair
+XS0one r1steady vsteady h0one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XS0zero r0steady vsteady h0zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
+XC0one h0one 0 cap_cmim w=25.3u l=25.3u
+XC0zero h0zero 0 cap_cmim w=25.3u l=25.3u
+
 * sampler stand-in for 64 receivers, one bank for each sense amplifier phase
 XS1one r1 trk1 h1one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
 XS1zero r0 trk1 h1zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
@@ -19,16 +27,15 @@ XS2share h2one shr2 h2zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=6
 XC2one h2one 0 cap_cmim w=25.3u l=25.3u
 XC2zero h2zero 0 cap_cmim w=25.3u l=25.3u
 
-* sampler phases at 400 MHz, stopped at 240 ns
-Vrun run 0 pwl(0 {vdd} 240n {vdd} 240.05n 0)
+* sampler phases at 400 MHz
 Vtrk1 trk1p 0 pulse(0 {vdd} 0.1n 50p 50p 1.1n 2.5n)
 Vshr1 shr1p 0 pulse(0 {vdd} 1.35n 50p 50p 0.25n 2.5n)
 Vtrk2 trk2p 0 pulse(0 {vdd} 1.35n 50p 50p 1.1n 2.5n)
 Vshr2 shr2p 0 pulse(0 {vdd} 2.6n 50p 50p 0.25n 2.5n)
-Xgate1 trk1g trk1p run vdd 0 sg13g2_and2_2
-Xgate2 shr1g shr1p run vdd 0 sg13g2_and2_2
-Xgate3 trk2g trk2p run vdd 0 sg13g2_and2_2
-Xgate4 shr2g shr2p run vdd 0 sg13g2_and2_2
+Xgate1 trk1g trk1p vdd vdd 0 sg13g2_and2_2
+Xgate2 shr1g shr1p vdd vdd 0 sg13g2_and2_2
+Xgate3 trk2g trk2p vdd vdd 0 sg13g2_and2_2
+Xgate4 shr2g shr2p vdd vdd 0 sg13g2_and2_2
 Xdrive1 trk1 trk1g vdd 0 sg13g2_buf_8
 Xdrive2 shr1 shr1g vdd 0 sg13g2_buf_8
 Xdrive3 trk2 trk2g vdd 0 sg13g2_buf_8
@@ -36,13 +43,13 @@ Xdrive4 shr2 shr2g vdd 0 sg13g2_buf_8
 
 .control
 set num_threads=1
-save v(r1) v(r0) v(vdd) v(trk1) v(shr1) v(h1one) v(h1zero) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
-tran 5p 270n
+save v(r1steady) v(r0steady) v(r1) v(r0) v(vdd) v(trk1) v(shr1) v(h1one) v(h1zero) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
+tran 5p 241n
 wrdata wave.txt v(r1) v(r0) v(trk1) v(shr1) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
 
-* settled levels once the samplers have stopped
-meas tran one avg v(r1) from=262n to=270n
-meas tran zero avg v(r0) from=262n to=270n
+* settled levels of the static copy
+meas tran one avg v(r1steady) from=230n to=240n
+meas tran zero avg v(r0steady) from=230n to=240n
 
 * r1 and r0 just before every sampling edge
 let settle = 0

@@ -19,7 +19,7 @@ XM10 out dn vss vss sg13_lv_nmos w=9u l=0.13u as=3.06p ad=3.06p ps=18.68u pd=18.
 
 * sensor and feedback load
 XM11 fb top vss vss sg13_lv_nmos w=5u l=0.5u as=1.7p ad=1.7p ps=10.68u pd=10.68u ; vth_lv
-XRs top out vss rppd w=3e-6 l=3.8e-6
+XRs top out vss rppd w=3e-6 l=3.4e-6
 XM12 fb fb vdd vdd sg13_lv_pmos w=0.8u l=0.25u as=0.272p ad=0.272p ps=2.28u pd=2.28u ; weak load
 XM13 fb in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; precharge
 
