@@ -11,7 +11,7 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 ```
  din --[vtdrv]--[line 5 mm]-- rx --+--[sampler 1]--[strongarm 1 + trim_caps 1]--q1--+
                                    |                                                 +--[rx_mux]-- dout
- vdd --[vtdrv x3]-[line 5 mm]- r1 -+--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--+
+ vdd --[vtdrv x8]-[line 5 mm]- r1 -+--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--+
  vss --[vtdrv]--[line 5 mm]-- r0 --+   tap <--[trim_div]        clk --[clkgen]--> phases
 ```
 
@@ -21,29 +21,26 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 |---|---|---|---|---|---|
 | Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 |
 | Errors at 1.0 V (stretch, bits) | 0 | 0 | | | |
-| Held differential drift in evaluation (% of swing) | 10 | 5.3 | 5.3 | 6.2 | 7.6 |
-| Channel power on PRBS7 data (uW) | 600 | 272 | | | |
-| Reference pair power with the bus load (uW, reported) | | 471 | | | |
-| Smallest held differential vd (mV, for reading) | | 112 | 81 | 97 | 112 |
-| Sampled swing v(h1) - v(h0) (mV, for reading) | | 294 | 327 | 233 | 268 |
-| Line one level at sampling (mV, for reading) | | 311 | 362 | 321 | 323 |
-| Holding-loop phase margin (deg) | 45 | 58 | 22 (unmet) | 59 | 94 |
-| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 16 | 0 | |
-| Untrimmed offset, worse of two, 40 samples (mV, reported) | | up to 22 | | | |
-| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 11 to 34 (unmet) | | | |
-| Trimmed offset at 1.08 V, -40 C and 105 C (mV) | 12 | 5 to 36 (unmet) | | | |
-
-The channel, offset and loop figures were made on 2026-12-23 by `signoff run signoff/link.toml` and by
-`signoff sim signoff/link.toml BENCH --corner CORNER` for the loop and start-up benches and for the channel
-at slow_cold (whose first run in the whole sign-off stopped at its operating point before the deck got a
-shunt option), all from the schematic. An empty cell is a corner that the row does not hold at, or a figure
-that was not read off that run. The offset rows are at the typical process corner with mismatch, as the
-specification places them.
+| Held differential drift in evaluation (% of swing) | 10 | 5.5 | 5.5 | 6.0 | 7.9 |
+| Channel power on PRBS7 data (uW) | 600 | 314 | | | |
+| Reference pair power with the bus load (uW, reported) | | 466 | | | |
+| Smallest held differential vd (mV, for reading) | | 109 | 81 | 97 | 111 |
+| Sampled swing v(h1) - v(h0) (mV, for reading) | | 292 | 328 | 239 | 265 |
+| Line one level at sampling (mV, for reading) | | 311 | 362 | 321 | 324 |
+| Holding-loop phase margin (deg) | 45 | 69 | 27 (unmet) | 65 | 94 |
+| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 2.5 | 0 | 140 (unmet) |
+| Untrimmed offset, worse of two, 40 samples (mV, reported) | | 2.3 to 25.9 | | | |
+| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 10 to 33 (unmet) | | | |
+| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.6 to 35 (unmet) | | | |
 
 Every figure above is from the schematic (transistors with junction areas and estimated wire loads), made
-by the whole `signoff run signoff/link.toml` named under the table. No figure comes from an extracted layout
-yet, and the Python model is not built yet. The rows that are not met, and every part of the specification
-that is not built yet, are listed in `signoff/pending`, which CI prints.
+by one whole `signoff run signoff/link.toml` on a clean clone of this revision through `.ci/run`, on
+2026-12-23. The channel at 1.0 V is at the typical corner only. An empty cell is a corner at which the row is
+not held. The offset rows are at the typical process corner with mismatch, as the specification places them.
+No figure comes from an extracted layout yet, and the Python model is not built yet. The rows that are not
+met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI
+prints. In that run each channel bench took 5 to 6 minutes and each offset sample about 2 minutes, on one
+thread each with the 8 cores shared, and the spec check took 33 minutes in all.
 
 ## Sign-off
 
@@ -66,8 +63,9 @@ these two commands do all the set-up that the project needs beyond the tools of 
 The driver's PMOS pull-up charges the line until a long-channel NMOS sensor at the near end conducts and
 turns the pull-up off through a NAND with the data. A weak PMOS load keeps the feedback node live, so the
 loop restores the one level through a long run of ones. The NMOS pull-down returns the line to ground. The
-reference pair is three drivers in parallel on the one line (they must restore the charge that 64
-receivers' hold capacitors take each bit) and one on the zero line, and the one line carries a standing
+reference pair is eight drivers in parallel on the one line, with a cap_cmim decoupling capacitor at
+their common output (they must restore the charge that 64 receivers' hold capacitors take each bit), and one
+driver on the zero line, and the one line carries a standing
 rhigh bleed to ground, so its loop conducts in both directions.
 
 The receiver has two identical halves. Half 1 tracks while clk is high and decides while clk is low, half 2

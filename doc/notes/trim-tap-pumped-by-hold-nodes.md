@@ -13,6 +13,10 @@ about 78 kOhm and 200 fF, which cannot remove that charge within a cycle: in the
 from 147 mV to 243 mV within one cycle, far above the midpoint hm that the reference devices see.
 
 ## Fix
-Not fixed yet. The tap needs either a source that can absorb the reconnection charge without loading r1
-beyond the loop's budget, or a sense amplifier whose hold nodes return to their sampled voltages after
-reset. The row offset_trimmed stays in signoff/pending until then.
+A tail reset in the StrongARM (doc/notes/strongarm-hold-node-return.md) brings hd back to within 0.12 mV of
+its sampled voltage at typ in the receiver slice testbench, whose phases come from PWL sources. In the
+offset bench, whose phases come from clkgen, the trim still saturated at +15 on both sense amplifiers of
+every sample at 1.2 V, 27 C (sign-off run of the committed design), so the fix is not complete. clkgen
+leaves about 140 ps at typ between ev falling and trk rising, less than the 150 ps that the tail reset
+needs, and the 200 fF tap capacitor leaves the tap a few mV high even without the kickback. Both are the
+next things to change. The rows offset_trimmed and offset_trimmed_low_supply stay in signoff/pending.
