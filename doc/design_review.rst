@@ -82,7 +82,8 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
      - serious
      - The reference side is sized for the charge of 64 hold capacitors at half the swing each bit, and the
        channel bench carries that load through ``refload``.
-     - ``channel`` bench (``r1_lift_mv``, ``swing_mv`` at every corner); ``vtdrv`` bench
+     - ``channel`` bench (``r1_lift_mv``, ``swing_mv`` at every corner); settling of r1 and r0 to 5 mV before
+       each sampling edge is not a row yet (listed in ``signoff/pending`` as review-R2-1)
    * - R2-2
      - The trim tap follows the time average of r1 and r0, while hm follows their values at the sampling
        instant. Ripple from the bus load moves one against the other, and the lean offset slice, with steady
