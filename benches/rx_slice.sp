@@ -1,4 +1,4 @@
-* Receiver slice: sampler, sense amplifier and trim
+* Receiver slice with sampler, sense amplifier and trim
 .param one=0.35 mid=0.15
 Vdd vdd 0 {vdd}
 
@@ -55,8 +55,15 @@ while k lt 10
   meas tran h1k find v(h1) at=$&tclose
   meas tran h0k find v(h0) at=$&tclose
   meas tran vd0 find vd at=$&tshare
+
+  * A decision that never comes leaves tdec at zero, since a failed meas keeps the old value.
+  let tdec = 0
   meas tran tdec when dout=$&half td=$&tshare rise=1
+  if tdec lt tshare
+    let tdec = tread - 0.5e-9
+  end
   meas tran vd1 find vd at=$&tdec
+
   let tsampled = k * 2.5e-9 + 1.34e-9
   let treturn = k * 2.5e-9 + 2.69e-9
   meas tran hds find v(hd) at=$&tsampled

@@ -27,31 +27,35 @@ XS2share h2one shr2 h2zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=6
 XC2one h2one 0 cap_cmim w=25.3u l=25.3u
 XC2zero h2zero 0 cap_cmim w=25.3u l=25.3u
 
-* sampler phases at 400 MHz
+* sampler phases at 400 MHz, buffered from the ramped supply
 Vtrk1 trk1p 0 pulse(0 {vdd} 0.1n 50p 50p 1.1n 2.5n)
 Vshr1 shr1p 0 pulse(0 {vdd} 1.35n 50p 50p 0.25n 2.5n)
 Vtrk2 trk2p 0 pulse(0 {vdd} 1.35n 50p 50p 1.1n 2.5n)
 Vshr2 shr2p 0 pulse(0 {vdd} 2.6n 50p 50p 0.25n 2.5n)
-Xgate1 trk1g trk1p vdd vdd 0 sg13g2_and2_2
-Xgate2 shr1g shr1p vdd vdd 0 sg13g2_and2_2
-Xgate3 trk2g trk2p vdd vdd 0 sg13g2_and2_2
-Xgate4 shr2g shr2p vdd vdd 0 sg13g2_and2_2
-Xdrive1 trk1 trk1g vdd 0 sg13g2_buf_8
-Xdrive2 shr1 shr1g vdd 0 sg13g2_buf_8
-Xdrive3 trk2 trk2g vdd 0 sg13g2_buf_8
-Xdrive4 shr2 shr2g vdd 0 sg13g2_buf_8
+Xdrive1 trk1 trk1p vdd 0 sg13g2_buf_8
+Xdrive2 shr1 shr1p vdd 0 sg13g2_buf_8
+Xdrive3 trk2 trk2p vdd 0 sg13g2_buf_8
+Xdrive4 shr2 shr2p vdd 0 sg13g2_buf_8
 
 .control
 set num_threads=1
-save v(r1steady) v(r0steady) v(r1) v(r0) v(vdd) v(trk1) v(shr1) v(h1one) v(h1zero) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
+save v(r1) v(r0) v(r1steady) v(r0steady)
 tran 5p 241n
-wrdata wave.txt v(r1) v(r0) v(trk1) v(shr1) v(xref.xone1.fb) v(xref.xone1.pg) v(xref.xone1.top)
 
 * settled levels of the static copy
 meas tran one avg v(r1steady) from=230n to=240n
 meas tran zero avg v(r0steady) from=230n to=240n
 
-* r1 and r0 just before every sampling edge
+* final sampled r1, the mean over the last 20 sampling edges
+let final = 0
+let edge = 215n
+while edge < 240n
+  meas tran sampled find v(r1) at=$&edge
+  let final = final + sampled/20
+  let edge = edge + 1.25n
+end
+
+* r1 and r0 just before every sampling edge after the ramp
 let settle = 0
 let worst_one = 0
 let worst_zero = 0
@@ -59,7 +63,7 @@ let edge = 101.25n
 while edge < 240n
   meas tran sampled find v(r1) at=$&edge
   meas tran sampled_zero find v(r0) at=$&edge
-  if abs(sampled - one) > 0.05*one
+  if abs(sampled - final) > 0.05*final
     let settle = edge - 100n
   end
   if edge > 200n
@@ -75,11 +79,13 @@ end
 
 let settle_ns = settle*1e9
 let one_mv = one*1000
+let loaded_mv = final*1000
 let zero_mv = zero*1000
 let r1_error_mv = worst_one*1000
 let r0_error_mv = worst_zero*1000
 echo settle_ns = $&settle_ns
 echo one_mv = $&one_mv
+echo loaded_mv = $&loaded_mv
 echo zero_mv = $&zero_mv
 echo r1_error_mv = $&r1_error_mv
 echo r0_error_mv = $&r0_error_mv

@@ -24,7 +24,7 @@ XS r1 r1 r0 tap 0 trk trk shr hd h1 h0 0 sampler
 .control
 set num_threads=1
 save v(tap) v(r1) v(r0) i(vleg)
-tran 10p 400n
+tran 10p 2500n
 
 * leakage with trim mode off
 meas tran ioff avg i(vleg) from=10n to=19n
@@ -32,10 +32,10 @@ let ioff_na = ioff * 1e9
 echo "off_current_na = $&ioff_na"
 
 * ratio error against the midpoint of r1 and r0, averaged over the sampling ripple
-meas tran tapavg avg v(tap) from=380n to=400n
-meas tran r1avg avg v(r1) from=380n to=400n
-meas tran r0avg avg v(r0) from=380n to=400n
-meas tran ion avg i(vleg) from=380n to=400n
+meas tran tapavg avg v(tap) from=2480n to=2500n
+meas tran r1avg avg v(r1) from=2480n to=2500n
+meas tran r0avg avg v(r0) from=2480n to=2500n
+meas tran ion avg i(vleg) from=2480n to=2500n
 let ratio_error = (tapavg - (r1avg + r0avg) / 2) / (r1avg - r0avg) * 100
 let ion_ua = ion * 1e6
 echo "ratio_error_pct = $&ratio_error"

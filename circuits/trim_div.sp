@@ -8,6 +8,8 @@ XM1 n1 tm tap vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68
 XM0 tap tm n0 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XR0 n0 r0 vss rhigh w=2u l=231u
 
-* tap decoupling
-XC tap vss cap_cmim w=11.5u l=11.5u
+* The tap capacitor is 2 pF because each tap switch leaves about 6 fC on the tap when it opens,
+* and the divider cannot restore it within the cycle. With 200 fF the samplers saw the tap about
+* 3.6 mV high in trim mode, with 2 pF about 1 mV. The tap then settles in about 1.1 us at typ.
+XC tap vss cap_cmim w=36.5u l=36.5u
 .ends trim_div
