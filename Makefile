@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables stimulus sim test check signoff clean
+.PHONY: all build tables stimulus sim test check signoff crossings clean
 
 all: build
 
@@ -30,6 +30,10 @@ signoff: build
 	@cat signoff/pending
 
 check: build test signoff
+
+# block benches at the crossings of the ranges, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py
 
 clean:
 	rm -rf build

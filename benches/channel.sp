@@ -1,12 +1,13 @@
 Channel: one lane and the reference pair at 800 Mb/s
 .include $ROOT/circuits/rx_core.sp
-.include $ROOT/circuits/receiver.sp
-.include $ROOT/circuits/lane.sp
 .include $ROOT/circuits/refpair.sp
 .include $ROOT/benches/channel_stimulus.inc
 
-* supplies: lane, references with the bus load, bench
-Vlane vlane 0 {vdd}
+* supplies: one a block of the lane, references with the bus load, bench
+Vdrv vdrv 0 {vdd}
+Vclk vclk 0 {vdd}
+Vcore vcore 0 {vdd}
+Vmux vmux 0 {vdd}
 Vref vref 0 {vdd}
 Vbench vbench 0 {vdd}
 
@@ -18,8 +19,13 @@ Xbc clk clk_src vbench 0 sg13g2_buf_8
 Vtm tm 0 0
 Vcode code 0 0
 
-* lane under test
-Xlane din clk r1 r0 tm code code code code code code code code code code q1 q2 dout vlane 0 lane
+* The lane is built from its blocks, as in circuits/lane.sp, so that each block has a supply of its own.
+Xdrv din near vdrv 0 vtdrv
+Xline near rx line
+Xclkgen clk tm trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel vclk 0 clkgen
+Xdiv r1 r0 tap tm vcore 0 trim_div
+Xcore rx r1 r0 tap trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel
++ code code code code code code code code code code q1 q2 dout vcore vmux 0 rx_core
 Xload dout_load dout vbench 0 sg13g2_buf_1
 
 * reference pair and the other 63 receivers of the bus
@@ -39,11 +45,13 @@ Xbus2 r1 r0 ltrk2 lshr2 0 refload
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(dout) v(xlane.rx) v(r1) v(r0) v(clk) i(vlane) i(vref) v(vlane)
-+ v(xlane.xrx.xcore.hd1) v(xlane.xrx.xcore.h11) v(xlane.xrx.xcore.h01) v(xlane.xrx.shr1) v(xlane.xrx.ev1)
-+ v(xlane.xrx.xcore.hd2) v(xlane.xrx.xcore.h12) v(xlane.xrx.xcore.h02) v(xlane.xrx.shr2) v(xlane.xrx.ev2)
+save v(dout) v(rx) v(r1) v(r0) v(clk) v(vref) v(vdrv)
++ i(vdrv) i(vclk) i(vcore) i(vmux) i(vref)
++ v(xcore.hd1) v(xcore.h11) v(xcore.h01) v(shr1) v(ev1)
++ v(xcore.hd2) v(xcore.h12) v(xcore.h02) v(shr2) v(ev2)
 tran 20p 188.75n
-wrdata channel.txt v(dout) v(xlane.rx) v(r1) v(r0) v(clk) i(vlane) i(vref) v(vlane) v(xlane.xrx.xcore.hd1) v(xlane.xrx.xcore.h11) v(xlane.xrx.xcore.h01) v(xlane.xrx.shr1) v(xlane.xrx.ev1) v(xlane.xrx.xcore.hd2) v(xlane.xrx.xcore.h12) v(xlane.xrx.xcore.h02) v(xlane.xrx.shr2) v(xlane.xrx.ev2)
+wrdata channel.txt v(dout) v(rx) v(r1) v(r0) v(clk) v(vref) v(vdrv) i(vdrv) i(vclk) i(vcore) i(vmux) i(vref)
++ v(xcore.hd1) v(xcore.h11) v(xcore.h01) v(shr1) v(ev1) v(xcore.hd2) v(xcore.h12) v(xcore.h02) v(shr2) v(ev2)
 echo "channel_done = 1"
 .endc
 .end

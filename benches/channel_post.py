@@ -11,11 +11,11 @@ from linkchan.waves import read_wrdata  # noqa: E402
 # dout is read this long after the clk source edge that closes the bit's sampler: 1 7/8 bit plus the clock buffer
 LATENCY_NS = 2.4
 
-CORE = "v(xlane.xrx.xcore."
 PHASES = {
-    1: (CORE + "hd1)", CORE + "h11)", CORE + "h01)", "v(xlane.xrx.shr1)", "v(xlane.xrx.ev1)"),
-    2: (CORE + "hd2)", CORE + "h12)", CORE + "h02)", "v(xlane.xrx.shr2)", "v(xlane.xrx.ev2)"),
+    1: ("v(xcore.hd1)", "v(xcore.h11)", "v(xcore.h01)", "v(shr1)", "v(ev1)"),
+    2: ("v(xcore.hd2)", "v(xcore.h12)", "v(xcore.h02)", "v(shr2)", "v(ev2)"),
 }
+BLOCKS = {"driver": "i(vdrv)", "clkgen": "i(vclk)", "core": "i(vcore)", "mux": "i(vmux)"}
 
 
 def figures(waves, vdd):
@@ -28,8 +28,10 @@ def figures(waves, vdd):
     # power over the 64 PRBS7 bits only
     start = pattern.launch_ns(indices[0]) * 1e-9
     stop = pattern.launch_ns(indices[0] + pattern.PRBS_BITS) * 1e-9
-    lane = measure.average_power(time, waves["i(vlane)"], waves["v(vlane)"], start, stop)
-    references = measure.average_power(time, waves["i(vref)"], waves["v(vlane)"], start, stop)
+    supply = waves["v(vdrv)"]
+    blocks = {name: measure.average_power(time, waves[current], supply, start, stop)
+              for name, current in BLOCKS.items()}
+    references = measure.average_power(time, waves["i(vref)"], waves["v(vref)"], start, stop)
 
     # hold-node figures over the frame
     first = pattern.capture_ns(indices[0]) * 1e-9
@@ -44,26 +46,40 @@ def figures(waves, vdd):
     decisions.sort(key=lambda item: item.share_start)
     early = [item.reference_one for item in decisions[:8]]
     late = [item.reference_one for item in decisions[-8:]]
-    return {
+
+    # line level at the sampling edge of every one in the frame
+    levels = [measure.value_at(time, waves["v(rx)"], pattern.capture_ns(index) * 1e-9) for index in indices]
+    one_mean, one_spread, one_departure = measure.spread([level for level, bit in zip(levels, bits) if bit])
+    references_one = [item.reference_one for item in decisions]
+
+    result = {
         "errors": errors,
         "bits_compared": compared,
-        "power_uw": lane * 1e6,
+        "power_uw": sum(blocks.values()) * 1e6,
         "ref_power_uw": references * 1e6,
         "drift_pct": measure.drift_percent(decisions),
+        "share_residual_mv": max(item.residual for item in decisions) * 1e3,
+        "share_residual_pct": measure.residual_percent(decisions),
         "vd_min_mv": min(abs(item.held) for item in decisions) * 1e3,
         "swing_mv": min(item.swing for item in decisions) * 1e3,
-        "one_mv": max(measure.value_at(time, waves["v(xlane.rx)"], pattern.capture_ns(index) * 1e-9)
-                      for index in indices) * 1e3,
+        "one_mv": max(levels) * 1e3,
+        "one_mean_mv": one_mean * 1e3,
+        "one_spread_mv": one_spread * 1e3,
+        "one_spread_pct": one_departure,
         "r1_lift_mv": (sum(late) / len(late) - sum(early) / len(early)) * 1e3,
+        "r1_spread_mv": (max(references_one) - min(references_one)) * 1e3,
     }
+    for name, power in blocks.items():
+        result[f"{name}_uw"] = power * 1e6
+    return result
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"reading {folder / 'channel.txt'}", file=sys.stderr)
-    waves = read_wrdata(folder / "channel.txt", required=["v(dout)", "v(xlane.rx)", "i(vlane)", "i(vref)"]
-                        + [name for names in PHASES.values() for name in names])
+    waves = read_wrdata(folder / "channel.txt", required=["v(dout)", "v(rx)", "v(vdrv)", "v(vref)", "i(vref)"]
+                        + list(BLOCKS.values()) + [name for names in PHASES.values() for name in names])
     for name, value in figures(waves, vdd).items():
         print(f"{name} = {value:.6g}")
 

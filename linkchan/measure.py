@@ -67,6 +67,7 @@ class Evaluation:
     reference_one: float
     held: float
     drift: float
+    residual: float = 0.0
 
 
 def evaluations(time, hd, h1, h0, shr, ev, vdd):
@@ -74,11 +75,13 @@ def evaluations(time, hd, h1, h0, shr, ev, vdd):
 
     The swing is v(h1) - v(h0) just before the share switch closes. The held differential is
     v(hd) less the midpoint once the share switch has opened, and its drift is the largest change
-    of that difference until evaluation ends.
+    of that difference until evaluation ends. The residual is |v(h1) - v(h0)| where evaluation
+    starts, which the share switch should have brought to zero.
     """
     half = vdd / 2
     share_rise = crossings(time, shr, half, "rise")
     share_fall = crossings(time, shr, half, "fall")
+    evaluate_rise = crossings(time, ev, half, "rise")
     evaluate_fall = crossings(time, ev, half, "fall")
     result = []
     for start in share_rise:
@@ -90,13 +93,17 @@ def evaluations(time, hd, h1, h0, shr, ev, vdd):
         if not len(stops):
             break
         stop = stops[0]
+        starts = evaluate_rise[(evaluate_rise > start) & (evaluate_rise < stop)]
+        if not len(starts):
+            raise MeasureError(f"no evaluation starts between the share pulse at {start:.4g} s and its end")
         before = start - 5e-12
         swing = value_at(time, h1, before) - value_at(time, h0, before)
         differential = hd - (h1 + h0) / 2
         held = value_at(time, differential, end)
         window = (time >= end) & (time <= stop)
         drift = float(np.max(np.abs(differential[window] - held))) if window.any() else 0.0
-        result.append(Evaluation(start, end, stop, swing, value_at(time, h1, before), held, drift))
+        residual = abs(value_at(time, h1, starts[0]) - value_at(time, h0, starts[0]))
+        result.append(Evaluation(start, end, stop, swing, value_at(time, h1, before), held, drift, residual))
     if not result:
         raise MeasureError("no complete share and evaluation found")
     return result
@@ -105,3 +112,19 @@ def evaluations(time, hd, h1, h0, shr, ev, vdd):
 def drift_percent(decisions):
     """Worst drift of the held differential as a share of the sampled swing."""
     return max(100 * item.drift / item.swing for item in decisions)
+
+
+def residual_percent(decisions):
+    """Worst share residual as a share of the sampled swing."""
+    return max(100 * item.residual / item.swing for item in decisions)
+
+
+def spread(values):
+    """Mean, largest less smallest, and the largest departure from the mean in % of the mean."""
+    values = np.asarray(values, float)
+    if not len(values):
+        raise MeasureError("no values to spread")
+    mean = float(values.mean())
+    if mean <= 0:
+        raise MeasureError(f"mean level {mean:.4g} is not positive")
+    return mean, float(values.max() - values.min()), float(100 * np.max(np.abs(values - mean)) / mean)

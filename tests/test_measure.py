@@ -72,6 +72,34 @@ def test_evaluation_known_answer():
     assert measure.drift_percent([item]) == pytest.approx(4.0, abs=1e-3)
 
 
+def test_residual_at_the_start_of_evaluation():
+    time, hd, h1, h0, shr, ev = hold_waves([])
+    h1 = np.where(time >= 0.5e-9, 0.16, h1)
+    h0 = np.where(time >= 0.5e-9, 0.14, h0)
+    (item,) = measure.evaluations(time, hd, h1, h0, shr, ev, 1.2)
+    assert item.residual == pytest.approx(0.02, abs=1e-6)
+    assert measure.residual_percent([item]) == pytest.approx(20 / 3, abs=1e-3)
+
+
+def test_residual_picks_worst_in_either_order():
+    small = measure.Evaluation(0, 0, 0, 0.3, 0.3, 0.1, 0.0, 0.003)
+    large = measure.Evaluation(0, 0, 0, 0.2, 0.3, 0.1, 0.0, 0.010)
+    assert measure.residual_percent([small, large]) == pytest.approx(5.0)
+    assert measure.residual_percent([large, small]) == pytest.approx(5.0)
+
+
+def test_spread_known_answer():
+    mean, width, departure = measure.spread([0.30, 0.27, 0.33])
+    assert mean == pytest.approx(0.30)
+    assert width == pytest.approx(0.06)
+    assert departure == pytest.approx(10.0)
+    assert measure.spread([0.33, 0.30, 0.27])[1] == pytest.approx(0.06)
+    with pytest.raises(measure.MeasureError):
+        measure.spread([])
+    with pytest.raises(measure.MeasureError):
+        measure.spread([-0.1, -0.2])
+
+
 def test_drift_ignores_change_after_evaluation():
     time, hd, h1, h0, shr, ev = hold_waves([(1.7e-9, 0.3)])
     (item,) = measure.evaluations(time, hd, h1, h0, shr, ev, 1.2)
