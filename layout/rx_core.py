@@ -1,0 +1,353 @@
+#!/usr/bin/env python3
+"""Receiver core layout"""
+import argparse
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds"
+
+# SG13G2 layers (layer, datatype), from the kit's layer map
+ACTIV, GATPOLY, CONT, PSD, NWELL = (1, 0), (5, 0), (6, 0), (14, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0)}
+MIM, VMIM = (36, 0), (129, 0)
+LABEL = 25
+
+GRID = 0.005
+CONTACT, VIA_SIZE, TOP_VIA = 0.16, 0.19, 0.42
+M1_WIDTH, WIRE = 0.21, 0.2
+PITCH = 0.42
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Sheet:
+    """A cell under construction, with helpers for boxes, wires and vias."""
+
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        if x1 > x0 and y1 > y0:
+            self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
+
+    def square(self, layer, x, y, size):
+        """A square of exactly size centred near (x, y), on the grid."""
+        left, bottom = snap(x - size / 2), snap(y - size / 2)
+        self.box(layer, left, bottom, left + size, bottom + size)
+
+    def hwire(self, level, y, x0, x1, width=WIRE, end=0.0):
+        """Horizontal wire on a metal level, centred on y, extended by end beyond x0 and x1."""
+        x0, x1 = sorted((x0, x1))
+        self.box(METAL[level], x0 - end, y - width / 2, x1 + end, y + width / 2)
+
+    def vwire(self, level, x, y0, y1, width=WIRE, end=0.0):
+        y0, y1 = sorted((y0, y1))
+        self.box(METAL[level], x - width / 2, y0 - end, x + width / 2, y1 + end)
+
+    def via(self, level, x, y, horizontal=(True, True)):
+        """Via from metal level to level + 1, with pads that meet both enclosures. horizontal says for
+        each metal whether its endcaps lie along x."""
+        half = VIA_SIZE / 2
+        self.square(VIA[level], x, y, VIA_SIZE)
+        for metal, along_x in zip((level, level + 1), horizontal):
+            side = 0.01 if metal == 1 else 0.005
+            long, short = half + 0.05, half + side
+            if along_x:
+                self.box(METAL[metal], x - long, y - short, x + long, y + short)
+            else:
+                self.box(METAL[metal], x - short, y - long, x + short, y + long)
+
+    def stack(self, x, y, low, high):
+        """Vias from metal low up to metal high, with square pads of the minimum area between."""
+        for level in range(low, high):
+            self.square(VIA[level], x, y, VIA_SIZE)
+        for level in range(low, high + 1):
+            half = 0.2 if low < level < high else 0.145
+            self.box(METAL[level], x - half, y - half, x + half, y + half)
+
+    def contacts(self, x0, y0, x1, y1, space=0.18):
+        """Rows and columns of contacts centred in a box."""
+        columns = max(1, int((x1 - x0 - CONTACT) / (CONTACT + space) + 1e-6) + 1)
+        rows = max(1, int((y1 - y0 - CONTACT) / (CONTACT + space) + 1e-6) + 1)
+        left = snap((x0 + x1) / 2 - ((columns - 1) * (CONTACT + space) + CONTACT) / 2)
+        bottom = snap((y0 + y1) / 2 - ((rows - 1) * (CONTACT + space) + CONTACT) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x, y = left + column * (CONTACT + space), bottom + row * (CONTACT + space)
+                self.box(CONT, x, y, x + CONTACT, y + CONTACT)
+
+    def label(self, level, text, x, y):
+        layer = METAL[level]
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
+
+    def place(self, other, x, y, mirror=False, rotation=0):
+        self.cell.add(gdstk.Reference(other.cell if isinstance(other, Sheet) else other, (snap(x), snap(y)),
+                                      rotation=rotation, x_reflection=mirror))
+
+
+# Transistor rows
+
+@dataclass
+class Row:
+    """A row of transistors that share diffusion. sd and gates hold x centres; gate_y is the centre of
+    the gate contacts, below the row."""
+
+    sd: list = field(default_factory=list)
+    gates: list = field(default_factory=list)
+    bottom: float = 0.0
+    top: float = 0.0
+    left: float = 0.0
+    right: float = 0.0
+    gate_y: float = 0.0
+
+
+def mos_row(sheet, x, y, kind, width, length, gates, gate_side="below", spans=(0, 0), implant=True):
+    """Draw a row of gates of one size, with diffusion shared between neighbours. The channel runs from
+    y to y + width. Each diffusion gets a Metal1 strap over its contacts, and each gate a contact below
+    or above the row. A narrow row gets contact pads 0.30 um wide. spans widens the outer and inner
+    diffusions, so that rows of different widths can share gate columns."""
+    narrow = width < 0.3
+    pad = 0.3 if narrow else width
+    row = Row(bottom=y + (width - pad) / 2, left=x)
+    row.top = row.bottom + pad
+    outer, middle = max(spans[0], 0.37 if narrow else 0.34), max(spans[1], 0.44 if narrow else 0.38)
+
+    # diffusions and gates from left to right
+    position, edges = x, []
+    for index in range(gates + 1):
+        span = outer if index in (0, gates) else middle
+        if narrow:
+            left = position if index == 0 else position + span - 0.3 if index == gates else position + (span - 0.3) / 2
+            sheet.box(ACTIV, left, row.bottom, left + 0.3, row.top)
+            centre = left + 0.15
+        else:
+            centre = position + (0.15 if index == 0 else span - 0.15 if index == gates else span / 2)
+        sheet.contacts(centre - CONTACT / 2, row.bottom + 0.07, centre + CONTACT / 2, row.top - 0.07)
+        low, high = row.bottom + 0.02, row.top - 0.02
+        if high - low < 0.43:
+            low, high = (low, low + 0.43) if gate_side == "below" else (high - 0.43, high)
+        sheet.box(METAL[1], centre - M1_WIDTH / 2, low, centre + M1_WIDTH / 2, high)
+        row.sd.append(snap(centre))
+        position += span
+        if index < gates:
+            row.gates.append(snap(position + length / 2))
+            edges.append(position)
+            position += length
+    row.right = position
+    sheet.box(ACTIV, x, y, position, y + width)
+
+    # gate contacts beside the row
+    row.gate_y = row.bottom - 0.40 if gate_side == "below" else row.top + 0.40
+    for centre, left in zip(row.gates, edges):
+        sheet.box(GATPOLY, left, y - 0.18, left + length, y + width + 0.18)
+        half = max(length, 0.3) / 2
+        sheet.box(GATPOLY, centre - half, row.gate_y - 0.15, centre + half, row.gate_y + 0.15)
+        sheet.box(GATPOLY, left, row.gate_y, left + length, y + width / 2)
+        sheet.square(CONT, centre, row.gate_y, CONTACT)
+        low, high = (row.gate_y - 0.30, row.gate_y + 0.13) if gate_side == "below" else (row.gate_y - 0.13, row.gate_y + 0.30)
+        sheet.box(METAL[1], centre - M1_WIDTH / 2, low, centre + M1_WIDTH / 2, high)
+
+    # implant and well of a PMOS row
+    if kind == "p" and implant:
+        sheet.box(PSD, x - 0.3, row.bottom - 0.3, position + 0.3, row.top + 0.3)
+        sheet.box(NWELL, x - 0.31, row.bottom - 0.31, position + 0.31, row.top + 0.31)
+    return row
+
+
+def tie(sheet, kind, x0, y0, x1, y1):
+    """Substrate (kind "p") or well (kind "n") tie: active with contacts under a Metal1 strip."""
+    sheet.box(ACTIV, x0, y0, x1, y1)
+    sheet.contacts(x0 + 0.07, y0 + 0.07, x1 - 0.07, y1 - 0.07)
+    sheet.box(METAL[1], x0 + 0.02, y0 + 0.02, x1 - 0.02, y1 - 0.02)
+    if kind == "p":
+        sheet.box(PSD, x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+    else:
+        sheet.box(NWELL, x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+
+
+# MIM capacitors
+
+def mim(sheet, x, y, size, landing):
+    """cap_cmim of size x size with its lower left corner at (x, y). The bottom plate is Metal5, which the
+    caller draws around the capacitor. The top plate leaves through TopMetal1 towards landing (x, y),
+    where a TopVia1 takes it down to a Metal5 island."""
+    sheet.box(MIM, x, y, x + size, y + size)
+    sheet.box(METAL[6], x + 0.1, y + 0.1, x + size - 0.1, y + size - 0.1)
+    count = max(1, int((size - 2 * 0.52 - TOP_VIA) / 1.26 + 1e-6) + 1)
+    start = x + size / 2 - ((count - 1) * 1.26 + TOP_VIA) / 2
+    for column in range(count):
+        for row in range(count):
+            vx, vy = start + column * 1.26, y + size / 2 - ((count - 1) * 1.26 + TOP_VIA) / 2 + row * 1.26
+            sheet.square(VMIM, vx + TOP_VIA / 2, vy + TOP_VIA / 2, TOP_VIA)
+
+    # strap to the landing, which lies straight below or above the capacitor
+    lx, ly = landing
+    half = 0.82
+    sheet.box(METAL[6], lx - half, min(ly - half, y + size / 2), lx + half, max(ly + half, y + size / 2))
+    sheet.square(VIA[5], lx, ly, TOP_VIA)
+    sheet.box(METAL[5], lx - 0.31, ly - 0.31, lx + 0.31, ly + 0.31)
+
+
+# Wiring
+
+def route(sheet, taps, column=None, reach=()):
+    """Join the pins of one net. Each tap (x, y, track) climbs on Metal1 from its pin at (x, y) to a
+    Metal2 track at height track. The tracks run to the net's Metal3 column at x = column, which also
+    runs to every height in reach."""
+    tracks = {}
+    for x, y, track in taps:
+        low, high = (y, track + 0.145) if track > y else (track - 0.145, y)
+        sheet.vwire(1, x, low, high, M1_WIDTH)
+        tracks.setdefault(track, []).append(x)
+    for track, xs in tracks.items():
+        xs.sort()
+        # Pins closer than a via pitch share one via, joined on Metal1.
+        kept = [xs[0]]
+        for x in xs[1:]:
+            if x - kept[-1] < 0.5:
+                sheet.hwire(1, track, kept[-1], x, 0.29, end=M1_WIDTH / 2)
+            else:
+                kept.append(x)
+        for x in kept:
+            sheet.via(1, x, track, horizontal=(False, True))
+        ends = xs + ([column] if column is not None else [])
+        low, high = min(ends), max(ends)
+        if high - low < 0.45:
+            low, high = (low + high) / 2 - 0.225, (low + high) / 2 + 0.225
+        sheet.hwire(2, track, low, high, end=0.145)
+    if column is None:
+        return
+    for track in tracks:
+        sheet.via(2, column, track, horizontal=(True, False))
+    heights = list(tracks) + list(reach)
+    sheet.vwire(3, column, min(heights), max(heights), end=0.145)
+
+
+def rail(sheet, kind, x0, x1, y, taps, net):
+    """Supply rail on Metal1 over a tie, with the diffusion straps in taps (x, y) joined to it."""
+    tie(sheet, kind, x0, y - 0.15, x1, y + 0.15)
+    sheet.hwire(1, y, x0, x1, 0.4)
+    for x, pin in taps:
+        sheet.vwire(1, x, pin, y, M1_WIDTH)
+    sheet.label(1, net, (x0 + x1) / 2, y)
+
+
+def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
+    """PMOS devices in a row over NMOS devices, as in a standard cell but with routing channels: the
+    gate tracks (middle, top to bottom) between the rows, and the drain tracks (outer) above the PMOS
+    row and below the NMOS row. Each group is a PMOS and an NMOS row of the same gate count, given as
+    (width, length, diffusion nets, gate nets), drawn on shared gate columns. columns gives each net's
+    Metal3 column, and ports the nets whose column runs down to the lower edge, where it is labelled."""
+    sheet = Sheet(name)
+    pins = {}
+    step = PITCH
+    bottom_rail = 0.0
+    low_tracks = {net: bottom_rail + 0.6 + step * (len(outer) - 1 - index) for index, net in enumerate(outer)}
+    nmos_top = max(low_tracks.values(), default=0.3) + 0.75
+    gate_tracks = {net: nmos_top + 0.85 + step * (len(middle) - 1 - index) for index, net in enumerate(middle)}
+    pmos_bottom = max(gate_tracks.values()) + 0.85
+    tallest = max(max(p[0], 0.3) for p, _ in groups)
+    high_tracks = {net: pmos_bottom + tallest + 0.75 + step * index for index, net in enumerate(outer)}
+    top_rail = max(high_tracks.values()) + 0.6
+
+    # devices, group by group
+    x = 0.6
+    for pmos, nmos in groups:
+        narrow = min(pmos[0], nmos[0]) < 0.3
+        spans = (0.37, 0.44) if narrow else (0, 0)
+        aligned = len(pmos[3]) == len(nmos[3]) and pmos[1] == nmos[1]
+        rows = []
+        for kind, (width, length, nets, gates) in (("p", pmos), ("n", nmos)):
+            y = pmos_bottom + (max(width, 0.3) - width) / 2 if kind == "p" else \
+                nmos_top - max(width, 0.3) + (max(width, 0.3) - width) / 2
+            row = mos_row(sheet, x, y, kind, width, length, len(gates), "below" if kind == "p" else "above",
+                          spans if aligned else (0, 0), implant=False)
+            for sd, net in zip(row.sd, nets):
+                pins.setdefault(net, []).append((kind, "sd", sd, row.top - 0.02 if kind == "p" else row.bottom + 0.02))
+            for gate, net in zip(row.gates, gates):
+                pins.setdefault(net, []).append((kind, "gate", gate, row.gate_y))
+            rows.append(row)
+        x = max(row.right for row in rows) + gap
+    width = x
+
+    # well, implant and rails
+    sheet.box(PSD, 0.3, pmos_bottom - 0.3, width - 0.3, pmos_bottom + tallest + 0.3)
+    sheet.box(NWELL, 0.0, pmos_bottom - 0.6, width, top_rail + 0.39)
+    rail(sheet, "n", 0.3, width - 0.3, top_rail,
+         [(x, y) for kind, what, x, y in pins.pop("vdd")], "vdd")
+    rail(sheet, "p", 0.3, width - 0.3, bottom_rail,
+         [(x, y) for kind, what, x, y in pins.pop("vss")], "vss")
+
+    # every other net on its tracks
+    for net, found in pins.items():
+        if len(found) < 2 and net not in ports:
+            continue
+        taps = []
+        for kind, what, x, y in found:
+            if what == "gate":
+                track = gate_tracks[net]
+            else:
+                track = high_tracks[net] if kind == "p" else low_tracks[net]
+            taps.append((x, y, track))
+        reach = [bottom_rail - 0.3] if net in ports else []
+        route(sheet, taps, columns.get(net), reach)
+        if net in ports:
+            sheet.label(3, net, columns[net], bottom_rail - 0.3)
+    return sheet
+
+
+# Output mux
+
+MUX_GROUPS = [
+    ((0.3, 0.13, ["vdd", "sel_b"], ["sel"]), (0.15, 0.13, ["vss", "sel_b"], ["sel"])),
+    ((0.3, 0.13, ["vdd", "sel_late"], ["sel_b"]), (0.15, 0.13, ["vss", "sel_late"], ["sel_b"])),
+    ((0.3, 0.13, ["vdd", "pass1_b", "vdd"], ["sel", "sel_late"]),
+     (0.3, 0.13, ["vss", "pass1_b_mid", "pass1_b"], ["sel", "sel_late"])),
+    ((0.6, 0.13, ["vdd", "pass1"], ["pass1_b"]), (0.3, 0.13, ["vss", "pass1"], ["pass1_b"])),
+    ((0.6, 0.13, ["vdd", "pass2_mid", "pass2"], ["sel", "sel_late"]),
+     (0.15, 0.13, ["vss", "pass2", "vss"], ["sel", "sel_late"])),
+    ((0.6, 0.13, ["vdd", "pass2_b"], ["pass2"]), (0.3, 0.13, ["vss", "pass2_b"], ["pass2"])),
+    ((0.9, 0.13, ["vdd", "q1_high", "hold", "q2_high", "vdd"], ["q1", "pass1_b", "pass2_b", "q2"]),
+     (0.3, 0.13, ["vss", "q1_low", "hold", "q2_low", "vss"], ["q1", "pass1", "pass2", "q2"])),
+    ((0.6, 0.13, ["vdd", "dout"], ["hold"]), (0.3, 0.13, ["vss", "dout"], ["hold"])),
+    ((0.15, 0.5, ["vdd", "hold"], ["dout"]), (0.15, 1.0, ["vss", "hold"], ["dout"])),
+]
+MUX_MIDDLE = ["pass1_b", "pass2_b", "sel", "sel_b", "sel_late", "q1", "q2", "hold", "dout", "pass1", "pass2"]
+MUX_OUTER = ["sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold", "dout"]
+MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1": 6.6, "pass2": 8.6,
+               "pass2_b": 9.9, "q1": 10.45, "q2": 12.0, "hold": 12.9, "dout": 14.5}
+
+
+def rx_mux():
+    return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS, ["q1", "q2", "sel", "dout"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
+    args = parser.parse_args(argv)
+
+    # draw the blocks
+    library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
+    for block in (rx_mux(),):
+        print(f"rx_core.py: drew {block.cell.name}", flush=True)
+        library.add(block.cell)
+
+    # write the layout
+    output = Path(args.output)
+    output.parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(str(output))
+    print(f"rx_core.py: wrote {output}")
+
+
+if __name__ == "__main__":
+    main()
