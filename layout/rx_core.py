@@ -199,10 +199,11 @@ def mim(sheet, x, y, size, landing):
 
 # Wiring
 
-def route(sheet, taps, column=None, reach=()):
+def route(sheet, taps, column=None, reach=(), columns=()):
     """Join the pins of one net. Each tap (x, y, track) climbs on Metal1 from its pin at (x, y) to a
     Metal2 track at height track. The tracks run to the net's Metal3 column at x = column, which also
-    runs to every height in reach."""
+    runs to every height in reach. columns adds more Metal3 columns as (x, reach)."""
+    columns = list(columns) + ([(column, list(reach))] if column is not None else [])
     tracks = {}
     for x, y, track in taps:
         low, high = (y, track + 0.145) if track > y else (track - 0.145, y)
@@ -219,17 +220,16 @@ def route(sheet, taps, column=None, reach=()):
                 kept.append(x)
         for x in kept:
             sheet.via(1, x, track, horizontal=(False, True))
-        ends = xs + ([column] if column is not None else [])
+        ends = xs + [x for x, _ in columns]
         low, high = min(ends), max(ends)
         if high - low < 0.45:
             low, high = (low + high) / 2 - 0.225, (low + high) / 2 + 0.225
         sheet.hwire(2, track, low, high, end=0.145)
-    if column is None:
-        return
-    for track in tracks:
-        sheet.via(2, column, track, horizontal=(True, False))
-    heights = list(tracks) + list(reach)
-    sheet.vwire(3, column, min(heights), max(heights), end=0.145)
+    for x, more in columns:
+        for track in tracks:
+            sheet.via(2, x, track, horizontal=(True, False))
+        heights = list(tracks) + list(more)
+        sheet.vwire(3, x, min(heights), max(heights), end=0.145)
 
 
 def rail(sheet, kind, x0, x1, y, taps, net):
@@ -331,6 +331,75 @@ def rx_mux():
     return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS, ["q1", "q2", "sel", "dout"])
 
 
+# Sampler
+
+SAMPLER = {"switch": (1.25, 0.75), "share": (0.6, 0.13), "hold": 5.24, "cap_pitch": 6.8}
+SAMPLER_DEVICES = [
+    ("switch", 0.6, ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
+    ("switch", 6.0, ["r1", "h1"], ["trk"]),
+    ("share", 8.0, ["h1", "h0"], ["shr"]),
+    ("switch", 9.4, ["h0", "r0"], ["trk"]),
+    ("share", 11.4, ["hd", "hd"], ["shr"]),
+]
+SAMPLER_CAPS = ["hd", "h1", "h0", "hd"]
+SAMPLER_GATES = ["trk_line", "trk_tap", "trk", "shr"]
+SAMPLER_DRAINS = ["r1", "h1", "hd", "rx", "tap", "h0", "r0"]
+SAMPLER_COLUMNS = {"rx": 1.3, "tap": 2.0, "r1": 5.0, "trk_line": 6.0, "trk_tap": 7.0, "trk": 8.0,
+                   "shr": 12.0, "r0": 19.0}
+
+
+def sampler():
+    sheet = Sheet("sampler")
+    gate_tracks = {net: 0.6 + PITCH * index for index, net in enumerate(SAMPLER_GATES)}
+    row_y = max(gate_tracks.values()) + 0.85
+    tallest = max(SAMPLER[kind][0] for kind, *_ in SAMPLER_DEVICES)
+    drain_tracks = {net: row_y + tallest + 0.75 + PITCH * index for index, net in enumerate(SAMPLER_DRAINS)}
+    landing_y = max(drain_tracks.values()) + 0.8
+    cap_y = landing_y + 1.21
+    size, pitch = SAMPLER["hold"], SAMPLER["cap_pitch"]
+    edge = -0.3
+
+    # switches
+    pins = {}
+    right = 0.0
+    for kind, x, nets, gates in SAMPLER_DEVICES:
+        width, length = SAMPLER[kind]
+        row = mos_row(sheet, x, row_y, "n", width, length, len(gates))
+        for sd, net in zip(row.sd, nets):
+            pins.setdefault(net, []).append((sd, row.top - 0.02, drain_tracks[net]))
+        for gate, net in zip(row.gates, gates):
+            pins.setdefault(net, []).append((gate, row.gate_y, gate_tracks[net]))
+        right = max(right, row.right)
+
+    # hold capacitors on one Metal5 plate, hd as two units beside h1 and h0
+    landings = {}
+    for index, net in enumerate(SAMPLER_CAPS):
+        x = 0.6 + index * pitch
+        landing = (snap(x + size / 2), landing_y)
+        mim(sheet, x, cap_y, size, landing)
+        sheet.stack(landing[0], landing_y, 3, 5)
+        landings.setdefault(net, []).append(landing[0])
+    width = 0.6 + (len(SAMPLER_CAPS) - 1) * pitch + size + 0.6
+    sheet.box(METAL[5], 0.0, cap_y - 0.6, width, cap_y + size + 0.6)
+
+    # plate to the rail
+    sheet.box(METAL[5], 0.0, 0.0, 0.62, cap_y)
+    sheet.stack(0.31, 0.0, 1, 5)
+    rail(sheet, "p", 0.3, width - 0.3, 0.0, [], "vss")
+
+    # nets, each with a Metal3 column to the lower edge
+    for net, taps in pins.items():
+        if net in landings:
+            first, *more = landings[net]
+            columns = [(first, [landing_y, edge])] + [(x, [landing_y]) for x in more]
+            route(sheet, taps, columns=columns)
+            sheet.label(3, net, first, edge)
+        else:
+            route(sheet, taps, SAMPLER_COLUMNS[net], [edge])
+            sheet.label(3, net, SAMPLER_COLUMNS[net], edge)
+    return sheet
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
@@ -338,7 +407,7 @@ def main(argv=None):
 
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
-    for block in (rx_mux(),):
+    for block in (rx_mux(), sampler()):
         print(f"rx_core.py: drew {block.cell.name}", flush=True)
         library.add(block.cell)
 
