@@ -2,6 +2,7 @@
 """Receiver core layout"""
 import argparse
 import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -400,6 +401,129 @@ def sampler():
     return sheet
 
 
+# Trim capacitors
+
+TRIM = {"unit": (0.15, 0.245), "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
+KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 0.9), "width": 1.44},
+            "sg13g2_nor2_1": {"A": (0.455, 1.685), "B": (1.475, 1.685), "Y": (0.975, 0.9), "Yhigh": (1.41, 2.7),
+                              "width": 1.92}}
+ROW_HEIGHT = 3.78
+
+
+def kit_cells():
+    """The kit's standard cells that the core places, read from the PDK."""
+    library = gdstk.read_gds(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / STDCELLS))
+    return {cell.name: cell for cell in library.cells if cell.name in KIT_PINS}
+
+
+def pin_stack(sheet, x, y):
+    """Via1 and Via2 over a kit cell's pin, with a Metal2 pad of the minimum area."""
+    sheet.via(1, x, y, horizontal=(False, False))
+    sheet.via(2, x, y, horizontal=(False, False))
+    sheet.square(METAL[2], x, y, 0.4)
+
+
+def link(sheet, x, start, stop):
+    """Metal3 from a pin stack at height start to a Metal2 track at height stop."""
+    sheet.via(2, x, stop, horizontal=(True, False))
+    sheet.vwire(3, x, start, stop, end=0.145)
+
+
+def trim_caps(kit):
+    sheet = Sheet("trim_caps")
+    width, length = TRIM["unit"]
+    bits = sorted(set(TRIM["order"]))
+    step = PITCH
+
+    # heights from the bottom up
+    edge = 0.0
+    xn_bar = 0.5
+    xn_row = 0.8
+    gn_tracks = {bit: xn_row + 0.3 + 0.4 + 0.85 + step * index for index, bit in enumerate(bits)}
+    buses = {name: max(gn_tracks.values()) + step * (index + 1) for index, name in enumerate(["bb", "sb", "s"])}
+    cell_y = buses["s"] + 1.0
+    gp_tracks = {bit: cell_y + ROW_HEIGHT + 0.6 + step * index for index, bit in enumerate(reversed(bits))}
+    xp_row = max(gp_tracks.values()) + 0.85 + 0.4
+    xp_bar = xp_row + 0.3 + 0.45 + 0.1
+
+    # logic row: the sign inverter, then each bit's NOR, inverter and NOR
+    cells = [("sg13g2_inv_1", "s", None)]
+    for bit in bits:
+        cells += [("sg13g2_nor2_1", "p", bit), ("sg13g2_inv_1", "b", bit), ("sg13g2_nor2_1", "n", bit)]
+    x, pins = 0.0, []
+    for name, role, bit in cells:
+        sheet.place(kit[name], x, cell_y)
+        pins.append((name, role, bit, x))
+        x += KIT_PINS[name]["width"]
+    row_width = x
+
+    def pin(x0, name, which):
+        px, py = KIT_PINS[name][which]
+        pin_stack(sheet, x0 + px, cell_y + py)
+        return x0 + px, cell_y + py
+
+    # unit rows, xp above the logic and xn below it, in the same order
+    units = len(TRIM["order"])
+    span = 0.37 * 2 + 0.44 * (units - 1) + length * units
+    left = snap((row_width - span) / 2)
+    rows = {"xp": mos_row(sheet, left, xp_row, "n", width, length, units, "below"),
+            "xn": mos_row(sheet, left, xn_row, "n", width, length, units, "above")}
+    for net, row in rows.items():
+        bar = xp_bar if net == "xp" else xn_bar
+        end = row_width + 0.8 if net == "xp" else -0.8
+        for sd in row.sd:
+            sheet.vwire(1, sd, row.bottom + 0.3, bar, M1_WIDTH)
+        sheet.hwire(1, bar, min(row.sd[0], end), max(row.sd[-1], end), 0.3, end=0.105)
+        sheet.stack(end, bar, 1, 3)
+        sheet.vwire(3, end, bar, xp_bar + 0.6, end=0.145)
+        sheet.label(3, net, end, xp_bar + 0.6)
+
+    # wire the logic
+    taps = {("p", bit): [] for bit in bits}
+    taps.update({("n", bit): [] for bit in bits})
+    for index, bit in enumerate(TRIM["order"]):
+        taps["p", bit].append((rows["xp"].gates[index], rows["xp"].gate_y, gp_tracks[bit]))
+        taps["n", bit].append((rows["xn"].gates[index], rows["xn"].gate_y, gn_tracks[bit]))
+    bus_columns = {"s": [], "sb": []}
+    for name, role, bit, x0 in pins:
+        if role == "s":
+            ax, ay = pin(x0, name, "A")
+            sheet.vwire(3, ax, edge, ay, end=0.145)
+            sheet.via(2, ax, buses["s"], horizontal=(True, False))
+            sheet.label(3, "s", ax, edge)
+            bus_columns["s"].append(ax)
+            yx, yy = pin(x0, name, "Y")
+            link(sheet, yx, yy, buses["sb"])
+            bus_columns["sb"].append(yx)
+        elif role == "b":
+            ax, ay = pin(x0, name, "A")
+            sheet.vwire(3, ax, edge, ay, end=0.145)
+            sheet.label(3, f"b{bit}", ax, edge)
+            yx, yy = pin(x0, name, "Y")
+            link(sheet, yx, yy, buses["bb"])
+            bb = [yx]
+        else:
+            ax, ay = pin(x0, name, "A")
+            if role == "p":
+                link(sheet, ax, ay, buses["bb"])
+                bb_start = ax
+            else:
+                link(sheet, ax, ay, buses["bb"])
+                sheet.hwire(2, buses["bb"], bb_start, ax, end=0.145)
+            bx, by = pin(x0, name, "B")
+            link(sheet, bx, by, buses["sb" if role == "p" else "s"])
+            bus_columns["sb" if role == "p" else "s"].append(bx)
+            yx, yy = pin(x0, name, "Yhigh" if role == "p" else "Y")
+            route(sheet, taps[role, bit], yx, [yy])
+    for name, xs in bus_columns.items():
+        sheet.hwire(2, buses[name], min(xs), max(xs), end=0.145)
+
+    # supplies on the cells' own rails
+    sheet.label(1, "vss", row_width / 2, cell_y)
+    sheet.label(1, "vdd", row_width / 2, cell_y + ROW_HEIGHT)
+    return sheet
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
@@ -407,7 +531,10 @@ def main(argv=None):
 
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
-    for block in (rx_mux(), sampler()):
+    kit = kit_cells()
+    for cell in kit.values():
+        library.add(cell)
+    for block in (rx_mux(), sampler(), trim_caps(kit)):
         print(f"rx_core.py: drew {block.cell.name}", flush=True)
         library.add(block.cell)
 
