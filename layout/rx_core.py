@@ -245,9 +245,10 @@ def rail(sheet, kind, x0, x1, y, taps, net):
 def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
     """PMOS devices in a row over NMOS devices, as in a standard cell but with routing channels: the
     gate tracks (middle, top to bottom) between the rows, and the drain tracks (outer) above the PMOS
-    row and below the NMOS row. Each group is a PMOS and an NMOS row of the same gate count, given as
-    (width, length, diffusion nets, gate nets), drawn on shared gate columns. columns gives each net's
-    Metal3 column, and ports the nets whose column runs down to the lower edge, where it is labelled."""
+    row and below the NMOS row. Each group is a PMOS and an NMOS row, either of which may be None,
+    given as (width, length, diffusion nets, gate nets). Rows of the same gate count and length share
+    gate columns. columns gives each net's Metal3 column, and ports the edge ("top" or "bottom") to
+    which a port's column runs, where it is labelled."""
     sheet = Sheet(name)
     pins = {}
     step = PITCH
@@ -256,22 +257,26 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
     nmos_top = max(low_tracks.values(), default=0.3) + 0.75
     gate_tracks = {net: nmos_top + 0.85 + step * (len(middle) - 1 - index) for index, net in enumerate(middle)}
     pmos_bottom = max(gate_tracks.values()) + 0.85
-    tallest = max(max(p[0], 0.3) for p, _ in groups)
+    tallest = max(max(pmos[0], 0.3) for pmos, _ in groups if pmos)
     high_tracks = {net: pmos_bottom + tallest + 0.75 + step * index for index, net in enumerate(outer)}
     top_rail = max(high_tracks.values()) + 0.6
 
     # devices, group by group
     x = 0.6
     for pmos, nmos in groups:
-        narrow = min(pmos[0], nmos[0]) < 0.3
-        spans = (0.37, 0.44) if narrow else (0, 0)
-        aligned = len(pmos[3]) == len(nmos[3]) and pmos[1] == nmos[1]
+        halves = [half for half in (pmos, nmos) if half]
+        narrow = min(half[0] for half in halves) < 0.3
+        aligned = len(halves) == 2 and len(pmos[3]) == len(nmos[3]) and pmos[1] == nmos[1]
+        spans = (0.37, 0.44) if narrow and aligned else (0, 0)
         rows = []
-        for kind, (width, length, nets, gates) in (("p", pmos), ("n", nmos)):
+        for kind, half in (("p", pmos), ("n", nmos)):
+            if not half:
+                continue
+            width, length, nets, gates = half
             y = pmos_bottom + (max(width, 0.3) - width) / 2 if kind == "p" else \
                 nmos_top - max(width, 0.3) + (max(width, 0.3) - width) / 2
             row = mos_row(sheet, x, y, kind, width, length, len(gates), "below" if kind == "p" else "above",
-                          spans if aligned else (0, 0), implant=False)
+                          spans, implant=False)
             for sd, net in zip(row.sd, nets):
                 pins.setdefault(net, []).append((kind, "sd", sd, row.top - 0.02 if kind == "p" else row.bottom + 0.02))
             for gate, net in zip(row.gates, gates):
@@ -279,6 +284,7 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
             rows.append(row)
         x = max(row.right for row in rows) + gap
     width = x
+    sheet.top = top_rail
 
     # well, implant and rails
     sheet.box(PSD, 0.3, pmos_bottom - 0.3, width - 0.3, pmos_bottom + tallest + 0.3)
@@ -299,10 +305,10 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
             else:
                 track = high_tracks[net] if kind == "p" else low_tracks[net]
             taps.append((x, y, track))
-        reach = [bottom_rail - 0.3] if net in ports else []
-        route(sheet, taps, columns.get(net), reach)
-        if net in ports:
-            sheet.label(3, net, columns[net], bottom_rail - 0.3)
+        edge = {"top": top_rail + 0.3, "bottom": bottom_rail - 0.3}.get(ports.get(net))
+        route(sheet, taps, columns.get(net), [edge] if edge is not None else [])
+        if edge is not None:
+            sheet.label(3, net, columns[net], edge)
     return sheet
 
 
@@ -329,7 +335,8 @@ MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1
 
 
 def rx_mux():
-    return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS, ["q1", "q2", "sel", "dout"])
+    return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS,
+                       {net: "bottom" for net in ("q1", "q2", "sel", "dout")})
 
 
 # Sampler
@@ -524,6 +531,38 @@ def trim_caps(kit):
     return sheet
 
 
+# Sense amplifier
+
+STRONGARM_INPUT = (1.7, 0.13)
+STRONGARM_GROUPS = [
+    ((0.45, 0.13, ["vdd", "qb", "vdd"], ["setd", "q"]), (0.3, 0.13, ["qb", "nqb", "vss"], ["setd", "q"])),
+    ((0.45, 0.13, ["vdd", "setd"], ["outd"]), (0.3, 0.13, ["vss", "setd"], ["outd"])),
+    ((2.0, 0.13, ["xp", "outd"], ["outr"]), (1.0, 0.35, ["vss", "outd"], ["outr"])),
+    (None, (0.3, 0.13, ["vss", "outd"], ["evb"])),
+    ((2.0, 0.13, ["vdd", "evb"], ["ev"]), (1.0, 0.13, ["vss", "evb"], ["ev"])),
+    ((2.0, 0.13, ["vdd", "tail"], ["evb"]), (2.0, 0.13, ["vss", "tail"], ["evb"])),
+    ((*STRONGARM_INPUT, ["xn"] * 4, ["xn", "hd", "hd"]), (2.0, 0.13, ["vss", "xn"], ["evb"])),
+    ((*STRONGARM_INPUT, ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
+      ["tail", "hd", "hd", "h1", "h0", "h0", "h1", "hd", "hd", "tail"]), None),
+    ((*STRONGARM_INPUT, ["xp"] * 5, ["h1", "h0", "h0", "h1"]), (2.0, 0.13, ["vss", "xp"], ["evb"])),
+    ((*STRONGARM_INPUT, ["xn"] * 4, ["hd", "hd", "xn"]), None),
+    (None, (0.3, 0.13, ["vss", "outr"], ["evb"])),
+    ((2.0, 0.13, ["xn", "outr"], ["outd"]), (1.0, 0.35, ["vss", "outr"], ["outd"])),
+    ((0.45, 0.13, ["vdd", "setr"], ["outr"]), (0.3, 0.13, ["vss", "setr"], ["outr"])),
+    ((0.45, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
+]
+STRONGARM_MIDDLE = ["tail", "xn", "hd", "h1", "h0", "xp", "ev", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
+STRONGARM_OUTER = ["tail", "xp", "xn", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
+STRONGARM_COLUMNS = {"qb": 0.45, "setd": 2.2, "outd": 3.7, "xp": 5.0, "evb": 6.6, "ev": 7.1, "tail": 9.5,
+                     "xn": 11.8, "hd": 12.3, "h1": 14.0, "h0": 17.8, "outr": 24.7, "setr": 26.5, "q": 28.0}
+STRONGARM_PORTS = {"hd": "top", "h1": "top", "h0": "top", "ev": "bottom", "xp": "bottom", "xn": "bottom", "q": "bottom"}
+
+
+def strongarm():
+    return logic_block("strongarm", STRONGARM_GROUPS, STRONGARM_MIDDLE, STRONGARM_OUTER, STRONGARM_COLUMNS,
+                       STRONGARM_PORTS)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
@@ -534,7 +573,7 @@ def main(argv=None):
     kit = kit_cells()
     for cell in kit.values():
         library.add(cell)
-    for block in (rx_mux(), sampler(), trim_caps(kit)):
+    for block in (rx_mux(), sampler(), trim_caps(kit), strongarm()):
         print(f"rx_core.py: drew {block.cell.name}", flush=True)
         library.add(block.cell)
 
