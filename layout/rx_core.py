@@ -33,6 +33,7 @@ class Sheet:
 
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.pins = {}
 
     def box(self, layer, x0, y0, x1, y1):
         x0, x1 = sorted((snap(x0), snap(x1)))
@@ -89,6 +90,7 @@ class Sheet:
     def label(self, level, text, x, y):
         layer = METAL[level]
         self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=LABEL))
+        self.pins[text] = (snap(x), snap(y))
 
     def place(self, other, x, y, mirror=False, rotation=0):
         self.cell.add(gdstk.Reference(other.cell if isinstance(other, Sheet) else other, (snap(x), snap(y)),
@@ -563,6 +565,139 @@ def strongarm():
                        STRONGARM_PORTS)
 
 
+# Receiver core
+
+CORE = {"left": 3.0, "trim_shift": 2.0, "centre": 35.0, "track": 0.5, "straps": {"vss": 1.0, "vdd": 2.0}}
+SAMPLER_TRACKS = ["h0", "h1", "hd", "shr", "trk", "trk_tap", "trk_line", "r0", "r1", "tap", "rx"]
+SAMPLER_OUTER = {"trk_line", "trk_tap", "trk", "shr"}
+SHARED = {"rx", "r1", "r0", "tap"}
+
+
+def bounds(sheet):
+    (x0, y0), (x1, y1) = sheet.cell.bounding_box()
+    return x0, y0, x1, y1
+
+
+def rx_core(sampler, strongarm, trim, mux):
+    top = Sheet("rx_core")
+    step, centre, left = CORE["track"], CORE["centre"], CORE["left"]
+    outer = {1: 0.3, 2: 2 * centre - 0.3}
+
+    def at(half, x):
+        return x if half == 1 else 2 * centre - x
+
+    def tracks(base, names):
+        return {name: base + step * index for index, name in enumerate(names)}
+
+    def drop(half, block, origin, net, track):
+        """Take a block's port column to a Metal4 track."""
+        x, y = block.pins[net]
+        x, y = at(half, origin[0] + x), origin[1] + y
+        top.vwire(3, x, y, track, end=0.145)
+        top.via(3, x, track, horizontal=(False, True))
+        return x
+
+    def place(half, block, x, y):
+        top.place(block, at(half, x), y, mirror=half == 2, rotation=math.pi if half == 2 else 0)
+
+    # heights from the bottom up
+    buses = {"vss": 0.0, "vdd": 1.0}
+    mux_tracks = tracks(2.0, ["dout", "sel", "q2", "q1"])
+    mux_y = mux_tracks["q1"] + 1.2
+    mux_top = mux_y + bounds(mux)[3]
+    bit_tracks = tracks(mux_top + 1.0, ["b3", "b2", "b1", "b0", "s"])
+    trim_y = bit_tracks["s"] + 1.0
+    trim_top = trim_y + bounds(trim)[3]
+    middle_tracks = tracks(trim_top + 0.8, ["xp", "xn", "q", "ev"])
+    strongarm_y = middle_tracks["ev"] + 1.2
+    strongarm_top = strongarm_y + bounds(strongarm)[3]
+    sampler_tracks = tracks(strongarm_top + 0.8, SAMPLER_TRACKS)
+    sampler_y = sampler_tracks["rx"] + 1.2
+    origins = {"sampler": (left, sampler_y), "strongarm": (left, strongarm_y),
+               "trim": (left + CORE["trim_shift"], trim_y)}
+    blocks = {"sampler": sampler, "strongarm": strongarm, "trim": trim}
+    mux_x = centre - (bounds(mux)[2] - bounds(mux)[0]) / 2
+    top.place(mux, mux_x, mux_y)
+
+    shared = {net: [] for net in SHARED}
+    for half in (1, 2):
+        for name, block in blocks.items():
+            place(half, block, *origins[name])
+
+        # samplers to sense amplifiers, and the sampler ports
+        for net in SAMPLER_TRACKS:
+            x = drop(half, sampler, origins["sampler"], net, sampler_tracks[net])
+            if net in SHARED:
+                shared[net].append(x)
+            elif net in SAMPLER_OUTER:
+                top.hwire(4, sampler_tracks[net], x, outer[half], end=0.145)
+                name = net.replace("trk", f"trk{half}") if net.startswith("trk") else f"{net}{half}"
+                top.label(4, name, outer[half], sampler_tracks[net])
+            else:
+                other = drop(half, strongarm, origins["strongarm"], net, sampler_tracks[net])
+                top.hwire(4, sampler_tracks[net], x, other, end=0.145)
+
+        # sense amplifiers to trim arrays, evaluation phase and decision
+        for net in ("xp", "xn"):
+            a = drop(half, strongarm, origins["strongarm"], net, middle_tracks[net])
+            b = drop(half, trim, origins["trim"], net, middle_tracks[net])
+            top.hwire(4, middle_tracks[net], a, b, end=0.145)
+        x = drop(half, strongarm, origins["strongarm"], "ev", middle_tracks["ev"])
+        top.hwire(4, middle_tracks["ev"], x, outer[half], end=0.145)
+        top.label(4, f"ev{half}", outer[half], middle_tracks["ev"])
+        x = drop(half, strongarm, origins["strongarm"], "q", middle_tracks["q"])
+        down = at(half, centre - 0.75)
+        top.hwire(4, middle_tracks["q"], x, down, end=0.145)
+        top.via(4, down, middle_tracks["q"], horizontal=(True, False))
+        top.via(4, down, mux_tracks[f"q{half}"], horizontal=(True, False))
+        top.vwire(5, down, mux_tracks[f"q{half}"], middle_tracks["q"], 0.3, end=0.145)
+        other = drop(1, mux, (mux_x, mux_y), f"q{half}", mux_tracks[f"q{half}"])
+        top.hwire(4, mux_tracks[f"q{half}"], down, other, end=0.145)
+        top.label(4, f"q{half}", down, mux_tracks[f"q{half}"])
+
+        # trim codes
+        for net in ("s", "b0", "b1", "b2", "b3"):
+            x = drop(half, trim, origins["trim"], net, bit_tracks[net])
+            top.hwire(4, bit_tracks[net], x, outer[half], end=0.145)
+            name = f"s{half}" if net == "s" else f"b{half}_{net[1]}"
+            top.label(4, name, outer[half], bit_tracks[net])
+
+        # supply straps on Metal5, fed by every rail of the half
+        for net, strap in CORE["straps"].items():
+            strap = at(half, strap)
+            rails = [(origins[name], block.pins[net]) for name, block in blocks.items() if net in block.pins]
+            highest = buses[net]
+            for (ox, oy), (_, ry) in rails:
+                y = oy + ry
+                top.hwire(1, y, strap, at(half, ox + 0.5), 0.4)
+                top.stack(strap, y, 1, 5)
+                highest = max(highest, y)
+            top.vwire(5, strap, buses[net], highest, 0.6)
+            top.via(4, strap, buses[net], horizontal=(True, False))
+
+    # shared inputs across both samplers
+    for net, xs in shared.items():
+        top.hwire(4, sampler_tracks[net], min(xs), max(xs), end=0.145)
+        top.label(4, net, centre, sampler_tracks[net])
+
+    # mux ports and supplies
+    for net, half in (("sel", 1), ("dout", 2)):
+        x = drop(1, mux, (mux_x, mux_y), net, mux_tracks[net])
+        top.hwire(4, mux_tracks[net], x, outer[half], end=0.145)
+        top.label(4, net, outer[half], mux_tracks[net])
+    for net, offset in (("vss", 1.0), ("vdd", 2.0)):
+        strap = mux_x - offset
+        y = mux_y + mux.pins[net][1]
+        top.hwire(1, y, strap, mux_x + 0.5, 0.4)
+        top.stack(strap, y, 1, 5)
+        top.vwire(5, strap, buses[net], y, 0.6)
+        top.via(4, strap, buses[net], horizontal=(True, False))
+    for net, y in buses.items():
+        top.hwire(4, y, CORE["straps"][net] - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
+        top.label(4, net, centre, y)
+    return top
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
@@ -573,7 +708,8 @@ def main(argv=None):
     kit = kit_cells()
     for cell in kit.values():
         library.add(cell)
-    for block in (rx_mux(), sampler(), trim_caps(kit), strongarm()):
+    blocks = [sampler(), strongarm(), trim_caps(kit), rx_mux()]
+    for block in blocks + [rx_core(*blocks)]:
         print(f"rx_core.py: drew {block.cell.name}", flush=True)
         library.add(block.cell)
 
