@@ -244,6 +244,17 @@ def rail(sheet, kind, x0, x1, y, taps, net):
     sheet.label(1, net, (x0 + x1) / 2, y)
 
 
+def tie_dummy(sheet, row, index, kind):
+    """Join a dummy gate to the diffusions on both its sides, which carry its own net."""
+    gate, left, right = row.gates[index], row.sd[index], row.sd[index + 1]
+    if kind == "p":
+        sheet.box(METAL[1], gate - M1_WIDTH / 2, row.gate_y - 0.30, gate + M1_WIDTH / 2, row.bottom + 0.15)
+        sheet.box(METAL[1], left - M1_WIDTH / 2, row.bottom - 0.05, right + M1_WIDTH / 2, row.bottom + 0.15)
+    else:
+        sheet.box(METAL[1], gate - M1_WIDTH / 2, row.top - 0.15, gate + M1_WIDTH / 2, row.gate_y + 0.30)
+        sheet.box(METAL[1], left - M1_WIDTH / 2, row.top - 0.15, right + M1_WIDTH / 2, row.top + 0.05)
+
+
 def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
     """PMOS devices in a row over NMOS devices, as in a standard cell but with routing channels: the
     gate tracks (middle, top to bottom) between the rows, and the drain tracks (outer) above the PMOS
@@ -281,8 +292,11 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
                           spans, implant=False)
             for sd, net in zip(row.sd, nets):
                 pins.setdefault(net, []).append((kind, "sd", sd, row.top - 0.02 if kind == "p" else row.bottom + 0.02))
-            for gate, net in zip(row.gates, gates):
-                pins.setdefault(net, []).append((kind, "gate", gate, row.gate_y))
+            for index, (gate, net) in enumerate(zip(row.gates, gates)):
+                if net == nets[index] == nets[index + 1]:
+                    tie_dummy(sheet, row, index, kind)
+                else:
+                    pins.setdefault(net, []).append((kind, "gate", gate, row.gate_y))
             rows.append(row)
         x = max(row.right for row in rows) + gap
     width = x
@@ -353,7 +367,7 @@ SAMPLER_DEVICES = [
 ]
 SAMPLER_CAPS = ["hd", "h1", "h0", "hd"]
 SAMPLER_GATES = ["trk_line", "trk_tap", "trk", "shr"]
-SAMPLER_DRAINS = ["r1", "h1", "hd", "rx", "tap", "h0", "r0"]
+SAMPLER_DRAINS = ["rx", "tap", "r1", "h1", "hd", "h0", "r0"]
 SAMPLER_COLUMNS = {"rx": 1.3, "tap": 2.0, "r1": 5.0, "trk_line": 6.0, "trk_tap": 7.0, "trk": 8.0,
                    "shr": 12.0, "r0": 19.0}
 
@@ -553,10 +567,12 @@ STRONGARM_GROUPS = [
     ((0.45, 0.13, ["vdd", "setr"], ["outr"]), (0.3, 0.13, ["vss", "setr"], ["outr"])),
     ((0.45, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
 ]
-STRONGARM_MIDDLE = ["tail", "xn", "hd", "h1", "h0", "xp", "ev", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
+# Keep the hold nodes on neighbouring tracks, hd between h1 and h0, with a spare track below them. A switching
+# net beside hd alone (xn was there once) couples into the held differential during evaluation.
+STRONGARM_MIDDLE = ["h1", "hd", "h0", None, "ev", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
 STRONGARM_OUTER = ["tail", "xp", "xn", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
 STRONGARM_COLUMNS = {"qb": 0.45, "setd": 2.2, "outd": 3.7, "xp": 5.0, "evb": 6.6, "ev": 7.1, "tail": 9.5,
-                     "xn": 11.8, "hd": 12.3, "h1": 14.0, "h0": 17.8, "outr": 24.7, "setr": 26.5, "q": 28.0}
+                     "xn": 10.9, "hd": 12.3, "h1": 14.0, "h0": 17.8, "outr": 24.7, "setr": 26.5, "q": 28.0}
 STRONGARM_PORTS = {"hd": "top", "h1": "top", "h0": "top", "ev": "bottom", "xp": "bottom", "xn": "bottom", "q": "bottom"}
 
 
@@ -568,7 +584,8 @@ def strongarm():
 # Receiver core
 
 CORE = {"left": 3.0, "trim_shift": 2.0, "centre": 35.0, "track": 0.5, "straps": {"vss": 1.0, "vdd": 2.0}}
-SAMPLER_TRACKS = ["h0", "h1", "hd", "shr", "trk", "trk_tap", "trk_line", "r0", "r1", "tap", "rx"]
+# hd runs between h1 and h0 here too, a spare track away from shr.
+SAMPLER_TRACKS = ["h1", "hd", "h0", None, "shr", "trk", "trk_tap", "trk_line", "r0", "r1", "tap", "rx"]
 SAMPLER_OUTER = {"trk_line", "trk_tap", "trk", "shr"}
 SHARED = {"rx", "r1", "r0", "tap"}
 
@@ -625,7 +642,7 @@ def rx_core(sampler, strongarm, trim, mux):
             place(half, block, *origins[name])
 
         # samplers to sense amplifiers, and the sampler ports
-        for net in SAMPLER_TRACKS:
+        for net in filter(None, SAMPLER_TRACKS):
             x = drop(half, sampler, origins["sampler"], net, sampler_tracks[net])
             if net in SHARED:
                 shared[net].append(x)
