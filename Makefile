@@ -1,19 +1,29 @@
 # Low-swing link channel
 
 PYTHON ?= python3
+LAYOUT := build/layout/rx_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables stimulus sim test check signoff clean
+.PHONY: all build tables stimulus layout rules snapshot sim test check signoff clean
 
 all: build
 
-build: tables stimulus
+build: tables stimulus layout
 
 tables:
 	$(PYTHON) tools/sweep_devices.py
 
 stimulus:
 	$(PYTHON) tools/make_stimulus.py
+
+layout:
+	$(PYTHON) layout/rx_core.py $(LAYOUT)
+
+rules: layout
+	$(PYTHON) tools/layout_rules.py $(LAYOUT) --cell rx_core
+
+snapshot: layout
+	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/rx_core.png -r layout/snapshot.py
 
 sim: stimulus
 	signoff sim signoff/link.toml channel --corner typ
@@ -29,7 +39,7 @@ signoff: build
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending
 
-check: build test signoff
+check: build test rules signoff
 
 clean:
 	rm -rf build
