@@ -359,11 +359,11 @@ def rx_mux():
 
 SAMPLER = {"switch": (1.25, 0.75), "share": (0.6, 0.13), "hold": 5.24, "cap_pitch": 6.8}
 SAMPLER_DEVICES = [
-    ("switch", 0.6, ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
-    ("switch", 6.0, ["r1", "h1"], ["trk"]),
-    ("share", 8.0, ["h1", "h0"], ["shr"]),
-    ("switch", 9.4, ["h0", "r0"], ["trk"]),
-    ("share", 11.4, ["hd", "hd"], ["shr"]),
+    ("switch", ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
+    ("switch", ["r1", "h1"], ["trk"]),
+    ("share", ["h1", "h0"], ["shr"]),
+    ("switch", ["h0", "r0"], ["trk"]),
+    ("share", ["hd", "hd"], ["shr"]),
 ]
 SAMPLER_CAPS = ["hd", "h1", "h0", "hd"]
 SAMPLER_GATES = ["trk_line", "trk_tap", "trk", "shr"]
@@ -385,15 +385,15 @@ def sampler():
 
     # switches
     pins = {}
-    right = 0.0
-    for kind, x, nets, gates in SAMPLER_DEVICES:
+    x = 0.6
+    for kind, nets, gates in SAMPLER_DEVICES:
         width, length = SAMPLER[kind]
         row = mos_row(sheet, x, row_y, "n", width, length, len(gates))
         for sd, net in zip(row.sd, nets):
             pins.setdefault(net, []).append((sd, row.top - 0.02, drain_tracks[net]))
         for gate, net in zip(row.gates, gates):
             pins.setdefault(net, []).append((gate, row.gate_y, gate_tracks[net]))
-        right = max(right, row.right)
+        x = row.right + 0.6
 
     # hold capacitors on one Metal5 plate, hd as two units beside h1 and h0
     landings = {}
