@@ -101,14 +101,13 @@ class Sheet:
 
 @dataclass
 class Row:
-    """A row of transistors that share diffusion. sd and gates hold x centres; gate_y is the centre of
-    the gate contacts, below the row."""
+    """A row of transistors that share diffusion. sd and gates hold x centres, and gate_y is the height
+    of the gate contacts beside the row."""
 
     sd: list = field(default_factory=list)
     gates: list = field(default_factory=list)
     bottom: float = 0.0
     top: float = 0.0
-    left: float = 0.0
     right: float = 0.0
     gate_y: float = 0.0
 
@@ -120,7 +119,7 @@ def mos_row(sheet, x, y, kind, width, length, gates, gate_side="below", spans=(0
     diffusions, so that rows of different widths can share gate columns."""
     narrow = width < 0.3
     pad = 0.3 if narrow else width
-    row = Row(bottom=y + (width - pad) / 2, left=x)
+    row = Row(bottom=y + (width - pad) / 2)
     row.top = row.bottom + pad
     outer, middle = max(spans[0], 0.37 if narrow else 0.34), max(spans[1], 0.44 if narrow else 0.38)
 
@@ -300,7 +299,6 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
             rows.append(row)
         x = max(row.right for row in rows) + gap
     width = x
-    sheet.top = top_rail
 
     # well, implant and rails
     sheet.box(PSD, 0.3, pmos_bottom - 0.3, width - 0.3, pmos_bottom + tallest + 0.3)
@@ -366,7 +364,8 @@ SAMPLER_DEVICES = [
     ("share", ["hd", "hd"], ["shr"]),
 ]
 SAMPLER_CAPS = ["hd", "h1", "h0", "hd"]
-SAMPLER_GATES = ["trk_line", "trk_tap", "trk", "shr"]
+# shr keeps a spare track from the other phases, which fall just before it rises.
+SAMPLER_GATES = ["trk_line", "trk_tap", "trk", None, "shr"]
 SAMPLER_DRAINS = ["rx", "tap", "r1", "h1", "hd", "h0", "r0"]
 SAMPLER_COLUMNS = {"rx": 1.3, "tap": 2.0, "r1": 5.0, "trk_line": 6.0, "trk_tap": 7.0, "trk": 8.0,
                    "shr": 12.0, "r0": 19.0}
@@ -598,7 +597,6 @@ def bounds(sheet):
 def rx_core(sampler, strongarm, trim, mux):
     top = Sheet("rx_core")
     step, centre, left = CORE["track"], CORE["centre"], CORE["left"]
-    outer = {1: 0.3, 2: 2 * centre - 0.3}
 
     def at(half, x):
         return x if half == 1 else 2 * centre - x
@@ -613,6 +611,12 @@ def rx_core(sampler, strongarm, trim, mux):
         top.vwire(3, x, y, track, end=0.145)
         top.via(3, x, track, horizontal=(False, True))
         return x
+
+    def port(x, y, name):
+        """A labelled Metal4 stub on a port's column. The stub is kept short, since every fF on a phase
+        narrows clkgen's pulses."""
+        top.hwire(4, y, x - 0.4, x + 0.4)
+        top.label(4, name, x, y)
 
     def place(half, block, x, y):
         top.place(block, at(half, x), y, mirror=half == 2, rotation=math.pi if half == 2 else 0)
@@ -647,9 +651,8 @@ def rx_core(sampler, strongarm, trim, mux):
             if net in SHARED:
                 shared[net].append(x)
             elif net in SAMPLER_OUTER:
-                top.hwire(4, sampler_tracks[net], x, outer[half], end=0.145)
                 name = net.replace("trk", f"trk{half}") if net.startswith("trk") else f"{net}{half}"
-                top.label(4, name, outer[half], sampler_tracks[net])
+                port(x, sampler_tracks[net], name)
             else:
                 other = drop(half, strongarm, origins["strongarm"], net, sampler_tracks[net])
                 top.hwire(4, sampler_tracks[net], x, other, end=0.145)
@@ -660,8 +663,7 @@ def rx_core(sampler, strongarm, trim, mux):
             b = drop(half, trim, origins["trim"], net, middle_tracks[net])
             top.hwire(4, middle_tracks[net], a, b, end=0.145)
         x = drop(half, strongarm, origins["strongarm"], "ev", middle_tracks["ev"])
-        top.hwire(4, middle_tracks["ev"], x, outer[half], end=0.145)
-        top.label(4, f"ev{half}", outer[half], middle_tracks["ev"])
+        port(x, middle_tracks["ev"], f"ev{half}")
         x = drop(half, strongarm, origins["strongarm"], "q", middle_tracks["q"])
         down = at(half, centre - 0.75)
         top.hwire(4, middle_tracks["q"], x, down, end=0.145)
@@ -675,9 +677,7 @@ def rx_core(sampler, strongarm, trim, mux):
         # trim codes
         for net in ("s", "b0", "b1", "b2", "b3"):
             x = drop(half, trim, origins["trim"], net, bit_tracks[net])
-            top.hwire(4, bit_tracks[net], x, outer[half], end=0.145)
-            name = f"s{half}" if net == "s" else f"b{half}_{net[1]}"
-            top.label(4, name, outer[half], bit_tracks[net])
+            port(x, bit_tracks[net], f"s{half}" if net == "s" else f"b{half}_{net[1]}")
 
         # supply straps on Metal5, fed by every rail of the half
         for net, strap in CORE["straps"].items():
@@ -698,10 +698,9 @@ def rx_core(sampler, strongarm, trim, mux):
         top.label(4, net, centre, sampler_tracks[net])
 
     # mux ports and supplies
-    for net, half in (("sel", 1), ("dout", 2)):
+    for net in ("sel", "dout"):
         x = drop(1, mux, (mux_x, mux_y), net, mux_tracks[net])
-        top.hwire(4, mux_tracks[net], x, outer[half], end=0.145)
-        top.label(4, net, outer[half], mux_tracks[net])
+        port(x, mux_tracks[net], net)
     for net, offset in (("vss", 1.0), ("vdd", 2.0)):
         strap = mux_x - offset
         y = mux_y + mux.pins[net][1]

@@ -23,6 +23,19 @@ Note that hd runs between h1 and h0 on every set of tracks, with a spare track t
 switching net beside hd alone moves the held differential during evaluation (see the note "rx_core layout:
 hold node beside a switching track").
 
+## Results
+
+| Check | Result |
+|---|---|
+| Kit DRC deck (KLayout, one thread) | no violation |
+| LVS (signoff, Magic and netgen) | 260 devices and 30 ports match |
+| Rule script (LU.b, wide-metal spacing) | no violation |
+| Held differential drift in evaluation, typ / slow_cold / slow_hot / fast_hot | 3.49 / 2.88 / 2.55 / 4.65% of swing (limit 10) |
+
+The drift figures come from the extracted core in the `core` testbench, with clkgen as a schematic, in one
+`signoff run signoff/rx_core.toml`. The same testbench gives 5.90% at typ with the schematic core. Mismatch
+was not simulated in that run.
+
 ## Commands
 
 | Command | What it does |

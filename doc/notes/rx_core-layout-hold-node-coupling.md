@@ -17,7 +17,7 @@ next bit during evaluation.
 Every dummy gate is now tied to its own diffusions on Metal1 beside the row, so no gate track carries xn or
 tail. hd runs between h1 and h0 on every track set (sampler, StrongARM, channel), with a spare track between
 h0 and the next switching net, and the xn column sits 1.4 um from the hd column. The `core` testbench on the
-extracted core now gives:
+extracted core then gave:
 
 | Corner | drift_pct (extracted) |
 |---|---|
