@@ -582,6 +582,7 @@ def strongarm():
 
 # Receiver core
 
+MUX_SUPPLY_Y = -1.5
 CORE = {"left": 3.0, "trim_shift": 2.0, "centre": 35.0, "track": 0.5, "straps": {"vss": 1.0, "vdd": 2.0}}
 # hd runs between h1 and h0 here too, a spare track away from shr.
 SAMPLER_TRACKS = ["h1", "hd", "h0", None, "shr", "trk", "trk_tap", "trk_line", "r0", "r1", "tap", "rx"]
@@ -706,8 +707,13 @@ def rx_core(sampler, strongarm, trim, mux):
         y = mux_y + mux.pins[net][1]
         top.hwire(1, y, strap, mux_x + 0.5, 0.4)
         top.stack(strap, y, 1, 5)
-        top.vwire(5, strap, buses[net], y, 0.6)
-        top.via(4, strap, buses[net], horizontal=(True, False))
+        if net == "vss":
+            top.vwire(5, strap, buses[net], y, 0.6)
+            top.via(4, strap, buses[net], horizontal=(True, False))
+        else:
+            # The mux has a supply of its own: its strap passes over both buses to a port below them.
+            top.vwire(5, strap, MUX_SUPPLY_Y, y, 0.6)
+            top.label(5, "vdd_mux", strap, MUX_SUPPLY_Y)
     for net, y in buses.items():
         top.hwire(4, y, CORE["straps"][net] - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
         top.label(4, net, centre, y)
