@@ -53,10 +53,10 @@ op
 let static = (v(r1) + v(r0))/2
 alterparam tapinit = $&static
 reset
-tran 20p 30n
-meas tran r1avg avg v(r1) from=10n to=30n
-meas tran r0avg avg v(r0) from=10n to=30n
-meas tran tapavg avg v(xlane.xrx.tap) from=10n to=30n
+tran 20p 60n
+meas tran r1avg avg v(r1) from=40n to=60n
+meas tran r0avg avg v(r0) from=40n to=60n
+meas tran tapavg avg v(xlane.xrx.tap) from=40n to=60n
 let midpoint = (r1avg + r0avg)/2
 let start = midpoint + (midpoint - tapavg)
 let midpoint_mv = midpoint*1000
@@ -66,13 +66,8 @@ echo "first_run_offset_mv = $&first_offset_mv"
 alterparam tapinit = $&start
 reset
 
-* decide from the settled tap
-tran 20p 30n
-meas tran r1final avg v(r1) from=10n to=30n
-meas tran r0final avg v(r0) from=10n to=30n
-meas tran tapfinal avg v(xlane.xrx.tap) from=10n to=30n
-let tap_offset_mv = (tapfinal - (r1final + r0final)/2)*1000
-echo "tap_offset_mv = $&tap_offset_mv"
+* decide from the settled tap once the references have settled again
+tran 20p 60n
 wrdata tap.txt v(r1) v(r0) v(xlane.xrx.tap)
 + v(xlane.xrx.xcore.hd1) v(xlane.xrx.xcore.h11) v(xlane.xrx.xcore.h01) v(xlane.xrx.shr1) v(xlane.xrx.ev1)
 + v(xlane.xrx.xcore.hd2) v(xlane.xrx.xcore.h12) v(xlane.xrx.xcore.h02) v(xlane.xrx.shr2) v(xlane.xrx.ev2)
