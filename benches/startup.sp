@@ -1,93 +1,130 @@
-* Reference pair start-up and sampler load
+* Reference pair start-up under the bus load
+.include $ROOT/circuits/refpair.sp
 
-* supply ramp over 100 ns
+* supply ramp over 100 ns, shared by the pair and the bus clocks
 Vdd vdd 0 pwl(0 0 100n {vdd})
 
+* 400 MHz clock source with 50 ps edges
+Vclock clock_src 0 pulse(0 {vdd} 0.6n 50p 50p 1.2n 2.5n)
+
 * reference pair under test
-.include $ROOT/circuits/refpair.sp
 Xref r1 r0 vdd 0 refpair
 
-* static copy with its samplers tracking, for the settled levels
-Vsteady vsteady 0 {vdd}
-Xsteady r1steady r0steady vsteady 0 refpair
-XS0one r1steady vsteady h0one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XS0zero r0steady vsteady h0zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XC0one h0one 0 cap_cmim w=25.3u l=25.3u
-XC0zero h0zero 0 cap_cmim w=25.3u l=25.3u
+* Bank 1 of every receiver tracks while the clock is high and bank 2 while it is low. A bank opens
+* one gate after its clock edge and reconnects a delay gate later, and the share pulse starts when
+* the bank has opened, as in the receivers' own clock generators.
+* bus phases
+Xclock clock clock_src vdd 0 sg13g2_buf_4
+Xlate late clock vdd 0 sg13g2_dlygate4sd1_1
+Xphase1 phase1 clock late vdd 0 sg13g2_and2_2
+Xphase2 phase2 clock late vdd 0 sg13g2_nor2_2
+Xtrack1a trk1 phase1 vdd 0 sg13g2_buf_16
+Xtrack1b trk1 phase1 vdd 0 sg13g2_buf_16
+Xtrack1c trk1 phase1 vdd 0 sg13g2_buf_16
+Xtrack1d trk1 phase1 vdd 0 sg13g2_buf_16
+Xtrack2a trk2 phase2 vdd 0 sg13g2_buf_16
+Xtrack2b trk2 phase2 vdd 0 sg13g2_buf_16
+Xtrack2c trk2 phase2 vdd 0 sg13g2_buf_16
+Xtrack2d trk2 phase2 vdd 0 sg13g2_buf_16
+Xopen1 open1 trk1 vdd 0 sg13g2_dlygate4sd2_1
+Xclosed1 closed1 open1 vdd 0 sg13g2_inv_1
+Xpulse1 pulse1 trk1 closed1 vdd 0 sg13g2_nor2_2
+Xshare1 shr1 pulse1 vdd 0 sg13g2_buf_16
+Xopen2 open2 trk2 vdd 0 sg13g2_dlygate4sd2_1
+Xclosed2 closed2 open2 vdd 0 sg13g2_inv_1
+Xpulse2 pulse2 trk2 closed2 vdd 0 sg13g2_nor2_2
+Xshare2 shr2 pulse2 vdd 0 sg13g2_buf_16
 
-* sampler stand-in for 64 receivers, one bank for each sense amplifier phase
-XS1one r1 trk1 h1one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XS1zero r0 trk1 h1zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XS1share h1one shr1 h1zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XC1one h1one 0 cap_cmim w=25.3u l=25.3u
-XC1zero h1zero 0 cap_cmim w=25.3u l=25.3u
-XS2one r1 trk2 h2one 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XS2zero r0 trk2 h2zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XS2share h2one shr2 h2zero 0 sg13_lv_nmos w=32u l=0.13u as=10.88p ad=10.88p ps=64.68u pd=64.68u
-XC2one h2one 0 cap_cmim w=25.3u l=25.3u
-XC2zero h2zero 0 cap_cmim w=25.3u l=25.3u
+* reference samplers of 64 receivers: 63 in the scaled bus load and the lane's own
+Xbus1 r1 r0 trk1 shr1 0 refload
+Xbus2 r1 r0 trk2 shr2 0 refload
+Xowntrk1 owntrk1 trk1 vdd 0 sg13g2_buf_2
+Xownshr1 ownshr1 shr1 vdd 0 sg13g2_buf_2
+Xowntrk2 owntrk2 trk2 vdd 0 sg13g2_buf_2
+Xownshr2 ownshr2 shr2 vdd 0 sg13g2_buf_2
+Xown1 r0 r1 r0 r0 0 0 owntrk1 ownshr1 hd1 h11 h01 0 sampler
+Xown2 r0 r1 r0 r0 0 0 owntrk2 ownshr2 hd2 h12 h02 0 sampler
 
-* sampler phases at 400 MHz, buffered from the ramped supply
-Vtrk1 trk1p 0 pulse(0 {vdd} 0.1n 50p 50p 1.1n 2.5n)
-Vshr1 shr1p 0 pulse(0 {vdd} 1.35n 50p 50p 0.25n 2.5n)
-Vtrk2 trk2p 0 pulse(0 {vdd} 1.35n 50p 50p 1.1n 2.5n)
-Vshr2 shr2p 0 pulse(0 {vdd} 2.6n 50p 50p 0.25n 2.5n)
-Xdrive1 trk1 trk1p vdd 0 sg13g2_buf_8
-Xdrive2 shr1 shr1p vdd 0 sg13g2_buf_8
-Xdrive3 trk2 trk2p vdd 0 sg13g2_buf_8
-Xdrive4 shr2 shr2p vdd 0 sg13g2_buf_8
+* A weak shunt on every node gives the open hold nodes a dc path for the operating point.
+.option rshunt=1e12
 
 .control
 set num_threads=1
-save v(r1) v(r0) v(r1steady) v(r0steady)
-tran 5p 241n
+save v(r1) v(r0) v(vdd) v(trk1) v(trk2)
+tran 50p 212n
 
-* settled levels of the static copy
-meas tran one avg v(r1steady) from=230n to=240n
-meas tran zero avg v(r0steady) from=230n to=240n
+* Settled levels at full supply with the samplers tracking: an operating point once the ramp has
+* been simulated, with the supply set to its final value. The clock source is low at dc, so bank 2
+* of every receiver tracks and nothing is shared.
+meas tran supply find v(vdd) at=200n
+alter vdd dc = $&supply
+op
+setplot tran1
+let static_one = op1.r1
+let static_zero = op1.r0
 
-* final sampled r1, the mean over the last 20 sampling edges
+* The bank that opens at a rising clock edge is bank 2, at a falling edge bank 1. Each level is
+* read 20 ps before its bank starts to open.
+let mark = 0.9*supply
+
+* loaded levels at the last eight sampling edges
 let final = 0
-let edge = 215n
-while edge < 240n
-  meas tran sampled find v(r1) at=$&edge
-  let final = final + sampled/20
-  let edge = edge + 1.25n
+let final_zero = 0
+let error_one = 0
+let error_zero = 0
+let low = 10
+let high = -10
+let count = 161
+while count < 169
+  let edge = 0.625n + count*1.25n
+  if count - 2*floor(count/2) > 0.5
+    meas tran opening when v(trk1)=mark fall=1 td=$&edge
+  else
+    meas tran opening when v(trk2)=mark fall=1 td=$&edge
+  end
+  let when = opening - 20p
+  meas tran sampled find v(r1) at=$&when
+  meas tran sampled_zero find v(r0) at=$&when
+  let final = final + sampled/8
+  let final_zero = final_zero + sampled_zero/8
+  let error_one = max(error_one, abs(sampled - static_one))
+  let error_zero = max(error_zero, abs(sampled_zero - static_zero))
+  let low = min(low, sampled)
+  let high = max(high, sampled)
+  let count = count + 1
 end
 
-* r1 and r0 just before every sampling edge after the ramp
+* last sampling edge after the ramp at which r1 is still more than 5 % away
 let settle = 0
-let worst_one = 0
-let worst_zero = 0
-let edge = 101.25n
-while edge < 240n
-  meas tran sampled find v(r1) at=$&edge
-  meas tran sampled_zero find v(r0) at=$&edge
+let count = 80
+while count < 169
+  let edge = 0.625n + count*1.25n
+  if count - 2*floor(count/2) > 0.5
+    meas tran opening when v(trk1)=mark fall=1 td=$&edge
+  else
+    meas tran opening when v(trk2)=mark fall=1 td=$&edge
+  end
+  let when = opening - 20p
+  meas tran sampled find v(r1) at=$&when
   if abs(sampled - final) > 0.05*final
     let settle = edge - 100n
   end
-  if edge > 200n
-    if abs(sampled - one) > worst_one
-      let worst_one = abs(sampled - one)
-    end
-    if abs(sampled_zero - zero) > worst_zero
-      let worst_zero = abs(sampled_zero - zero)
-    end
-  end
-  let edge = edge + 1.25n
+  let count = count + 1
 end
 
 let settle_ns = settle*1e9
-let one_mv = one*1000
+let static_mv = static_one*1000
 let loaded_mv = final*1000
-let zero_mv = zero*1000
-let r1_error_mv = worst_one*1000
-let r0_error_mv = worst_zero*1000
+let loaded_zero_mv = final_zero*1000
+let r1_error_mv = error_one*1000
+let r0_error_mv = error_zero*1000
+let r1_ripple_mv = (high - low)*1000
 echo settle_ns = $&settle_ns
-echo one_mv = $&one_mv
+echo static_mv = $&static_mv
 echo loaded_mv = $&loaded_mv
-echo zero_mv = $&zero_mv
+echo loaded_zero_mv = $&loaded_zero_mv
 echo r1_error_mv = $&r1_error_mv
 echo r0_error_mv = $&r0_error_mv
+echo r1_ripple_mv = $&r1_ripple_mv
 .endc
 .end

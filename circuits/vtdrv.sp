@@ -8,7 +8,7 @@ XM2 dn in vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u 
 * The pull-up gate is a NAND of the data, the sensor and the armed flag. Once the edge has been cut,
 * armed falls and the stack stays open, so the NAND draws no current while the line holds a one.
 * edge nand
-XM3 pg in stack1 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; three in series, 0.33 ns to 90 % at slow_hot
+XM3 pg in stack1 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; three in series, pg falls in about 100 ps at typ
 XM4 stack1 fb stack2 vss sg13_lv_nmos w=6u l=0.13u as=2.04p ad=2.04p ps=12.68u pd=12.68u ; as above
 XM5 stack2 armed vss vss sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate held high before the edge, stack node already low
 XM6 pg in vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; minimum, only holds pg while in is low
@@ -17,20 +17,20 @@ XM8 pg armed vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd
 
 * output stage
 XM9 top pg vdd vdd sg13_lv_pmos w=16u l=0.13u as=5.44p ad=5.44p ps=32.68u pd=32.68u ; gmid_pmos L=0.13 |vgs|=1.08 131 uA/um
-XM10 out dn vss vss sg13_lv_nmos w=14u l=0.13u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; gmid_nmos L=0.13 vgs=1.2 376 uA/um, 0.46 ns fall at slow_hot
+XM10 out dn vss vss sg13_lv_nmos w=14u l=0.13u as=4.76p ad=4.76p ps=28.68u pd=28.68u ; gmid_nmos L=0.13 vgs=1.2 376 uA/um, 0.49 ns fall at slow_hot
 
 * The sensor watches the pull-up side of a silicide resistor, so it trips early by the IR drop of
 * the edge current. The resistor rises by 3100 ppm/K, so the cut comes earlier when hot, which
-* offsets the falling sensor threshold and holds the one level from 0.27 to 0.35 V.
-XRs top out vss rsil w=1e-6 l=56e-6
+* offsets the falling sensor threshold and holds the mean one level between 0.27 and 0.36 V.
+XRs top out vss rsil w=1e-6 l=52e-6
 
 * The 0.3 pF at the output shrinks the kick that a sampler bank gives the line when it reconnects,
 * so that every one of a frame lands within 10 % of the mean.
 XCout out vss cap_cmim w=14.14u l=14.14u
 
 * sensor and its load
-XM11 fb top vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; vth_lv L=0.5 0.232 V typ, gmid_nmos L=0.5 vgs=0.3 1.2 uA/um
-XM12 fb fb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; gmid_pmos L=0.25 |vgs|=0.66 12 uA/um, 3 uA at the one level
+XM11 fb top vss vss sg13_lv_nmos w=2.5u l=0.5u as=0.85p ad=0.85p ps=5.68u pd=5.68u ; vth_lv L=0.5 0.232 V typ, gmid_nmos L=0.5 vgs=0.32 1.8 uA/um
+XM12 fb fb vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; gmid_pmos L=0.25 |vgs|=0.66 12 uA/um, carries the 4 uA of the sensor
 XM13 fb in vdd vdd sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u ; precharge while in is low
 
 * armed flag, set while in is low and cleared once the pull-up has been turned off
@@ -38,20 +38,20 @@ XM14 armed in vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XM15 armed in discharge vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gmid_nmos L=1 vgs=1.2 126 uA/um, weak against the short overlap at the edge
 XM16 discharge pg vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; as above
 
-* The keeper gate comes from a one-tenth copy of the edge NAND, so the keeper holds the line at the
-* level where the edge is cut. The diode on the keeper gate sets the keeper current as a mirror once
-* it conducts, which keeps the gain of the holding loop low enough for 60 degrees of margin when eight
-* drivers share the bus load of the reference line.
+* The keeper gate comes from a one-twelfth copy of the edge NAND, so the keeper holds the line near the
+* level where the edge is cut. The diode on the keeper gate turns the keeper into a mirror once it
+* conducts. It keeps the gain of the holding loop low enough for 60 degrees of margin on the bare data
+* line, which has only about 1 pF to set the dominant pole.
 * keeper control
-XM17 keep in kstack1 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; edge nand / 10
-XM18 kstack1 fb kstack2 vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as above
-XM19 kstack2 vdd vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; stands for the armed device
+XM17 keep in kstack1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; edge nand / 12
+XM18 kstack1 fb kstack2 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as above
+XM19 kstack2 vdd vss vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u ; stands for the armed device
 XM20 keep in vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper off while in is low
-XM21 keep fb vdd vdd sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u ; edge nand / 10
-XM22 keep keep vdd vdd sg13_lv_pmos w=0.15u l=0.5u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; mirror ratio about 50 to the keeper
+XM21 keep fb vdd vdd sg13_lv_pmos w=0.333u l=0.13u as=0.1132p ad=0.1132p ps=1.346u pd=1.346u ; edge nand / 12
+XM22 keep keep vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; mirror ratio 4.7 to the keeper
 
 * keeper
-XM23 out keep vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gmid_pmos L=0.13 |vgs|=0.7 28 uA/um, 56 uA to restore a bank kick
+XM23 out keep vdd vdd sg13_lv_pmos w=0.7u l=0.13u as=0.238p ad=0.238p ps=2.08u pd=2.08u ; gmid_pmos L=0.13 |vgs|=0.7 28 uA/um, 20 uA to restore a bank kick
 
 * wire loads
 Cwpg pg vss 3f

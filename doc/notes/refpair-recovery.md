@@ -1,12 +1,14 @@
 # One reference too slow against the sampler load
 
 ## Symptom
-With one driver on the r1 line, the hold capacitors of 64 receivers (about 144 fC per bit) pulled r1 down by 80 to 90 mV at every reconnection, and r1 was still 25 mV low at the sampling edge.
+With one driver on the r1 line, the hold capacitors of 64 receivers (about 0.4 pC per bit) pulled r1 down by 80 to 90 mV at every reconnection, and r1 was still 25 mV low at the sampling edge.
 
 ## Cause
 The dip needs a large pull-up current, but a single driver responds through its holding loop, which is slow in its linear region. Adding drivers in parallel speeds the recovery but divides the series resistor that gives the anticipation, so the recovery overshoots and the pull-up-only loop ratchets r1 upward. A decoupling capacitor at the far end lowers the dip but must be recharged through the line and the series resistors, which is too slow.
 
 ## Fix
-The one reference uses four vtdrv instances in parallel and a 10 pF cap_cmim at the near end of the line. The capacitor supplies the sampler charge through the line within tens of picoseconds, and the drivers recharge it through their series resistors. Without the capacitor the holding loop has negative phase margin, because the line alone is too small a load for the loop gain.
+The one reference uses sixteen vtdrv instances in parallel and 50 pF of cap_cmim (five plates of 10 pF) at the near end of the line. The capacitor supplies the charge of each reconnection through the line within a few hundred picoseconds, and the keepers recharge it between bits. The keepers drive the line directly, not through the series resistor, so their current does not shift the level that the sensors see.
 
-The capacitor costs about 6700 um2, which the 64 lanes of a bus share.
+After a reconnection, r1 at the far end recovers with a time constant of about 300 ps, set by the line (28 Ohm) and the receivers' reference switches (about 80 Ohm for 63 of them) against their 2.6 pF. This, not the drivers, limits what remains at the next sampling edge. The zero reference has eight drivers, whose pull-downs return r0 with the same time constant.
+
+The capacitors cost about 33000 um2 and the sixteen drivers about 4.8 pF of output capacitance, both shared by the 64 lanes of a bus.

@@ -1,12 +1,28 @@
-# Reference sag under load and low margin at slow_cold
+# Reference sag under the bus load
 
-This failure is not fixed yet.
+This failure is not fixed.
 
 ## Symptom
-Under the sampler load of 64 receivers, r1 just before the sampling edge differs from its static level by up to 7.5 mV (typ), 11.9 mV (slow_cold), 11.1 mV (slow_hot) and 15.6 mV (fast_hot), against 5 mV. The deviation is partly a steady shift of the loaded level (+6 mV at typ, -3 mV at fast_hot) and partly a slow beat between successive bits. The holding loop of the one reference has 26 degrees of phase margin at slow_cold, against 45.
+Under the load of 64 receivers, r1 just before each sampling edge lies far below the level that the same pair holds with the samplers tracking and nothing shared. The startup bench reads both after a 100 ns supply ramp.
+
+| Corner | r1 with samplers tracking (mV) | r1 under the bus load (mV) | r1_error_mv | r1_ripple_mv | r0_error_mv |
+|---|---|---|---|---|---|
+| typ | 317 | 274 | 44 | 1.3 | 6.2 |
+| slow_cold | 346 | 218 | 130 | 5.5 | 8.8 |
+| slow_hot | 273 | 201 | 73 | 1.1 | 4.4 |
+| fast_hot | 298 | 267 | 31 | 1.5 | 5.9 |
+
+The ripple, the spread of r1 over the last eight sampling edges, shows that r1 does settle to the same value every bit. What remains is a steady sag of the loaded level. The target is 5 mV for r1 and r0.
 
 ## Cause
-The diode-connected feedback load, which compresses the one level over the corners, also keeps the gain from the sense node to the pull-up gate low. The loop reaches only 30 dB of DC gain at fast_hot, so the pull-ups need a large error to supply the average sampler current of about 115 uA. In addition, the series resistors of the four drivers (about 80 ohm together) and the line carry that current. At slow_cold the same load runs in deep weak inversion, which puts the feedback-node pole near 15 MHz, inside the loop bandwidth.
+The receivers take about 0.4 pC from r1 every bit, an average of 300 to 380 uA that the keepers of the sixteen drivers must supply. The keeper is a mirror of 4.7 on a diode-loaded gate (see vtdrv-holding-loop-margin.md), so the loop has only 7 to 22 dB of gain under this load, and the level falls by the load current over the loop transconductance. At slow_cold the keepers run out of drive altogether. The stronger keeper and gate of the earlier versions gave up to 40 dB and r1 within 2 mV at typ, but the data driver's own loop then had no phase margin, and the same cell serves both.
 
-## Possible fixes
-You can raise the loop gain of the reference drivers with a current-source load in place of the diode. The tests with such a load reached 66 dB but only 18 degrees of margin, so the pull-up gate node would then need compensation. A larger near-end capacitor lowers the ripple but slows the recharge through the series resistors.
+r0 is limited by the receivers' switches and the line: after each reconnection it decays with about 300 ps, and in this bench the buses reconnect 0.3 to 0.9 ns after the clock edge, leaving 0.4 to 0.9 ns before the next sampling edge.
+
+## Attempts
+- Eight drivers, 60 pF, keeper gate straight from the copy of the NAND: r1 within 2 mV at typ, but 35 mV at slow_cold, where the loop oscillated (r1 varied by 53 mV from bit to bit).
+- Eight drivers and 100 pF with a 0.15/0.5 um gate diode and a 2 um keeper: margins of 62 to 82 degrees, r1 low by 5 mV at typ, 42 mV at slow_cold and 23 mV at slow_hot, but the data driver's own loop at -5 to 5 degrees.
+- Thirty-two drivers of the present cell and 50 pF: r1 low by 15 mV at typ, 79 mV at slow_cold and 37 mV at slow_hot, for 1.0 mW at typ and 1.7 mW at fast_hot.
+- A bleed NMOS of 12/2 um in place of 1.2/10 um, which shortens the span of keeper current from idle to loaded: 4.6 mV at typ with eight drivers and 60 pF, but with the unstable keeper gate of the first attempt.
+
+Reaching 5 mV at every corner needs a holding stage for the reference lines with both more gain and a faster second pole than the data driver can afford on its 10 uA. That is a change to the architecture (a reference driver of its own, or a regulator), which has not been made.

@@ -1,0 +1,23 @@
+# Driver current while it holds a one
+
+## Symptom
+In a long run of ones the data driver drew 41 uA at typ, and the reference drivers drew the same way (reference pair 466 uW at typ, 1352 uW at fast_hot).
+
+## Cause
+The pull-up itself held the line. Its gate sat at an analog level just below its threshold, so the NAND that drove it sat at its own switching point, and both of its stacks conducted for as long as the run lasted.
+
+## Fix
+The pull-up now only makes the edge. Its NAND has a third input, armed, which is set while the input is low and cleared once the pull-up has been turned off. After the edge the NMOS stack of the NAND stays open, so the large gate costs nothing while the one is held. A keeper of 0.7 um holds the line instead. Its gate comes from a copy of the NAND scaled to one twelfth, which sits at the same switching point but draws a twelfth of the current.
+
+The vtdrv bench prints `hold_ua` as the driver's supply current averaged over the last 5 ns of the frame's run of 32 ones, with the far-end sampler banks switching.
+
+| Corner | hold_ua |
+|---|---|
+| typ | 9.0 |
+| slow_cold | 1.3 |
+| slow_hot | 3.8 |
+| fast_hot | 27 |
+
+At typ the sensor and its diode load carry about 4 uA of this, and the keeper's copy of the NAND and the restoring of the sampler kicks take the rest. The target of 10 uA applies at typ. At fast_hot the low thresholds raise both currents, and that corner is not held to the target.
+
+The margin at typ is small. A one-tenth copy of the NAND gave 10.1 uA, and a sensor of 2.3 um with a 0.37 um diode gave 9.7 uA.
