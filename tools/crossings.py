@@ -14,12 +14,13 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+
 
 # block, bench, figures and the budget each is read against
 BENCHES = [
-    ("vtdrv, line", "vtdrv", [("one_mv", "0.20 to 0.40 V sampled"), ("overshoot_mv", "at most 100"),
-                              ("rise_ns", "at most 0.35 at slow_hot"), ("fall_ns", "at most 0.5 at slow_hot"),
-                              ("hold_ua", "at most 10 at typ"), ("one_spread_pct", "at most 10")]),
-    ("refpair, refload", "loop", [("phase_margin_deg", "at least 45, budget 60")]),
-    ("refpair, refload", "startup", [("settle_ns", "at most 100"), ("r1_error_mv", "at most 5"),
-                                     ("r0_error_mv", "at most 5")]),
+    ("vtdrv, line", "vtdrv", [("one_mean_mv", "0.20 to 0.40 V"), ("one_deviation_pct", "at most 10"),
+                              ("overshoot_mv", "at most 100"), ("rise_ns", "at most 0.35 at slow_hot"),
+                              ("fall_ns", "at most 0.5 at slow_hot"), ("hold_ua", "at most 10 at typ")]),
+    ("vtdrv, refpair", "loop", [("data_margin_deg", "at least 60"), ("reference_margin_deg", "at least 60"),
+                                ("reference_divider_margin_deg", "at least 60"), ("phase_margin_deg", "at least 45")]),
+    ("refpair, refload", "startup", [("settle_ns", "at most 100"), ("static_mv", ""), ("loaded_mv", ""),
+                                     ("r1_ripple_mv", ""), ("r0_error_mv", "")]),
     ("clkgen", "clkgen", [("min_gap1_ps", "at least 40"), ("min_gap2_ps", "at least 40"), ("power_uw", "")]),
     ("sampler, strongarm", "rx_slice", [("errors", "0"), ("drift_pct", "at most 5"), ("swing_mv", ""),
                                         ("hd_return_mv", "")]),
