@@ -1,6 +1,7 @@
 Channel: one lane and the reference pair at 800 Mb/s
 .include $ROOT/circuits/rx_core.sp
 .include $ROOT/circuits/refpair.sp
+.include $ROOT/benches/busload.inc
 .include $ROOT/benches/channel_stimulus.inc
 
 * supplies: one a block of the lane, references with the bus load, bench
@@ -30,13 +31,7 @@ Xload dout_load dout vbench 0 sg13g2_buf_1
 
 * reference pair and the other 63 receivers of the bus
 Xref r1 r0 vref 0 refpair
-Xbusclk clk 0 btrk1 btrk1_line btrk1_tap bshr1 bev1 btrk2 btrk2_line btrk2_tap bshr2 bev2 bsel vbench 0 clkgen
-Xbt1 ltrk1 btrk1 vbench 0 sg13g2_buf_8
-Xbs1 lshr1 bshr1 vbench 0 sg13g2_buf_8
-Xbt2 ltrk2 btrk2 vbench 0 sg13g2_buf_8
-Xbs2 lshr2 bshr2 vbench 0 sg13g2_buf_8
-Xbus1 r1 r0 ltrk1 lshr1 0 refload
-Xbus2 r1 r0 ltrk2 lshr2 0 refload
+Xbus r1 r0 clk btrk1 btrk2 bshr1 bshr2 vbench 0 busload
 
 * A weak shunt on every node helps the operating point at the slow corner.
 .option rshunt=1e12

@@ -1,5 +1,6 @@
 * Reference pair start-up under the bus load
 .include $ROOT/circuits/refpair.sp
+.include $ROOT/benches/busload.inc
 
 * supply ramp over 100 ns, shared by the pair and the bus clocks
 Vdd vdd 0 pwl(0 0 100n {vdd})
@@ -10,34 +11,9 @@ Vclock clock_src 0 pulse(0 {vdd} 0.6n 50p 50p 1.2n 2.5n)
 * reference pair under test
 Xref r1 r0 vdd 0 refpair
 
-* Bank 1 of every receiver tracks while the clock is high and bank 2 while it is low. A bank opens
-* one gate after its clock edge and reconnects a delay gate later, and the share pulse starts when
-* the bank has opened, as in the receivers' own clock generators.
-* bus phases
-Xclock clock clock_src vdd 0 sg13g2_buf_4
-Xlate late clock vdd 0 sg13g2_dlygate4sd1_1
-Xphase1 phase1 clock late vdd 0 sg13g2_and2_2
-Xphase2 phase2 clock late vdd 0 sg13g2_nor2_2
-Xtrack1a trk1 phase1 vdd 0 sg13g2_buf_16
-Xtrack1b trk1 phase1 vdd 0 sg13g2_buf_16
-Xtrack1c trk1 phase1 vdd 0 sg13g2_buf_16
-Xtrack1d trk1 phase1 vdd 0 sg13g2_buf_16
-Xtrack2a trk2 phase2 vdd 0 sg13g2_buf_16
-Xtrack2b trk2 phase2 vdd 0 sg13g2_buf_16
-Xtrack2c trk2 phase2 vdd 0 sg13g2_buf_16
-Xtrack2d trk2 phase2 vdd 0 sg13g2_buf_16
-Xopen1 open1 trk1 vdd 0 sg13g2_dlygate4sd2_1
-Xclosed1 closed1 open1 vdd 0 sg13g2_inv_1
-Xpulse1 pulse1 trk1 closed1 vdd 0 sg13g2_nor2_2
-Xshare1 shr1 pulse1 vdd 0 sg13g2_buf_16
-Xopen2 open2 trk2 vdd 0 sg13g2_dlygate4sd2_1
-Xclosed2 closed2 open2 vdd 0 sg13g2_inv_1
-Xpulse2 pulse2 trk2 closed2 vdd 0 sg13g2_nor2_2
-Xshare2 shr2 pulse2 vdd 0 sg13g2_buf_16
-
 * reference samplers of 64 receivers: 63 in the scaled bus load and the lane's own
-Xbus1 r1 r0 trk1 shr1 0 refload
-Xbus2 r1 r0 trk2 shr2 0 refload
+Xclock clock clock_src vdd 0 sg13g2_buf_4
+Xbus r1 r0 clock trk1 trk2 shr1 shr2 vdd 0 busload
 Xowntrk1 owntrk1 trk1 vdd 0 sg13g2_buf_2
 Xownshr1 ownshr1 shr1 vdd 0 sg13g2_buf_2
 Xowntrk2 owntrk2 trk2 vdd 0 sg13g2_buf_2

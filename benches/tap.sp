@@ -3,6 +3,7 @@ Trim tap against the sampled midpoint, lane in trim mode with the reference pair
 .include $ROOT/circuits/receiver.sp
 .include $ROOT/circuits/lane.sp
 .include $ROOT/circuits/refpair.sp
+.include $ROOT/benches/busload.inc
 
 * supplies
 Vlane vlane 0 {vdd}
@@ -24,13 +25,7 @@ Xlane din clk r1 r0 tm code code code code code code code code code code q1 q2 d
 
 * reference pair and the other 63 receivers of the bus
 Xref r1 r0 vref 0 refpair
-Xbusclk clk 0 btrk1 btrk1_line btrk1_tap bshr1 bev1 btrk2 btrk2_line btrk2_tap bshr2 bev2 bsel vbench 0 clkgen
-Xbt1 ltrk1 btrk1 vbench 0 sg13g2_buf_8
-Xbs1 lshr1 bshr1 vbench 0 sg13g2_buf_8
-Xbt2 ltrk2 btrk2 vbench 0 sg13g2_buf_8
-Xbs2 lshr2 bshr2 vbench 0 sg13g2_buf_8
-Xbus1 r1 r0 ltrk1 lshr1 0 refload
-Xbus2 r1 r0 ltrk2 lshr2 0 refload
+Xbus r1 r0 clk btrk1 btrk2 bshr1 bshr2 vbench 0 busload
 
 * The tap settles over microseconds behind the divider. In its periodic steady state no net charge reaches
 * it over a cycle, so its average is the midpoint of the time-averaged references. The second run starts the
