@@ -2,6 +2,7 @@
 
 * supplies, the clock generator on its own
 Vdd vdd 0 {vdd}
+.option rshunt=1e10
 Vgen vgen 0 {vdd}
 
 * 400 MHz clock with 50 ps edges, through the bench buffer
@@ -14,18 +15,22 @@ Xtmbuf tm tm_src vdd 0 sg13g2_buf_1
 
 Xgen clk tm trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel vgen 0 clkgen
 
-* next-stage loads: reference and data switch gates, share switch, strongarm tail and reset, mux
-Ctrk1 trk1 0 10f
-Cline1 trk1_line 0 5f
-Ctap1 trk1_tap 0 5f
-Cshr1 shr1 0 5f
-Cev1 ev1 0 15f
-Ctrk2 trk2 0 10f
-Cline2 trk2_line 0 5f
-Ctap2 trk2_tap 0 5f
-Cshr2 shr2 0 5f
-Cev2 ev2 0 15f
-Csel sel 0 10f
+* next stages: both samplers, sense amplifiers and the mux, with the line and references at rest
+Vrx rx_src 0 0.15
+Rrx rx_src rx 30
+Vr1 r1_src 0 0.3
+Rr1 r1_src r1 30
+Vr0 r0_src 0 0
+Rr0 r0_src r0 30
+Vcode code 0 0
+Xs1 rx r1 r0 tap trk1_line trk1_tap trk1 shr1 hd1 h11 h01 0 sampler
+Xa1 hd1 h11 h01 ev1 xp1 xn1 q1 vdd 0 strongarm
+Xt1 xp1 xn1 code code code code code vdd 0 trim_caps
+Xs2 rx r1 r0 tap trk2_line trk2_tap trk2 shr2 hd2 h12 h02 0 sampler
+Xa2 hd2 h12 h02 ev2 xp2 xn2 q2 vdd 0 strongarm
+Xt2 xp2 xn2 code code code code code vdd 0 trim_caps
+Xdiv r1 r0 tap tm trk1_tap trk2_tap vdd 0 trim_div
+Xm q1 q2 sel dout vdd 0 rx_mux
 
 .save v(vdd) v(clk) v(sel) i(Vgen)
 .save v(trk1) v(trk1_line) v(trk1_tap) v(shr1) v(ev1)
@@ -33,7 +38,7 @@ Csel sel 0 10f
 
 .control
 set num_threads=1
-tran 2p 24n
+tran 5p 24n
 let vsup = v(vdd)[0]
 let half = vsup/2
 

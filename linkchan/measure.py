@@ -67,6 +67,8 @@ class Evaluation:
     reference_one: float
     held: float
     drift: float
+    evaluate_start: float = float("nan")
+    share_off: float = float("nan")
 
 
 def evaluations(time, hd, h1, h0, shr, ev, vdd):
@@ -80,6 +82,8 @@ def evaluations(time, hd, h1, h0, shr, ev, vdd):
     share_rise = crossings(time, shr, half, "rise")
     share_fall = crossings(time, shr, half, "fall")
     evaluate_fall = crossings(time, ev, half, "fall")
+    evaluate_rise = crossings(time, ev, half, "rise")
+    share_off = crossings(time, shr, vdd / 20, "fall")
     result = []
     for start in share_rise:
         ends = share_fall[share_fall > start]
@@ -96,7 +100,11 @@ def evaluations(time, hd, h1, h0, shr, ev, vdd):
         held = value_at(time, differential, end)
         window = (time >= end) & (time <= stop)
         drift = float(np.max(np.abs(differential[window] - held))) if window.any() else 0.0
-        result.append(Evaluation(start, end, stop, swing, value_at(time, h1, before), held, drift))
+        starts = evaluate_rise[(evaluate_rise > end) & (evaluate_rise < stop)]
+        begin = starts[0] if len(starts) else float("nan")
+        offs = share_off[(share_off >= end) & (share_off < stop)]
+        off = offs[0] if len(offs) else float("nan")
+        result.append(Evaluation(start, end, stop, swing, value_at(time, h1, before), held, drift, begin, off))
     if not result:
         raise MeasureError("no complete share and evaluation found")
     return result
@@ -105,3 +113,56 @@ def evaluations(time, hd, h1, h0, shr, ev, vdd):
 def drift_percent(decisions):
     """Worst drift of the held differential as a share of the sampled swing."""
     return max(100 * item.drift / item.swing for item in decisions)
+
+
+def share_residuals(time, h1, h0, ev, vdd):
+    """|v(h1) - v(h0)| at each rising edge of ev, when the sense amplifier starts to evaluate."""
+    starts = crossings(time, ev, vdd / 2, "rise")
+    if not len(starts):
+        raise MeasureError("ev never rises")
+    return [abs(value_at(time, h1, start) - value_at(time, h0, start)) for start in starts]
+
+
+def hold_returns(time, node, decisions, switch, vdd):
+    """How far a hold node is, when its switch starts to close again, from the value it held once
+    the share switch had opened (shr below 5% of the supply).
+
+    The switch is taken to start closing when its gate passes 2% of the supply, since a hold
+    node below ground already conducts well before the gate reaches half. One value for each
+    decision that is followed by a rising edge of the node's switch phase.
+    """
+    closes = crossings(time, switch, vdd / 50, "rise")
+    result = []
+    for item in decisions:
+        later = closes[closes > item.evaluate_end]
+        if not len(later):
+            continue
+        before = later[0] - 5e-12
+        held = value_at(time, node, item.share_off)
+        result.append(abs(value_at(time, node, before) - held))
+    if not result:
+        raise MeasureError("no switch closes after an evaluation")
+    return result
+
+
+def resolve_margin(time, outd, outr, ev, vdd, start, stop):
+    """Time left in the evaluation window when the outputs have parted by half the supply.
+
+    The evaluation is the first one that starts within [start, stop]. An evaluation that never
+    resolves gives a negative margin of the whole window.
+    """
+    rises = crossings(time, ev, vdd / 2, "rise")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if not len(rises):
+        raise MeasureError("no evaluation starts in the window")
+    begin = rises[0]
+    falls = crossings(time, ev, vdd / 2, "fall")
+    falls = falls[falls > begin]
+    if not len(falls):
+        raise MeasureError("the evaluation never ends")
+    end = falls[0]
+    parted = crossings(time, np.abs(outd - outr), vdd / 2, "rise")
+    parted = parted[(parted > begin) & (parted < end)]
+    if not len(parted):
+        return begin - end
+    return end - parted[0]

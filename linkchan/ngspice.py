@@ -70,18 +70,44 @@ class Session:
         self.output.append(f"ngspice exited with status {status}")
         return 0
 
-    def _errors(self, since):
-        return [line for line in self.output[since:]
-                if line.lstrip().lower().startswith("error") or "simulation interrupted" in line.lower()
-                or "exited with status" in line]
+    def _errors(self, since, paused=False):
+        errors = []
+        for line in self.output[since:]:
+            lower = line.lstrip().lower()
+            if paused and "simulation interrupted" in lower:
+                continue
+            if (lower.startswith("error") or "simulation interrupted" in lower or "exited with status" in line
+                    or "timestep too small" in lower):
+                errors.append(line)
+        return errors
 
-    def command(self, text):
+    def command(self, text, paused=False):
         since = len(self.output)
         self.library.ngSpice_Command(text.encode())
-        errors = self._errors(since)
+        errors = self._errors(since, paused)
         if errors:
             raise SpiceError(f"{text}: {errors[0]}")
         return self.output[since:]
+
+    def _pause(self, text, seconds):
+        self.command("delete all")
+        self.command(f"stop when time = {seconds:.9e}")
+        self.command(text, paused=True)
+        reached = float(self.vector("time")[-1])
+        if abs(reached - seconds) > 1e-15 + 1e-9 * seconds:
+            raise SpiceError(f"{text}: the transient stopped at {reached:.6g} s, not at {seconds:.6g} s")
+
+    def transient(self, step, stop, pause):
+        """Start a transient that runs to stop, and pause it at the time pause (all in seconds)."""
+        self._pause(f"tran {step:.6e} {stop:.6e}", pause)
+
+    def resume(self, pause):
+        """Run the paused transient on to the time pause, where it pauses again."""
+        self._pause("resume", pause)
+
+    def now(self, name):
+        """Last value of a vector of the paused transient."""
+        return float(self.vector(name)[-1])
 
     def load(self, deck_text):
         """Load a deck given as text; .include lines are read by ngspice itself."""

@@ -1,10 +1,22 @@
 # clkgen: supply power above its share
 
+This failure is not fixed yet.
+
 ## Symptom
-A clkgen that drew every edge from full-size gates took 122 uW at typ, and 139 uW at fast_hot, against 110 uW for the samplers and clkgen together.
+The first clkgen took 92 uW at typ with testbench loads of 5 to 15 fF, but its real loads are larger: each
+of trk and trk_line drives two sampler switches of about 8 fF each. With the samplers, sense amplifiers and
+mux as its loads, the present clkgen takes 160 uW at typ in the receiver slice testbench (122 uW at
+slow_cold, 125 uW at slow_hot, 210 uW at fast_hot), against 110 uW for samplers and clkgen together.
 
 ## Cause
-The testbench loads alone (81 fF switched once per cycle) cost 47 uW at typ. A split of the supply by gate showed the rest in the gate and junction capacitance of wide NOR stacks, a three-gate path from shr to ev, and two delay chains of six inverters. Slow edges on ev also draw crossover current in every gate that ev feeds.
+A split of the supply at typ (clkgen testbench, real loads) gave 65 uW for the six switch phases, 32 uW
+for the delay chains and share drivers, 20 uW for the ev drivers and reset delays, 7 uW for the late clock
+copies and 12 uW for the clock inverter, select and trim-mode inverter. The four switch phases that toggle
+in normal mode carry about 84 fF, which alone costs 48 uW. Much of the rest is crossover current in gates
+with slow inputs.
 
-## Fix
-The NOR pull-downs were sized only as strong as the edge each one starts needs, the chains were cut to three minimum inverters, and ev comes from a NAND and one skewed inverter. The static tm device at the top of the trk_line and trk_tap stacks is wide, since its gate never switches. clkgen now takes 92 uW at typ and 115 uW at fast_hot with the testbench loads.
+## What was tried
+Smaller NAND and output devices (0.3 and 0.6 um) saved 10 uW but pushed the sampling edge to 170 ps after
+the clock at typ and 260 ps at slow_cold, too late for the data. Driving the delay chains from the
+lightly loaded NAND output instead of the switch phase removed one slow edge. Shorter switches (L=0.5 um)
+would cut the gate load by a third, but leave only 0.145 V of overdrive for a 0.5 V one at slow_cold.

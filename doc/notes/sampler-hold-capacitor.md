@@ -1,10 +1,18 @@
 # Hold capacitor size
 
 ## Symptom
-With ch1 = 15 fF the drift during evaluation reached 10.4% of the swing at typ, and the input devices (2.0 fF each at most, in triode at the end of evaluation) did not meet the rule that each hold capacitor is at least 10 times the gate capacitance on its node.
+With ch1 = 15 fF the drift during evaluation reached 10.4% of the swing at typ. With the lighter sense
+amplifier and hold units of 56 fF, a held one of +190 mV was compressed by 17 mV during evaluation, 5.7%
+of the swing (receiver slice testbench, typ).
 
 ## Cause
-The offset sigma requires input devices of about 3.4 um by 0.13 um. Their gate capacitance, together with the neutralizing copies, reaches 4.05 fF per device at fast_hot.
+When the tail rises, each input device forms a channel whose charge comes partly through its gate from
+the floating hold node. The data devices, with their gates higher by vd, form less channel than the
+reference devices, so vd shrinks by about the ratio of the channel capacitance (Cox W L, about 4.3 fF for
+1.35/0.35 um) to the hold capacitor. The extreme comes about 250 ps into the evaluation.
 
 ## Fix
-ch1 = ch0 = 42 fF and chd = 84 fF (two 42 fF units), which gives a ratio of 10.4. The switches were widened to 1.25 um to keep the settling of a 0.5 V one at slow_cold. Smaller input devices would allow smaller capacitors but raise the offset sigma above 6 mV.
+The hold units are 64 fF (6.47 um square), 15 times the channel capacitance of an input device, and hd
+is two units. The switches were widened to 1.35 um to keep the tracking time constant. The receiver
+slice testbench gives a drift of 4.76% at typ, 4.85% at slow_cold, 4.92% at slow_hot and 4.66% at
+fast_hot.

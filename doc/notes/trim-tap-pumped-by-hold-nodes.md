@@ -1,22 +1,26 @@
-# Trim: tap pumped by the data hold nodes
+# Trim: tap away from the sampled midpoint
 
 ## Symptom
-The production trim saturated at code +15 on both sense amplifiers of every sample at 1.2 V, 27 C, and left
-18 to 25 mV of offset, although the untrimmed offsets were under 5 mV (offset bench, typical corner,
-samples 1 and 2).
+The production trim saturated at code +15 on both sense amplifiers of every sample at 1.2 V, 27 C, and
+left 10 to 33 mV of offset (sign-off run of the first cut). In the first tap redesign, a tap of 100 fF
+sampled 12 mV away from the midpoint, and the offset bench trimmed one sense amplifier of sample 1 from
+-7.6 mV to +7.6 mV.
 
 ## Cause
-In trim mode each data sampler reconnects its hd capacitors (2 x 39 fF) to the trim divider's tap after
-every evaluation. During evaluation the StrongARM's input devices kick hd up by up to 80 mV, and reset does
-not bring hd back to its sampled voltage, so every reconnection dumps charge into the tap. The tap sits behind
-about 78 kOhm and 200 fF, which cannot remove that charge within a cycle: in the offset slice the tap rose
-from 147 mV to 243 mV within one cycle, far above the midpoint hm that the reference devices see.
+Three things moved the tap. The data hold nodes did not return to their sampled voltage before they were
+reconnected, so each reconnection pumped charge into the tap (strongarm-hold-node-return.md). Each data
+switch that opens leaves part of its channel charge on the tap, which sits there between the halves and
+moves the tap's average; the divider then pulls the average back to the midpoint, so the tap reads high
+whenever a half samples it. And the operating point left the hold nodes of the half that holds at time
+zero floating near 0.56 V, so their first reconnection moved the tap by about 90 mV; with a time
+constant of about 50 ns the tap was still 8 mV off at the first trim decision.
 
 ## Fix
-A tail reset in the StrongARM (doc/notes/strongarm-hold-node-return.md) brings hd back to within 0.12 mV of
-its sampled voltage at typ in the receiver slice testbench, whose phases come from PWL sources. In the
-offset bench, whose phases come from clkgen, the trim still saturated at +15 on both sense amplifiers of
-every sample at 1.2 V, 27 C (sign-off run of the committed design), so the fix is not complete. clkgen
-leaves about 140 ps at typ between ev falling and trk rising, less than the 150 ps that the tail reset
-needs, and the 200 fF tap capacitor leaves the tap a few mV high even without the kickback. Both are the
-next things to change. The rows offset_trimmed and offset_trimmed_low_supply stay in signoff/pending.
+The hold nodes now return (strongarm-hold-node-return.md). trim_div holds the tap with a copy of one data
+sampling path (two switches and two hold units) while neither half tracks, gated by a NOR of trk1_tap and
+trk2_tap, so a closed path always takes back what the last one left. A tap capacitor of 100 fF keeps the
+tap within tens of millivolts at each switch event. The offset bench starts the hold nodes from where
+tracking would leave them and runs 250 ns, five time constants, in trim mode before the first decision.
+The trim_div testbench compares the held vd of a receiver in trim mode with that of the same receiver
+whose line sits at the exact midpoint; see its figures tap_error_mv and tau_ns. The divider draws 0.94 uA
+from r1 at typ. The fill path adds the ports trk1_tap and trk2_tap to trim_div.

@@ -1,10 +1,19 @@
 # Trim unit capacitor
 
 ## Symptom
-A cap_cmim of the smallest size (1.14 um by 1.14 um, 2.1 fF) on xp moves the offset of the sense amplifier by 10.6 mV at typ. This is about seven LSBs, so no binary array of MIM capacitors can give an LSB of 1.5 mV.
+A cap_cmim of the smallest size (1.14 um by 1.14 um, 2.1 fF) on xp moved the offset of the first sense
+amplifier by 10.6 mV at typ, about seven LSBs. After the output nodes were made lighter (strongarm-energy.md),
+the NMOS unit with its channel on the output node (0.15/0.13 um) moved it by 2.4 mV a code, above the
+LSB of 2 mV, and its 30 junctions loaded each output node by about 3.6 fF at every code.
 
 ## Cause
-The output nodes of the input pair carry about 25 fF, and the offset moves by about 5 mV per fF of extra load. An LSB of 1.5 mV needs about 0.3 fF per unit.
+The offset moves with the extra load on one output node relative to the node's own capacitance, and the
+output nodes now carry only about 7 fF. A unit whose channel forms for the whole evaluation is too large.
 
 ## Fix
-Each unit is an NMOS (w=0.15 um, l=0.243 um) with source and drain on the output node and its gate driven by bit and sign. The channel adds the unit capacitance only while the gate is high. The length is the trim knob: 0.225 um gave an average LSB of 1.37 mV and 0.243 um gives 1.49 mV. The transfer compresses by about 20% from code 1 to code 15, so the first step is 1.69 mV while the average over the range is 1.49 mV.
+Each unit is a minimum NMOS with its gate on the output node and its source and drain on a control line
+driven by a NAND of the bit and the sign. With the control low the channel forms only once the output
+node rises past a threshold, so the unit adds its capacitance in the upper half of the evaluation; with
+the control high it never forms. The output node sees only the gate overlap of an unused unit. The
+trim_caps testbench gives at typ an LSB of 1.77 mV over the range of +26.7 and -26.6 mV, with a
+largest step of 2.02 mV.
