@@ -24,7 +24,7 @@ Vcode code 0 0
 Xdrv din near vdrv 0 vtdrv
 Xline near rx line
 Xclkgen clk tm trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel vclk 0 clkgen
-Xdiv r1 r0 tap tm vcore 0 trim_div
+Xdiv r1 r0 tap tm trk1_tap trk2_tap vcore 0 trim_div
 Xcore rx r1 r0 tap trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel
 + code code code code code code code code code code q1 q2 dout vcore vmux 0 rx_core
 Xload dout_load dout vbench 0 sg13g2_buf_1

@@ -18,16 +18,16 @@ XBclosed b1closed b0closed vdd 0 refpair
 XBkilled b1killed b0killed vdd 0 refpair
 XRBclosed b1closed b0closed 0 rppd w=2e-6 l=6.6e-6
 XRBkilled b1killed b0killed 0 rppd w=2e-6 l=6.6e-6
-XDBclosed b1closed b0closed tapbclosed trim vdd 0 trim_div
-XDBkilled b1killed b0killed tapbkilled trim vdd 0 trim_div
+XDBclosed b1closed b0closed tapbclosed trim vdd vdd vdd 0 trim_div
+XDBkilled b1killed b0killed tapbkilled trim vdd vdd vdd 0 trim_div
 
 * idle pairs, with the bleed alone, without and with the trim divider
 XCclosed c1closed c0closed vdd 0 refpair
 XCkilled c1killed c0killed vdd 0 refpair
 XDclosed d1closed d0closed vdd 0 refpair
 XDkilled d1killed d0killed vdd 0 refpair
-XDDclosed d1closed d0closed tapdclosed trim vdd 0 trim_div
-XDDkilled d1killed d0killed tapdkilled trim vdd 0 trim_div
+XDDclosed d1closed d0closed tapdclosed trim vdd vdd vdd 0 trim_div
+XDDkilled d1killed d0killed tapdkilled trim vdd vdd vdd 0 trim_div
 
 * Data drivers holding a one, with a bank of the far-end samplers tracking and 2, 10 and 30 uA
 * drawn at the far end, which spans the keeper currents seen while a frame restores bank kicks.
