@@ -6,18 +6,18 @@ Vdd vdd 0 {vdd}
 Vtrim trim 0 {vdd}
 
 * The 64 receivers take C x (r1 - r0)/2 from r1 and give it to r0 every bit, so they load the pair
-* like 2 T / C = 930 Ohm between r1 and r0 (T = 1.25 ns, C = 64 x 42 fF).
+* like 2 T / C = 610 Ohm between r1 and r0 (T = 1.25 ns, C = 64 x 64 fF).
 * reference pairs with the bus load, each closed and killed
 XAclosed a1closed a0closed vdd 0 refpair
 XAkilled a1killed a0killed vdd 0 refpair
-XRAclosed a1closed a0closed 0 rppd w=2e-6 l=6.6e-6
-XRAkilled a1killed a0killed 0 rppd w=2e-6 l=6.6e-6
+XRAclosed a1closed a0closed 0 rppd w=2e-6 l=4.3e-6
+XRAkilled a1killed a0killed 0 rppd w=2e-6 l=4.3e-6
 
 * the same with the trim divider
 XBclosed b1closed b0closed vdd 0 refpair
 XBkilled b1killed b0killed vdd 0 refpair
-XRBclosed b1closed b0closed 0 rppd w=2e-6 l=6.6e-6
-XRBkilled b1killed b0killed 0 rppd w=2e-6 l=6.6e-6
+XRBclosed b1closed b0closed 0 rppd w=2e-6 l=4.3e-6
+XRBkilled b1killed b0killed 0 rppd w=2e-6 l=4.3e-6
 XDBclosed b1closed b0closed tapbclosed trim vdd vdd vdd 0 trim_div
 XDBkilled b1killed b0killed tapbkilled trim vdd vdd vdd 0 trim_div
 
@@ -44,18 +44,24 @@ XE3closed trim e3nclosed vdd 0 vtdrv
 XE3killed trim e3nkilled vdd 0 vtdrv
 XL3closed e3nclosed e3closed line
 XL3killed e3nkilled e3killed line
-XS1closed e1closed trim h1closed 0 sg13_lv_nmos w=2.5u l=0.75u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XS1killed e1killed trim h1killed 0 sg13_lv_nmos w=2.5u l=0.75u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XS2closed e2closed trim h2closed 0 sg13_lv_nmos w=2.5u l=0.75u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XS2killed e2killed trim h2killed 0 sg13_lv_nmos w=2.5u l=0.75u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XS3closed e3closed trim h3closed 0 sg13_lv_nmos w=2.5u l=0.75u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XS3killed e3killed trim h3killed 0 sg13_lv_nmos w=2.5u l=0.75u as=0.85p ad=0.85p ps=5.68u pd=5.68u
-XH1closed h1closed 0 cap_cmim w=7.41u l=7.41u
-XH1killed h1killed 0 cap_cmim w=7.41u l=7.41u
-XH2closed h2closed 0 cap_cmim w=7.41u l=7.41u
-XH2killed h2killed 0 cap_cmim w=7.41u l=7.41u
-XH3closed h3closed 0 cap_cmim w=7.41u l=7.41u
-XH3killed h3killed 0 cap_cmim w=7.41u l=7.41u
+XS1closed e1closed trim h1closed 0 sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XS1killed e1killed trim h1killed 0 sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XS2closed e2closed trim h2closed 0 sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XS2killed e2killed trim h2killed 0 sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XS3closed e3closed trim h3closed 0 sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XS3killed e3killed trim h3killed 0 sg13_lv_nmos w=2.7u l=0.6u as=0.918p ad=0.918p ps=6.08u pd=6.08u
+XH1closed h1closed 0 cap_cmim w=6.47u l=6.47u
+XH1closedb h1closed 0 cap_cmim w=6.47u l=6.47u
+XH1killed h1killed 0 cap_cmim w=6.47u l=6.47u
+XH1killedb h1killed 0 cap_cmim w=6.47u l=6.47u
+XH2closed h2closed 0 cap_cmim w=6.47u l=6.47u
+XH2closedb h2closed 0 cap_cmim w=6.47u l=6.47u
+XH2killed h2killed 0 cap_cmim w=6.47u l=6.47u
+XH2killedb h2killed 0 cap_cmim w=6.47u l=6.47u
+XH3closed h3closed 0 cap_cmim w=6.47u l=6.47u
+XH3closedb h3closed 0 cap_cmim w=6.47u l=6.47u
+XH3killed h3killed 0 cap_cmim w=6.47u l=6.47u
+XH3killedb h3killed 0 cap_cmim w=6.47u l=6.47u
 XR1closed e1closed 0 0 rhigh w=0.5e-6 l=55e-6
 XR1killed e1killed 0 0 rhigh w=0.5e-6 l=55e-6
 XR2closed e2closed 0 0 rhigh w=0.5e-6 l=11e-6

@@ -22,22 +22,22 @@ Xdriver in out vdriver 0 vtdrv
 Vsense out near 0
 Xline near far line
 
-* receiver data samplers at the far end: two switches onto 84 fF in each bank
-XMA1 far trk1 hold1 0 sg13_lv_nmos w=1.25u l=0.75u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMA2 far trk1 hold1 0 sg13_lv_nmos w=1.25u l=0.75u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XCA1 hold1 0 cap_cmim w=5.24u l=5.24u
-XCA2 hold1 0 cap_cmim w=5.24u l=5.24u
-XMB1 far trk2 hold2 0 sg13_lv_nmos w=1.25u l=0.75u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XMB2 far trk2 hold2 0 sg13_lv_nmos w=1.25u l=0.75u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XCB1 hold2 0 cap_cmim w=5.24u l=5.24u
-XCB2 hold2 0 cap_cmim w=5.24u l=5.24u
+* receiver data samplers at the far end: two switches onto 128 fF in each bank
+XMA1 far trk1 hold1 0 sg13_lv_nmos w=1.35u l=0.6u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XMA2 far trk1 hold1 0 sg13_lv_nmos w=1.35u l=0.6u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XCA1 hold1 0 cap_cmim w=6.47u l=6.47u
+XCA2 hold1 0 cap_cmim w=6.47u l=6.47u
+XMB1 far trk2 hold2 0 sg13_lv_nmos w=1.35u l=0.6u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XMB2 far trk2 hold2 0 sg13_lv_nmos w=1.35u l=0.6u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XCB1 hold2 0 cap_cmim w=6.47u l=6.47u
+XCB2 hold2 0 cap_cmim w=6.47u l=6.47u
 
 * static copy with its input tied high and a bank tracking, for the one level that the keeper holds
 Xstatic vstatic sout vstatic 0 vtdrv
 Xsline sout sfar line
-XMS sfar vbench shold 0 sg13_lv_nmos w=1.25u l=0.75u as=0.425p ad=0.425p ps=3.18u pd=3.18u
-XCS1 shold 0 cap_cmim w=5.24u l=5.24u
-XCS2 shold 0 cap_cmim w=5.24u l=5.24u
+XMS sfar vbench shold 0 sg13_lv_nmos w=1.35u l=0.6u as=0.459p ad=0.459p ps=3.38u pd=3.38u
+XCS1 shold 0 cap_cmim w=6.47u l=6.47u
+XCS2 shold 0 cap_cmim w=6.47u l=6.47u
 XRbleed sfar 0 0 rhigh w=0.5e-6 l=200e-6
 
 .control
