@@ -121,6 +121,23 @@ class Session:
         if errors:
             raise SpiceError(f"loading the deck: {errors[0]}")
 
+    def names(self):
+        """Names of every vector of the current plot."""
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        plot = self.library.ngSpice_CurPlot()
+        if not plot:
+            raise SpiceError("no plot to list")
+        listing = self.library.ngSpice_AllVecs(plot)
+        result = []
+        index = 0
+        while listing and listing[index]:
+            result.append(listing[index].decode())
+            index += 1
+        if not result:
+            raise SpiceError("the current plot has no vectors")
+        return result
+
     def vector(self, name):
         info = self.library.ngGet_Vec_Info(name.encode())
         if not info or not info.contents.real or info.contents.length <= 0:

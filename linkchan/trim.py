@@ -64,6 +64,32 @@ def offset_search(low=-0.04, high=0.04, resolution=0.2e-3):
     return (bottom + top) / 2
 
 
+def bracket_search(guess, width=2e-3, resolution=0.25e-3, low=-0.04, high=0.04):
+    """Offset search that starts from a guess: yields input differentials, is sent the decisions.
+
+    The window guess +- width is checked at both ends first and stepped by its own width towards
+    the flip until it holds it, then halved down to the resolution. A flip beyond low or high fails.
+    """
+    bottom, top = guess - width, guess + width
+    while (yield bottom):
+        top = bottom
+        bottom -= 2 * width
+        if bottom < low:
+            raise ValueError(f"offset below {low * 1e3:+.0f} mV")
+    while not (yield top):
+        bottom = top
+        top += 2 * width
+        if top > high:
+            raise ValueError(f"offset above {high * 1e3:+.0f} mV")
+    while top - bottom > resolution:
+        middle = (bottom + top) / 2
+        if (yield middle):
+            top = middle
+        else:
+            bottom = middle
+    return (bottom + top) / 2
+
+
 def run(search, decide):
     """Drive one search generator with a decision function."""
     try:

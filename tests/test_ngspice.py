@@ -11,6 +11,7 @@ def test_paused_transient_follows_an_altered_source():
     session.transient(10e-12, 20e-9, 5e-9)
     assert session.now("time") == pytest.approx(5e-9, rel=1e-9)
     assert session.now("v(b)") == pytest.approx(0.1, abs=1e-6)
+    assert {"a", "b"} <= set(session.names())
 
     # a step of 0.4 V through 1 ns gives 0.1 + 0.4 (1 - e^-2) after 2 ns
     session.command("alter v1 dc = 0.5")

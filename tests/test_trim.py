@@ -86,3 +86,32 @@ def test_offset_searches_in_lockstep():
         [trim.offset_search(), trim.offset_search()],
         lambda inputs: [None if volts is None else int(volts > offset) for volts, offset in zip(inputs, offsets)])
     assert found == pytest.approx(offsets, abs=0.2e-3)
+
+
+@pytest.mark.parametrize("offset", [0.3e-3, -1.7e-3, 6.4e-3, -9.1e-3, 17.0e-3])
+def test_bracket_search_finds_offsets_near_and_far_from_the_guess(offset):
+    asked = []
+
+    def decide(volts):
+        asked.append(volts)
+        return 1 if volts > offset else 0
+    found = trim.run(trim.bracket_search(0.0), decide)
+    assert found == pytest.approx(offset, abs=0.125e-3)
+    if abs(offset) < 2e-3:
+        assert len(asked) == 6
+
+
+def test_bracket_search_follows_the_guess():
+    offset = -12.3e-3
+    near = []
+    trim.run(trim.bracket_search(-12e-3), lambda volts: near.append(volts) or int(volts > offset))
+    far = []
+    trim.run(trim.bracket_search(0.0), lambda volts: far.append(volts) or int(volts > offset))
+    assert len(near) < len(far)
+
+
+def test_bracket_search_out_of_range_fails():
+    with pytest.raises(ValueError):
+        trim.run(trim.bracket_search(0.0), lambda volts: 1)
+    with pytest.raises(ValueError):
+        trim.run(trim.bracket_search(0.0), lambda volts: 0)
