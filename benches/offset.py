@@ -105,6 +105,13 @@ def deck(header, netlist, vdd, temp, state=None, save=True):
     return "\n".join(lines)
 
 
+def distance_to_steady(step, period_ns=PERIOD_NS, tau_ns=TAP_TAU_NS):
+    """How far a node is from its steady state, from its change over the last period, if the rest of its
+    settling is one exponential of time constant tau_ns."""
+    ratio = math.exp(-period_ns / tau_ns)
+    return abs(step) * ratio / (1 - ratio)
+
+
 def state_nodes(names):
     """The circuit nodes among a plot's vectors: no branch currents, device-internal nodes or sources."""
     skip = {"time", "vdd", "clk_src"}
@@ -157,7 +164,6 @@ class Slice:
     def settle(self):
         """Run whole periods until the tap's drift from one clk rise to the next, continued as a single
         exponential of the divider's time constant, leaves it within UNSETTLED_MV of steady state."""
-        ratio = math.exp(-PERIOD_NS / TAP_TAU_NS)
         taps = [self.session.now("v(tap)")]
         edge = FIRST_RISE_NS
         while True:
@@ -165,7 +171,7 @@ class Slice:
             self.session.resume(edge * 1e-9)
             taps.append(self.session.now("v(tap)"))
             periods = len(taps) - 1
-            self.unsettled = abs(taps[-1] - taps[-2]) * ratio / (1 - ratio)
+            self.unsettled = distance_to_steady(taps[-1] - taps[-2])
             if periods >= MIN_SETTLE_PERIODS and self.unsettled < UNSETTLED_MV * 1e-3:
                 break
             if periods * PERIOD_NS >= TAP_SETTLE_NS:

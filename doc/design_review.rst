@@ -99,3 +99,90 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
      - The trim register gets an update stage, so tm and the codes change together only after a complete
        load and tm stays high throughout the trim.
      - not built yet: the logic is listed in ``signoff/pending``
+
+Review of the first cut
+-----------------------
+
+The first cut was read from its netlists and from the channel waveforms at typ, with a power split of the
+same bench with one supply a block. Each case has its fix and the run that covers it. The figures of each
+run are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - FC-1
+     - The share switch does not finish: when evaluation starts, h1 - h0 is still 50 to 54 mV (17% of the
+       swing), because the 115 ps pulse is under two time constants of the 0.6/0.13 switch on 21 fF.
+     - serious
+     - A 3/0.13 share switch with a dummy on hd, and a full-swing share pulse from clkgen. The residual must
+       stay within 5% of the swing at every corner.
+     - ``channel`` bench prints ``share_residual_mv`` and ``share_residual_pct`` (worst h1 - h0 where ev
+       rises) at every corner
+   * - FC-2
+     - The trim tap is pumped by the data hold nodes, and a larger tap capacitor only hides it: the error is
+       about f x C(hd) x (hd's return error) x R(divider), and a 6 ns slice ends before it appears.
+     - blocking
+     - The tail of each sense amplifier is reset with its output nodes, so every hold node returns to its
+       sampled voltage before its switch closes again. The divider holds the tap through a copy of one data
+       sampling path while neither half tracks. The offset command reads the trim decisions with the tap
+       in steady state (it starts from the slice's periodic steady state and checks the tap's drift).
+     - ``offset`` command prints ``tap_error_mv`` (held v(hd) - hm in trim mode at code 0, steady state,
+       steady references) and ``tap_unsettled_mv``; ``tap`` bench prints ``tap_ripple_error_mv`` (time
+       average of the references against their sampled midpoint, reference pair, lines and bus load) at
+       every corner. Budget: the sum within 1 mV at the trim condition.
+   * - FC-3
+     - The worse untrimmed offset reached 25.9 mV over 40 samples, beyond the +-22 mV of 15 LSB at 1.5 mV.
+     - serious
+     - Input devices of 1.35/0.35 um without kickback copies, so the mismatch part falls. The trim units are
+       gate-side NMOS, 1.8 mV a code and +-27 mV over 15 codes, which must be at least 1.25 times the worst
+       untrimmed offset at each offset condition.
+     - ``offset`` command prints each sense amplifier's signed untrimmed offset; the README gives their
+       mean and sigma over 40 samples at the three offset conditions
+   * - FC-4
+     - Only the one reference's holding loop was measured (27 deg at slow_cold), and the data driver's loop
+       had no bench.
+     - serious
+     - The keeper's gate comes from a scaled copy of the edge NAND through a diode, which keeps the loop gain
+       low. Every holding loop at least 60 deg at every corner, with and without the divider current.
+     - ``loop`` bench prints ``phase_margin_deg`` (worst of all loops, row ``driver_stability``) and each
+       loop's margin at every corner
+   * - FC-5
+     - The data driver draws 41 uA at typ while it holds a one, because the loop holds pg at an analog level
+       and the NAND conducts through both stacks; the reference drivers draw the same way.
+     - serious
+     - The edge NAND is armed while the input is low and disarmed once it has cut the pull-up, and a small
+       keeper holds the line. At most 10 uA a driver while it holds a one, at typ.
+     - ``vtdrv`` bench prints ``hold_ua`` at every corner
+   * - FC-6
+     - The channel used more energy than a full-swing buffer: the sense amplifiers drew 119 uW for two at
+       typ against a budget of 60 uW, because eight 3.4 um PMOS sat on their output nodes.
+     - serious
+     - The kickback copies are removed and the input devices shrunk to 1.35/0.35 um, keeping every offset
+       and drift row.
+     - ``channel`` bench gives the driver, clkgen, rx_core and rx_mux each a supply and prints
+       ``driver_uw``, ``clkgen_uw``, ``core_uw`` and ``mux_uw``
+   * - FC-7
+     - A clean-clone CI run took 43 minutes, of which the offset rows took about 185 CPU-minutes.
+     - serious
+     - The offset command at most 40 s a sample and the start-up deck at most 60 s, on one thread.
+     - the CI log's time of each bench, recorded in the README
+   * - FC-8
+     - ``channel_post.py`` took the reference pair's voltage from v(vlane).
+     - minor
+     - The channel bench saves v(vref) and the post script uses it.
+     - ``channel`` bench, ``ref_power_uw``
+   * - FC-9
+     - The one level depends on the pattern: at slow_cold the line at the sampling edge of a one ranged from
+       252 mV (second and third ones of a run) to 366 mV, because the sensor watches the near end and the
+       weak load lifts fb slowly.
+     - serious
+     - The one level at every sampling edge of a one within 10% of its mean over the frame, at every corner,
+       without more holding current than FC-5 allows.
+     - ``channel`` bench prints ``one_spread_mv`` and ``one_spread_pct`` at every corner; ``vtdrv`` bench
+       prints ``one_deviation_pct``
