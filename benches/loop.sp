@@ -69,74 +69,141 @@ XR2killed e2killed 0 0 rhigh w=0.5e-6 l=11e-6
 XR3closed e3closed 0 0 rhigh w=1e-6 l=7.4e-6
 XR3killed e3killed 0 0 rhigh w=1e-6 l=7.4e-6
 
-* kill every loop by grounding the sensor nodes for ac
+* kill every loop by grounding both sensor nodes for ac
 Cka1 xakilled.xone1.fb 0 1
+Cka1k xakilled.xone1.kfb 0 1
 Cka2 xakilled.xone2.fb 0 1
+Cka2k xakilled.xone2.kfb 0 1
 Cka3 xakilled.xone3.fb 0 1
+Cka3k xakilled.xone3.kfb 0 1
 Cka4 xakilled.xone4.fb 0 1
+Cka4k xakilled.xone4.kfb 0 1
 Cka5 xakilled.xone5.fb 0 1
+Cka5k xakilled.xone5.kfb 0 1
 Cka6 xakilled.xone6.fb 0 1
+Cka6k xakilled.xone6.kfb 0 1
 Cka7 xakilled.xone7.fb 0 1
+Cka7k xakilled.xone7.kfb 0 1
 Cka8 xakilled.xone8.fb 0 1
+Cka8k xakilled.xone8.kfb 0 1
 Cka9 xakilled.xone9.fb 0 1
+Cka9k xakilled.xone9.kfb 0 1
 Cka10 xakilled.xone10.fb 0 1
+Cka10k xakilled.xone10.kfb 0 1
 Cka11 xakilled.xone11.fb 0 1
+Cka11k xakilled.xone11.kfb 0 1
 Cka12 xakilled.xone12.fb 0 1
+Cka12k xakilled.xone12.kfb 0 1
 Cka13 xakilled.xone13.fb 0 1
+Cka13k xakilled.xone13.kfb 0 1
 Cka14 xakilled.xone14.fb 0 1
+Cka14k xakilled.xone14.kfb 0 1
 Cka15 xakilled.xone15.fb 0 1
+Cka15k xakilled.xone15.kfb 0 1
 Cka16 xakilled.xone16.fb 0 1
+Cka16k xakilled.xone16.kfb 0 1
 Ckb1 xbkilled.xone1.fb 0 1
+Ckb1k xbkilled.xone1.kfb 0 1
 Ckb2 xbkilled.xone2.fb 0 1
+Ckb2k xbkilled.xone2.kfb 0 1
 Ckb3 xbkilled.xone3.fb 0 1
+Ckb3k xbkilled.xone3.kfb 0 1
 Ckb4 xbkilled.xone4.fb 0 1
+Ckb4k xbkilled.xone4.kfb 0 1
 Ckb5 xbkilled.xone5.fb 0 1
+Ckb5k xbkilled.xone5.kfb 0 1
 Ckb6 xbkilled.xone6.fb 0 1
+Ckb6k xbkilled.xone6.kfb 0 1
 Ckb7 xbkilled.xone7.fb 0 1
+Ckb7k xbkilled.xone7.kfb 0 1
 Ckb8 xbkilled.xone8.fb 0 1
+Ckb8k xbkilled.xone8.kfb 0 1
 Ckb9 xbkilled.xone9.fb 0 1
+Ckb9k xbkilled.xone9.kfb 0 1
 Ckb10 xbkilled.xone10.fb 0 1
+Ckb10k xbkilled.xone10.kfb 0 1
 Ckb11 xbkilled.xone11.fb 0 1
+Ckb11k xbkilled.xone11.kfb 0 1
 Ckb12 xbkilled.xone12.fb 0 1
+Ckb12k xbkilled.xone12.kfb 0 1
 Ckb13 xbkilled.xone13.fb 0 1
+Ckb13k xbkilled.xone13.kfb 0 1
 Ckb14 xbkilled.xone14.fb 0 1
+Ckb14k xbkilled.xone14.kfb 0 1
 Ckb15 xbkilled.xone15.fb 0 1
+Ckb15k xbkilled.xone15.kfb 0 1
 Ckb16 xbkilled.xone16.fb 0 1
+Ckb16k xbkilled.xone16.kfb 0 1
 Ckc1 xckilled.xone1.fb 0 1
+Ckc1k xckilled.xone1.kfb 0 1
 Ckc2 xckilled.xone2.fb 0 1
+Ckc2k xckilled.xone2.kfb 0 1
 Ckc3 xckilled.xone3.fb 0 1
+Ckc3k xckilled.xone3.kfb 0 1
 Ckc4 xckilled.xone4.fb 0 1
+Ckc4k xckilled.xone4.kfb 0 1
 Ckc5 xckilled.xone5.fb 0 1
+Ckc5k xckilled.xone5.kfb 0 1
 Ckc6 xckilled.xone6.fb 0 1
+Ckc6k xckilled.xone6.kfb 0 1
 Ckc7 xckilled.xone7.fb 0 1
+Ckc7k xckilled.xone7.kfb 0 1
 Ckc8 xckilled.xone8.fb 0 1
+Ckc8k xckilled.xone8.kfb 0 1
 Ckc9 xckilled.xone9.fb 0 1
+Ckc9k xckilled.xone9.kfb 0 1
 Ckc10 xckilled.xone10.fb 0 1
+Ckc10k xckilled.xone10.kfb 0 1
 Ckc11 xckilled.xone11.fb 0 1
+Ckc11k xckilled.xone11.kfb 0 1
 Ckc12 xckilled.xone12.fb 0 1
+Ckc12k xckilled.xone12.kfb 0 1
 Ckc13 xckilled.xone13.fb 0 1
+Ckc13k xckilled.xone13.kfb 0 1
 Ckc14 xckilled.xone14.fb 0 1
+Ckc14k xckilled.xone14.kfb 0 1
 Ckc15 xckilled.xone15.fb 0 1
+Ckc15k xckilled.xone15.kfb 0 1
 Ckc16 xckilled.xone16.fb 0 1
+Ckc16k xckilled.xone16.kfb 0 1
 Ckd1 xdkilled.xone1.fb 0 1
+Ckd1k xdkilled.xone1.kfb 0 1
 Ckd2 xdkilled.xone2.fb 0 1
+Ckd2k xdkilled.xone2.kfb 0 1
 Ckd3 xdkilled.xone3.fb 0 1
+Ckd3k xdkilled.xone3.kfb 0 1
 Ckd4 xdkilled.xone4.fb 0 1
+Ckd4k xdkilled.xone4.kfb 0 1
 Ckd5 xdkilled.xone5.fb 0 1
+Ckd5k xdkilled.xone5.kfb 0 1
 Ckd6 xdkilled.xone6.fb 0 1
+Ckd6k xdkilled.xone6.kfb 0 1
 Ckd7 xdkilled.xone7.fb 0 1
+Ckd7k xdkilled.xone7.kfb 0 1
 Ckd8 xdkilled.xone8.fb 0 1
+Ckd8k xdkilled.xone8.kfb 0 1
 Ckd9 xdkilled.xone9.fb 0 1
+Ckd9k xdkilled.xone9.kfb 0 1
 Ckd10 xdkilled.xone10.fb 0 1
+Ckd10k xdkilled.xone10.kfb 0 1
 Ckd11 xdkilled.xone11.fb 0 1
+Ckd11k xdkilled.xone11.kfb 0 1
 Ckd12 xdkilled.xone12.fb 0 1
+Ckd12k xdkilled.xone12.kfb 0 1
 Ckd13 xdkilled.xone13.fb 0 1
+Ckd13k xdkilled.xone13.kfb 0 1
 Ckd14 xdkilled.xone14.fb 0 1
+Ckd14k xdkilled.xone14.kfb 0 1
 Ckd15 xdkilled.xone15.fb 0 1
+Ckd15k xdkilled.xone15.kfb 0 1
 Ckd16 xdkilled.xone16.fb 0 1
+Ckd16k xdkilled.xone16.kfb 0 1
 Cke1 xe1killed.fb 0 1
+Cke1k xe1killed.kfb 0 1
 Cke2 xe2killed.fb 0 1
+Cke2k xe2killed.kfb 0 1
 Cke3 xe3killed.fb 0 1
+Cke3k xe3killed.kfb 0 1
 
 * equal ac currents into the node that every loop passes through
 Iaclosed 0 xaclosed.near1 dc 0 ac 1

@@ -1,6 +1,6 @@
 # One level at the crossings of passives and transistors
 
-This failure is not fixed.
+This failure is not fixed. The runs below were made on the earlier driver (keeper on the edge sensor, 1 x 52 um resistor, 84 fF banks) and have not been repeated on the present one.
 
 ## Symptom
 The vtdrv bench, run once outside the signoff corners with fast transistors against worst-case passives (ff, 1.32 V, 105 C, res and cap wcs, slow line), gave a first one after zeros of only 207 to 240 mV against a frame mean of 268 mV. The largest deviation from the mean was 23 %, and the line reached 90 % of the mean only after 4 to 9 ns. With slow transistors against best-case passives (ss, 1.08 V, -40 C, res and cap bcs, fast line) the frame mean rose to 485 mV, with the overshoot at 52 mV and a deviation of 9.3 %.
