@@ -5,12 +5,14 @@ This failure is not fixed.
 ## Symptom
 Under the load of 64 receivers, r1 just before each sampling edge lies far below the level that the same pair holds with the samplers tracking and nothing shared. The startup bench reads both after a 100 ns supply ramp.
 
-| Corner | r1 with samplers tracking (mV) | r1 under the bus load (mV) | r1_error_mv | r1_ripple_mv | r0_error_mv |
-|---|---|---|---|---|---|
-| typ | 317 | 274 | 44 | 1.3 | 6.2 |
-| slow_cold | 346 | 218 | 130 | 5.5 | 8.8 |
-| slow_hot | 273 | 201 | 73 | 1.1 | 4.4 |
-| fast_hot | 298 | 267 | 31 | 1.5 | 5.9 |
+| Corner | r1 with samplers tracking (mV) | r1 under the bus load (mV) | r1_error_mv | r1_ripple_mv | r0_error_mv | settle_ns |
+|---|---|---|---|---|---|---|
+| typ | 332 | 283 | 49 | 0.75 | 2.5 | 3.1 |
+| slow_cold | 350 | 221 | 131 | 3.3 | 3.1 | 85.6 |
+| slow_hot | 281 | 203 | 79 | 2.9 | 13.5 | 15.6 |
+| fast_hot | 318 | 285 | 33 | 0.85 | 2.1 | 0 |
+
+These figures are for the drivers whose keeper has its own sensor (see vtdrv-frame-one-level.md), with the final bus load, from the schematic.
 
 The ripple, the spread of r1 over the last eight sampling edges, shows that r1 does settle to the same value every bit. What remains is a steady sag of the loaded level. The target is 5 mV for r1 and r0.
 
