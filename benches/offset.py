@@ -42,6 +42,7 @@ LSB_GUESS = 1.8e-3
 # Read each decision this long after ev has fallen, and at least this long before trk rises.
 READ_AFTER_NS = 0.05
 READ_BEFORE_NS = 0.03
+RETRY_SHIFT_NS = 0.005
 
 SLICE = """
 * supply and clock
@@ -140,8 +141,9 @@ def write_state(header, netlist, path):
 class Slice:
     """Both sense amplifiers of one receiver in a paused transient, one decision each a clock period."""
 
-    def __init__(self, session, header, netlist, vdd, temp, state=None):
+    def __init__(self, session, header, netlist, vdd, temp, state=None, read_after_ns=READ_AFTER_NS):
         self.session = session
+        self.read_after_ns = read_after_ns
         self.vdd = vdd
         self.midpoint = ONE_V / 2
         self.periods = 0
@@ -208,7 +210,7 @@ class Slice:
             if ended is None and np.interp(now, time, ev) < self.vdd / 10:
                 ended = now
             if ended is not None and np.interp(now, time, trk) > self.vdd / 10:
-                read = ended + READ_AFTER_NS
+                read = ended + self.read_after_ns
                 if read > now - READ_BEFORE_NS:
                     raise SpiceError(f"no time to read amplifier {amplifier} between ev falling at {ended:.3f} ns "
                                      f"and trk rising at {now:.3f} ns")
@@ -269,6 +271,33 @@ class Slice:
         return self.run([trim.bracket_search(guess) for guess in guesses], self.data)
 
 
+def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
+    """Trim both sense amplifiers at the trim condition, then find their offsets before and after trim
+    at the run's condition."""
+    print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
+    at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, state, read_after_ns)
+    print(f"  tap settled in {at_trim.settle_periods} periods, "
+          f"{at_trim.unsettled * 1e3:.3f} mV from steady state", flush=True)
+    codes = at_trim.trim()
+    print(f"  codes {codes[0]} and {codes[1]}", flush=True)
+    periods = at_trim.periods
+
+    print(f"measuring offset at {vdd} V, {temp} C", flush=True)
+    if vdd == TRIM_VDD and temp == TRIM_TEMP:
+        here = at_trim
+        here.set("tm", 0)
+    else:
+        here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns)
+    # start the untrimmed search where the trim code puts the offset
+    before = here.offsets([trim.Code(0, 0), trim.Code(0, 0)], [-code.signed() * LSB_GUESS for code in codes])
+    after = here.offsets(codes, [0.0, 0.0])
+    periods += here.periods
+    for amplifier in (0, 1):
+        print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
+              f"{after[amplifier] * 1e3:+.2f} mV trimmed", flush=True)
+    return at_trim, codes, before, after, periods
+
+
 def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -287,27 +316,16 @@ def main():
     started = time.process_time()
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
-        print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
-        at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, state)
-        print(f"  tap settled in {at_trim.settle_periods} periods, "
-              f"{at_trim.unsettled * 1e3:.3f} mV from steady state", flush=True)
-        codes = at_trim.trim()
-        print(f"  codes {codes[0]} and {codes[1]}", flush=True)
-        periods = at_trim.periods
-
-        print(f"measuring offset at {vdd} V, {temp} C", flush=True)
-        if vdd == TRIM_VDD and temp == TRIM_TEMP:
-            here = at_trim
-            here.set("tm", 0)
-        else:
-            here = Slice(session, header, netlist, vdd, temp)
-        # start the untrimmed search where the trim code puts the offset
-        before = here.offsets([trim.Code(0, 0), trim.Code(0, 0)], [-code.signed() * LSB_GUESS for code in codes])
-        after = here.offsets(codes, [0.0, 0.0])
-        periods += here.periods
-        for amplifier in (0, 1):
-            print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
-                  f"{after[amplifier] * 1e3:+.2f} mV trimmed", flush=True)
+        try:
+            at_trim, codes, before, after, periods = trim_and_measure(session, header, netlist, vdd, temp, state,
+                                                             READ_AFTER_NS)
+        except SpiceError as error:
+            # ngspice now and then runs past a pause; the same die is run again with other pause times
+            if "the transient stopped at" not in str(error):
+                raise
+            print(f"  {error}; running again with the readings {RETRY_SHIFT_NS * 1e3:.0f} ps later", flush=True)
+            at_trim, codes, before, after, periods = trim_and_measure(session, header, netlist, vdd, temp, state,
+                                                             READ_AFTER_NS + RETRY_SHIFT_NS)
     for amplifier in (0, 1):
         print(f"untrimmed{amplifier + 1}_mv = {before[amplifier] * 1e3:.4g}")
         print(f"trimmed{amplifier + 1}_mv = {after[amplifier] * 1e3:.4g}")
