@@ -355,81 +355,108 @@ def rx_mux():
 
 # Sampler
 
-SAMPLER = {"switch": (1.25, 0.75), "share": (0.6, 0.13), "hold": 5.24, "cap_pitch": 6.8}
-SAMPLER_DEVICES = [
-    ("switch", ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
-    ("switch", ["r1", "h1"], ["trk"]),
+SAMPLER = {"switch": (1.35, 0.6), "share": (3.0, 0.13), "hold": 6.47, "cap_space": 1.56, "margin": 0.6}
+# Rows from the outer edge inwards. Every hold unit has one switch that samples and one open copy beside it.
+SAMPLER_ROWS = [
+    ("switch", ["r1", "h1", "r1"], ["trk", "vss"]),
     ("share", ["h1", "h0"], ["shr"]),
-    ("switch", ["h0", "r0"], ["trk"]),
+    ("switch", ["r0", "h0", "r0"], ["vss", "trk"]),
     ("share", ["hd", "hd"], ["shr"]),
+    ("switch", ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
 ]
-SAMPLER_CAPS = ["hd", "h1", "h0", "hd"]
-# shr keeps a spare track from the other phases, which fall just before it rises.
-SAMPLER_GATES = ["trk_line", "trk_tap", "trk", None, "shr"]
-SAMPLER_DRAINS = ["rx", "tap", "r1", "h1", "hd", "h0", "r0"]
-SAMPLER_COLUMNS = {"rx": 1.3, "tap": 2.0, "r1": 5.0, "trk_line": 6.0, "trk_tap": 7.0, "trk": 8.0,
-                   "shr": 12.0, "r0": 19.0}
+# hd on the diagonal, so its two units share the centroid of h1 and h0: (column, row, landing x)
+SAMPLER_CAPS = [("hd", 0, 0, 6.2), ("h0", 1, 0, 9.6), ("h1", 0, 1, 3.2), ("hd", 1, 1, 12.4)]
+# Tracks below the switches from the row downwards, hold nodes first and a spare track before the inputs
+SAMPLER_DRAINS = ["h1", "hd", "h0", None, "r1", "r0", "tap", "rx"]
+# Gate tracks above the switches from the row upwards. shr keeps a spare track from trk, which falls just
+# before shr rises.
+SAMPLER_GATES = ["shr", None, "trk", "trk_tap", "trk_line"]
+# Columns that take the hold nodes down to the sense amplifier, hd between h1 and h0
+SAMPLER_DROPS = {"h1": 7.35, "hd": 7.85, "h0": 8.35}
 
 
 def sampler():
     sheet = Sheet("sampler")
-    gate_tracks = {net: 0.6 + PITCH * index for index, net in enumerate(SAMPLER_GATES)}
-    row_y = max(gate_tracks.values()) + 0.85
-    tallest = max(SAMPLER[kind][0] for kind, *_ in SAMPLER_DEVICES)
-    drain_tracks = {net: row_y + tallest + 0.75 + PITCH * index for index, net in enumerate(SAMPLER_DRAINS)}
-    landing_y = max(drain_tracks.values()) + 0.8
-    cap_y = landing_y + 1.21
-    size, pitch = SAMPLER["hold"], SAMPLER["cap_pitch"]
-    edge = -0.3
+    size, margin = SAMPLER["hold"], SAMPLER["margin"]
+    pitch = size + SAMPLER["cap_space"]
+    width = 2 * margin + pitch + size
+    plate = size + 2 * margin
 
-    # switches
+    # heights from the bottom up
+    low_plate = (0.0, plate)
+    low_landing = plate + 0.6 + 0.31
+    drain_tracks = {net: low_landing + 0.62 + PITCH * (len(SAMPLER_DRAINS) - 1 - index)
+                    for index, net in enumerate(SAMPLER_DRAINS) if net}
+    row_y = max(drain_tracks.values()) + 0.32
+    tallest = max(SAMPLER[kind][0] for kind, *_ in SAMPLER_ROWS)
+    gate_tracks = {net: row_y + tallest + 0.40 + 0.30 + 0.35 + PITCH * index
+                   for index, net in enumerate(SAMPLER_GATES) if net}
+    tie_y = max(gate_tracks.values()) + 0.6
+    high_landing = tie_y + 0.7
+    high_plate = (high_landing + 0.31 + 0.6, high_landing + 0.31 + 0.6 + plate)
+
+    # switches, bottoms aligned, gate contacts above
     pins = {}
-    x = 0.6
-    for kind, nets, gates in SAMPLER_DEVICES:
-        width, length = SAMPLER[kind]
-        row = mos_row(sheet, x, row_y, "n", width, length, len(gates))
+    x = 1.4
+    for kind, nets, gates in SAMPLER_ROWS:
+        device_width, length = SAMPLER[kind]
+        row = mos_row(sheet, x, row_y, "n", device_width, length, len(gates), "above")
         for sd, net in zip(row.sd, nets):
-            pins.setdefault(net, []).append((sd, row.top - 0.02, drain_tracks[net]))
+            pins.setdefault(net, []).append((sd, row.bottom + 0.02, drain_tracks[net]))
         for gate, net in zip(row.gates, gates):
-            pins.setdefault(net, []).append((gate, row.gate_y, gate_tracks[net]))
+            if net == "vss":
+                sheet.vwire(1, gate, row.gate_y, tie_y, M1_WIDTH)
+            else:
+                pins.setdefault(net, []).append((gate, row.gate_y, gate_tracks[net]))
         x = row.right + 0.6
+    right = x - 0.6
 
-    # hold capacitors on one Metal5 plate, hd as two units beside h1 and h0
+    # substrate tie over the gate tracks
+    tie(sheet, "p", 0.3, tie_y - 0.15, width - 0.3, tie_y + 0.15)
+    sheet.hwire(1, tie_y, 0.3, width - 0.3, 0.4)
+    sheet.label(1, "vss", width / 2, tie_y)
+
+    # hold capacitors on two Metal5 plates, joined to the tie along the outer edge
     landings = {}
-    for index, net in enumerate(SAMPLER_CAPS):
-        x = 0.6 + index * pitch
-        landing = (snap(x + size / 2), landing_y)
-        mim(sheet, x, cap_y, size, landing)
-        sheet.stack(landing[0], landing_y, 3, 5)
-        landings.setdefault(net, []).append(landing[0])
-    width = 0.6 + (len(SAMPLER_CAPS) - 1) * pitch + size + 0.6
-    sheet.box(METAL[5], 0.0, cap_y - 0.6, width, cap_y + size + 0.6)
+    for net, column, level, landing_x in SAMPLER_CAPS:
+        x0 = margin + column * pitch
+        y0 = (low_plate if level == 0 else high_plate)[0] + margin
+        landing_y = low_landing if level == 0 else high_landing
+        mim(sheet, x0, y0, size, (landing_x, landing_y))
+        sheet.stack(landing_x, landing_y, 3, 5)
+        landings.setdefault(net, []).append((landing_x, landing_y))
+    for y0, y1 in (low_plate, high_plate):
+        sheet.box(METAL[5], 0.0, y0, width, y1)
+    sheet.box(METAL[5], 0.0, low_plate[1], 0.62, high_plate[0])
+    sheet.stack(0.31, tie_y, 1, 5)
 
-    # plate to the rail
-    sheet.box(METAL[5], 0.0, 0.0, 0.62, cap_y)
-    sheet.stack(0.31, 0.0, 1, 5)
-    rail(sheet, "p", 0.3, width - 0.3, 0.0, [], "vss")
+    # hold nodes: tracks, landings and the columns down to the lower edge
+    for net in ("h1", "hd", "h0"):
+        columns = [(x, [y]) for x, y in landings[net]]
+        columns.append((SAMPLER_DROPS[net], [0.0]))
+        route(sheet, pins[net], columns=columns)
+        sheet.label(3, net, SAMPLER_DROPS[net], 0.0)
 
-    # nets, each with a Metal3 column to the lower edge
-    for net, taps in pins.items():
-        if net in landings:
-            first, *more = landings[net]
-            columns = [(first, [landing_y, edge])] + [(x, [landing_y]) for x in more]
-            route(sheet, taps, columns=columns)
-            sheet.label(3, net, first, edge)
-        else:
-            route(sheet, taps, SAMPLER_COLUMNS[net], [edge])
-            sheet.label(3, net, SAMPLER_COLUMNS[net], edge)
+    # inputs leave on their tracks at the inner edge, phases at the outer edge
+    for net in ("r1", "r0", "tap", "rx"):
+        route(sheet, pins[net])
+        sheet.hwire(2, drain_tracks[net], min(x for x, _, _ in pins[net]), width)
+        sheet.label(2, net, width - 0.1, drain_tracks[net])
+    for net in ("shr", "trk", "trk_tap", "trk_line"):
+        route(sheet, pins[net])
+        sheet.hwire(2, gate_tracks[net], 0.0, max(x for x, _, _ in pins[net]))
+        sheet.label(2, net, 0.1, gate_tracks[net])
+    sheet.size = (width, high_plate[1])
     return sheet
-
 
 # Trim capacitors
 
-TRIM = {"unit": (0.15, 0.245), "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
-KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 0.9), "width": 1.44},
-            "sg13g2_nor2_1": {"A": (0.455, 1.685), "B": (1.475, 1.685), "Y": (0.975, 0.9), "Yhigh": (1.41, 2.7),
-                              "width": 1.92}}
+TRIM = {"unit": (0.15, 0.13), "pitch": 0.51, "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
+KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.6), "width": 1.44},
+            "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6), "width": 1.92}}
 ROW_HEIGHT = 3.78
+# Trim code buses below the gates, from the row downwards
+TRIM_BUSES = ["s", "sb", "b0", "b1", "b2", "b3"]
 
 
 def kit_cells():
@@ -445,295 +472,121 @@ def pin_stack(sheet, x, y):
     sheet.square(METAL[2], x, y, 0.4)
 
 
-def link(sheet, x, start, stop):
-    """Metal3 from a pin stack at height start to a Metal2 track at height stop."""
-    sheet.via(2, x, stop, horizontal=(True, False))
-    sheet.vwire(3, x, start, stop, end=0.145)
+def unit_row(sheet, x, y, count):
+    """Trim units along one horizontal gate, each on an active island of its own, with the source and
+    drain pads below and above the gate. Returns the x centre of every island."""
+    width, length = TRIM["unit"]
+    centres = []
+    for index in range(count):
+        left = x + index * TRIM["pitch"]
+        centre = left + width / 2
+        sheet.box(ACTIV, left, y - 0.37, left + width, y + length + 0.37)
+        for pad in (y - 0.37, y + length + 0.07):
+            sheet.box(ACTIV, centre - 0.15, pad, centre + 0.15, pad + 0.3)
+            sheet.square(CONT, centre, pad + 0.15, CONTACT)
+        centres.append(snap(centre))
+    sheet.box(GATPOLY, x - 0.18, y, x + (count - 1) * TRIM["pitch"] + width + 0.18, y + length)
+    return centres
 
 
 def trim_caps(kit):
     sheet = Sheet("trim_caps")
-    width, length = TRIM["unit"]
     bits = sorted(set(TRIM["order"]))
-    step = PITCH
-
-    # heights from the bottom up
-    edge = 0.0
-    xn_bar = 0.5
-    xn_row = 0.8
-    gn_tracks = {bit: xn_row + 0.3 + 0.4 + 0.85 + step * index for index, bit in enumerate(bits)}
-    buses = {name: max(gn_tracks.values()) + step * (index + 1) for index, name in enumerate(["bb", "sb", "s"])}
-    cell_y = buses["s"] + 1.0
-    gp_tracks = {bit: cell_y + ROW_HEIGHT + 0.6 + step * index for index, bit in enumerate(reversed(bits))}
-    xp_row = max(gp_tracks.values()) + 0.85 + 0.4
-    xp_bar = xp_row + 0.3 + 0.45 + 0.1
-
-    # logic row: the sign inverter, then each bit's NOR, inverter and NOR
-    cells = [("sg13g2_inv_1", "s", None)]
-    for bit in bits:
-        cells += [("sg13g2_nor2_1", "p", bit), ("sg13g2_inv_1", "b", bit), ("sg13g2_nor2_1", "n", bit)]
-    x, pins = 0.0, []
-    for name, role, bit in cells:
-        sheet.place(kit[name], x, cell_y)
-        pins.append((name, role, bit, x))
-        x += KIT_PINS[name]["width"]
-    row_width = x
-
-    def pin(x0, name, which):
-        px, py = KIT_PINS[name][which]
-        pin_stack(sheet, x0 + px, cell_y + py)
-        return x0 + px, cell_y + py
-
-    # unit rows, xp above the logic and xn below it, in the same order
     units = len(TRIM["order"])
-    span = 0.37 * 2 + 0.44 * (units - 1) + length * units
-    left = snap((row_width - span) / 2)
-    rows = {"xp": mos_row(sheet, left, xp_row, "n", width, length, units, "below"),
-            "xn": mos_row(sheet, left, xn_row, "n", width, length, units, "above")}
-    for net, row in rows.items():
-        bar = xp_bar if net == "xp" else xn_bar
-        end = row_width + 0.8 if net == "xp" else -0.8
-        for sd in row.sd:
-            sheet.vwire(1, sd, row.bottom + 0.3, bar, M1_WIDTH)
-        sheet.hwire(1, bar, min(row.sd[0], end), max(row.sd[-1], end), 0.3, end=0.105)
-        sheet.stack(end, bar, 1, 3)
-        sheet.vwire(3, end, bar, xp_bar + 0.6, end=0.145)
-        sheet.label(3, net, end, xp_bar + 0.6)
 
-    # wire the logic
-    taps = {("p", bit): [] for bit in bits}
-    taps.update({("n", bit): [] for bit in bits})
-    for index, bit in enumerate(TRIM["order"]):
-        taps["p", bit].append((rows["xp"].gates[index], rows["xp"].gate_y, gp_tracks[bit]))
-        taps["n", bit].append((rows["xn"].gates[index], rows["xn"].gate_y, gn_tracks[bit]))
-    bus_columns = {"s": [], "sb": []}
-    for name, role, bit, x0 in pins:
-        if role == "s":
-            ax, ay = pin(x0, name, "A")
-            sheet.vwire(3, ax, edge, ay, end=0.145)
-            sheet.via(2, ax, buses["s"], horizontal=(True, False))
-            sheet.label(3, "s", ax, edge)
-            bus_columns["s"].append(ax)
-            yx, yy = pin(x0, name, "Y")
-            link(sheet, yx, yy, buses["sb"])
-            bus_columns["sb"].append(yx)
-        elif role == "b":
-            ax, ay = pin(x0, name, "A")
-            sheet.vwire(3, ax, edge, ay, end=0.145)
-            sheet.label(3, f"b{bit}", ax, edge)
-            yx, yy = pin(x0, name, "Y")
-            link(sheet, yx, yy, buses["bb"])
-            bb = [yx]
+    # logic row: the sign inverter between the xp and the xn gates, the xn side mirrored
+    cells = [("sg13g2_nand2_1", "cp", bit, False) for bit in reversed(bits)] + [("sg13g2_inv_1", "sb", None, False)]
+    cells += [("sg13g2_nand2_1", "cn", bit, True) for bit in bits]
+    x, pins = 0.0, {}
+    for name, net, bit, mirror in cells:
+        width = KIT_PINS[name]["width"]
+        if mirror:
+            sheet.place(kit[name], x + width, 0.0, mirror=True, rotation=math.pi)
         else:
-            ax, ay = pin(x0, name, "A")
-            if role == "p":
-                link(sheet, ax, ay, buses["bb"])
-                bb_start = ax
-            else:
-                link(sheet, ax, ay, buses["bb"])
-                sheet.hwire(2, buses["bb"], bb_start, ax, end=0.145)
-            bx, by = pin(x0, name, "B")
-            link(sheet, bx, by, buses["sb" if role == "p" else "s"])
-            bus_columns["sb" if role == "p" else "s"].append(bx)
-            yx, yy = pin(x0, name, "Yhigh" if role == "p" else "Y")
-            route(sheet, taps[role, bit], yx, [yy])
-    for name, xs in bus_columns.items():
-        sheet.hwire(2, buses[name], min(xs), max(xs), end=0.145)
+            sheet.place(kit[name], x, 0.0)
+        for pin in ("A", "B", "Y"):
+            if pin in KIT_PINS[name]:
+                px, py = KIT_PINS[name][pin]
+                pins[net, bit, pin] = (snap(x + (width - px if mirror else px)), py)
+        x += width
+    row_width = x
+    centre = row_width / 2
+
+    # buses below the row
+    buses = {net: -0.6 - PITCH * index for index, net in enumerate(TRIM_BUSES)}
+    inputs = {("sb", None, "A"): "s", ("sb", None, "Y"): "sb"}
+    for bit in bits:
+        inputs.update({("cp", bit, "A"): f"b{bit}", ("cp", bit, "B"): "s",
+                       ("cn", bit, "A"): f"b{bit}", ("cn", bit, "B"): "sb"})
+    reach = {}
+    for key, net in inputs.items():
+        px, py = pins[key]
+        pin_stack(sheet, px, py)
+        sheet.via(2, px, buses[net], horizontal=(True, False))
+        sheet.vwire(3, px, buses[net], py, end=0.145)
+        reach.setdefault(net, []).append(px)
+    for net, xs in reach.items():
+        right = max(xs)
+        sheet.hwire(2, buses[net], 0.0 if net != "sb" else min(xs), right, end=0.145)
+        if net != "sb":
+            sheet.label(2, net, 0.0, buses[net])
+
+    # unit rows over the gates, xp on the left and xn on the right, with the control tracks between
+    tracks = {bit: ROW_HEIGHT + 0.65 + PITCH * index for index, bit in enumerate(bits)}
+    gate_y = max(tracks.values()) + 0.145 + 0.4 + 0.37
+    span = (units - 1) * TRIM["pitch"] + TRIM["unit"][0]
+    for net, control, middle in (("xp", "cp", centre / 2 - 0.36), ("xn", "cn", 1.5 * centre + 0.36)):
+        left = snap(middle - span / 2)
+        centres = unit_row(sheet, left, gate_y, units)
+        for bit, x in zip(TRIM["order"], centres):
+            sheet.vwire(1, x, tracks[bit] - 0.145, gate_y + TRIM["unit"][1] + 0.07 + 0.28, 0.26)
+            sheet.via(1, x, tracks[bit], horizontal=(False, True))
+        for bit in bits:
+            xs = [x for b, x in zip(TRIM["order"], centres) if b == bit]
+            px, py = pins[control, bit, "Y"]
+            pin_stack(sheet, px, py)
+            sheet.via(2, px, tracks[bit], horizontal=(True, False))
+            sheet.vwire(3, px, py, tracks[bit], end=0.145)
+            sheet.hwire(2, tracks[bit], min(xs + [px]), max(xs + [px]), end=0.145)
+
+        # gate contact at the inner end, towards the centre
+        end = centres[-1] + 0.6 if net == "xp" else centres[0] - 0.6
+        low, high = sorted((end, centres[-1] if net == "xp" else centres[0]))
+        sheet.box(GATPOLY, low, gate_y, high, gate_y + TRIM["unit"][1])
+        sheet.box(GATPOLY, end - 0.15, gate_y + TRIM["unit"][1] / 2 - 0.15, end + 0.15, gate_y + TRIM["unit"][1] / 2 + 0.15)
+        sheet.square(CONT, end, gate_y + TRIM["unit"][1] / 2, CONTACT)
+        sheet.box(METAL[1], end - 0.13, gate_y - 0.15, end + 0.13, gate_y + 0.28)
+        sheet.label(1, net, end, gate_y + TRIM["unit"][1] / 2)
+        sheet.pins[net] = (end, gate_y + TRIM["unit"][1] / 2)
 
     # supplies on the cells' own rails
-    sheet.label(1, "vss", row_width / 2, cell_y)
-    sheet.label(1, "vdd", row_width / 2, cell_y + ROW_HEIGHT)
+    sheet.label(1, "vss", 0.5, 0.0)
+    sheet.label(1, "vdd", 0.5, ROW_HEIGHT)
+    sheet.size = (row_width, gate_y + 1.0)
     return sheet
 
-
-# Sense amplifier
-
-STRONGARM_INPUT = (1.7, 0.13)
-STRONGARM_GROUPS = [
-    ((0.45, 0.13, ["vdd", "qb", "vdd"], ["setd", "q"]), (0.3, 0.13, ["qb", "nqb", "vss"], ["setd", "q"])),
-    ((0.45, 0.13, ["vdd", "setd"], ["outd"]), (0.3, 0.13, ["vss", "setd"], ["outd"])),
-    ((2.0, 0.13, ["xp", "outd"], ["outr"]), (1.0, 0.35, ["vss", "outd"], ["outr"])),
-    (None, (0.3, 0.13, ["vss", "outd"], ["evb"])),
-    ((2.0, 0.13, ["vdd", "evb"], ["ev"]), (1.0, 0.13, ["vss", "evb"], ["ev"])),
-    ((2.0, 0.13, ["vdd", "tail"], ["evb"]), (2.0, 0.13, ["vss", "tail"], ["evb"])),
-    ((*STRONGARM_INPUT, ["xn"] * 4, ["xn", "hd", "hd"]), (2.0, 0.13, ["vss", "xn"], ["evb"])),
-    ((*STRONGARM_INPUT, ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
-      ["tail", "hd", "hd", "h1", "h0", "h0", "h1", "hd", "hd", "tail"]), None),
-    ((*STRONGARM_INPUT, ["xp"] * 5, ["h1", "h0", "h0", "h1"]), (2.0, 0.13, ["vss", "xp"], ["evb"])),
-    ((*STRONGARM_INPUT, ["xn"] * 4, ["hd", "hd", "xn"]), None),
-    (None, (0.3, 0.13, ["vss", "outr"], ["evb"])),
-    ((2.0, 0.13, ["xn", "outr"], ["outd"]), (1.0, 0.35, ["vss", "outr"], ["outd"])),
-    ((0.45, 0.13, ["vdd", "setr"], ["outr"]), (0.3, 0.13, ["vss", "setr"], ["outr"])),
-    ((0.45, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
-]
-# Keep the hold nodes on neighbouring tracks, hd between h1 and h0, with a spare track below them. A switching
-# net beside hd alone (xn was there once) couples into the held differential during evaluation.
-STRONGARM_MIDDLE = ["h1", "hd", "h0", None, "ev", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
-STRONGARM_OUTER = ["tail", "xp", "xn", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
-STRONGARM_COLUMNS = {"qb": 0.45, "setd": 2.2, "outd": 3.7, "xp": 5.0, "evb": 6.6, "ev": 7.1, "tail": 9.5,
-                     "xn": 10.9, "hd": 12.3, "h1": 14.0, "h0": 17.8, "outr": 24.7, "setr": 26.5, "q": 28.0}
-STRONGARM_PORTS = {"hd": "top", "h1": "top", "h0": "top", "ev": "bottom", "xp": "bottom", "xn": "bottom", "q": "bottom"}
-
-
-def strongarm():
-    return logic_block("strongarm", STRONGARM_GROUPS, STRONGARM_MIDDLE, STRONGARM_OUTER, STRONGARM_COLUMNS,
-                       STRONGARM_PORTS)
-
-
-# Receiver core
-
-MUX_SUPPLY_Y = -1.5
-CORE = {"left": 3.0, "trim_shift": 2.0, "centre": 35.0, "track": 0.5, "straps": {"vss": 1.0, "vdd": 2.0}}
-# hd runs between h1 and h0 here too, a spare track away from shr.
-SAMPLER_TRACKS = ["h1", "hd", "h0", None, "shr", "trk", "trk_tap", "trk_line", "r0", "r1", "tap", "rx"]
-SAMPLER_OUTER = {"trk_line", "trk_tap", "trk", "shr"}
-SHARED = {"rx", "r1", "r0", "tap"}
-
-
-def bounds(sheet):
-    (x0, y0), (x1, y1) = sheet.cell.bounding_box()
-    return x0, y0, x1, y1
-
-
-def rx_core(sampler, strongarm, trim, mux):
-    top = Sheet("rx_core")
-    step, centre, left = CORE["track"], CORE["centre"], CORE["left"]
-
-    def at(half, x):
-        return x if half == 1 else 2 * centre - x
-
-    def tracks(base, names):
-        return {name: base + step * index for index, name in enumerate(names)}
-
-    def drop(half, block, origin, net, track):
-        """Take a block's port column to a Metal4 track."""
-        x, y = block.pins[net]
-        x, y = at(half, origin[0] + x), origin[1] + y
-        top.vwire(3, x, y, track, end=0.145)
-        top.via(3, x, track, horizontal=(False, True))
-        return x
-
-    def port(x, y, name):
-        """A labelled Metal4 stub on a port's column. The stub is kept short, since every fF on a phase
-        narrows clkgen's pulses."""
-        top.hwire(4, y, x - 0.4, x + 0.4)
-        top.label(4, name, x, y)
-
-    def place(half, block, x, y):
-        top.place(block, at(half, x), y, mirror=half == 2, rotation=math.pi if half == 2 else 0)
-
-    # heights from the bottom up
-    buses = {"vss": 0.0, "vdd": 1.0}
-    mux_tracks = tracks(2.0, ["dout", "sel", "q2", "q1"])
-    mux_y = mux_tracks["q1"] + 1.2
-    mux_top = mux_y + bounds(mux)[3]
-    bit_tracks = tracks(mux_top + 1.0, ["b3", "b2", "b1", "b0", "s"])
-    trim_y = bit_tracks["s"] + 1.0
-    trim_top = trim_y + bounds(trim)[3]
-    middle_tracks = tracks(trim_top + 0.8, ["xp", "xn", "q", "ev"])
-    strongarm_y = middle_tracks["ev"] + 1.2
-    strongarm_top = strongarm_y + bounds(strongarm)[3]
-    sampler_tracks = tracks(strongarm_top + 0.8, SAMPLER_TRACKS)
-    sampler_y = sampler_tracks["rx"] + 1.2
-    origins = {"sampler": (left, sampler_y), "strongarm": (left, strongarm_y),
-               "trim": (left + CORE["trim_shift"], trim_y)}
-    blocks = {"sampler": sampler, "strongarm": strongarm, "trim": trim}
-    mux_x = centre - (bounds(mux)[2] - bounds(mux)[0]) / 2
-    top.place(mux, mux_x, mux_y)
-
-    shared = {net: [] for net in SHARED}
-    for half in (1, 2):
-        for name, block in blocks.items():
-            place(half, block, *origins[name])
-
-        # samplers to sense amplifiers, and the sampler ports
-        for net in filter(None, SAMPLER_TRACKS):
-            x = drop(half, sampler, origins["sampler"], net, sampler_tracks[net])
-            if net in SHARED:
-                shared[net].append(x)
-            elif net in SAMPLER_OUTER:
-                name = net.replace("trk", f"trk{half}") if net.startswith("trk") else f"{net}{half}"
-                port(x, sampler_tracks[net], name)
-            else:
-                other = drop(half, strongarm, origins["strongarm"], net, sampler_tracks[net])
-                top.hwire(4, sampler_tracks[net], x, other, end=0.145)
-
-        # sense amplifiers to trim arrays, evaluation phase and decision
-        for net in ("xp", "xn"):
-            a = drop(half, strongarm, origins["strongarm"], net, middle_tracks[net])
-            b = drop(half, trim, origins["trim"], net, middle_tracks[net])
-            top.hwire(4, middle_tracks[net], a, b, end=0.145)
-        x = drop(half, strongarm, origins["strongarm"], "ev", middle_tracks["ev"])
-        port(x, middle_tracks["ev"], f"ev{half}")
-        x = drop(half, strongarm, origins["strongarm"], "q", middle_tracks["q"])
-        down = at(half, centre - 0.75)
-        top.hwire(4, middle_tracks["q"], x, down, end=0.145)
-        top.via(4, down, middle_tracks["q"], horizontal=(True, False))
-        top.via(4, down, mux_tracks[f"q{half}"], horizontal=(True, False))
-        top.vwire(5, down, mux_tracks[f"q{half}"], middle_tracks["q"], 0.3, end=0.145)
-        other = drop(1, mux, (mux_x, mux_y), f"q{half}", mux_tracks[f"q{half}"])
-        top.hwire(4, mux_tracks[f"q{half}"], down, other, end=0.145)
-        top.label(4, f"q{half}", down, mux_tracks[f"q{half}"])
-
-        # trim codes
-        for net in ("s", "b0", "b1", "b2", "b3"):
-            x = drop(half, trim, origins["trim"], net, bit_tracks[net])
-            port(x, bit_tracks[net], f"s{half}" if net == "s" else f"b{half}_{net[1]}")
-
-        # supply straps on Metal5, fed by every rail of the half
-        for net, strap in CORE["straps"].items():
-            strap = at(half, strap)
-            rails = [(origins[name], block.pins[net]) for name, block in blocks.items() if net in block.pins]
-            highest = buses[net]
-            for (ox, oy), (_, ry) in rails:
-                y = oy + ry
-                top.hwire(1, y, strap, at(half, ox + 0.5), 0.4)
-                top.stack(strap, y, 1, 5)
-                highest = max(highest, y)
-            top.vwire(5, strap, buses[net], highest, 0.6)
-            top.via(4, strap, buses[net], horizontal=(True, False))
-
-    # shared inputs across both samplers
-    for net, xs in shared.items():
-        top.hwire(4, sampler_tracks[net], min(xs), max(xs), end=0.145)
-        top.label(4, net, centre, sampler_tracks[net])
-
-    # mux ports and supplies
-    for net in ("sel", "dout"):
-        x = drop(1, mux, (mux_x, mux_y), net, mux_tracks[net])
-        port(x, mux_tracks[net], net)
-    for net, offset in (("vss", 1.0), ("vdd", 2.0)):
-        strap = mux_x - offset
-        y = mux_y + mux.pins[net][1]
-        top.hwire(1, y, strap, mux_x + 0.5, 0.4)
-        top.stack(strap, y, 1, 5)
-        if net == "vss":
-            top.vwire(5, strap, buses[net], y, 0.6)
-            top.via(4, strap, buses[net], horizontal=(True, False))
-        else:
-            # The mux has a supply of its own: its strap passes over both buses to a port below them.
-            top.vwire(5, strap, MUX_SUPPLY_Y, y, 0.6)
-            top.label(5, "vdd_mux", strap, MUX_SUPPLY_Y)
-    for net, y in buses.items():
-        top.hwire(4, y, CORE["straps"][net] - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
-        top.label(4, net, centre, y)
-    return top
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
+    parser.add_argument("--cell", help="write this block alone, as the top cell")
     args = parser.parse_args(argv)
 
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
     kit = kit_cells()
+    blocks = {"sampler": sampler, "trim_caps": lambda: trim_caps(kit)}
+    drawn = {}
+    for name, draw in blocks.items():
+        drawn[name] = draw()
+        print(f"rx_core.py: drew {name}", flush=True)
+    tops = [drawn[args.cell]] if args.cell else list(drawn.values())
     for cell in kit.values():
         library.add(cell)
-    blocks = [sampler(), strongarm(), trim_caps(kit), rx_mux()]
-    for block in blocks + [rx_core(*blocks)]:
-        print(f"rx_core.py: drew {block.cell.name}", flush=True)
-        library.add(block.cell)
+    for sheet in tops:
+        library.add(sheet.cell)
+    library.remove(*[cell for cell in library.cells if cell not in sum((sheet.cell.dependencies(True) + [sheet.cell] for sheet in tops), [])])
 
     # write the layout
     output = Path(args.output)
