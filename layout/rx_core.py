@@ -254,40 +254,64 @@ def tie_dummy(sheet, row, index, kind):
         sheet.box(METAL[1], left - M1_WIDTH / 2, row.top - 0.15, right + M1_WIDTH / 2, row.top + 0.05)
 
 
-def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
+def track_heights(entries, base, step, downwards=False):
+    """Track height of every net. An entry is a net, a tuple of nets that share one track side by side, or
+    None for a spare track."""
+    heights = {}
+    for index, entry in enumerate(entries):
+        y = base + step * ((len(entries) - 1 - index) if downwards else index)
+        for net in (entry if isinstance(entry, tuple) else (entry,)):
+            if net:
+                heights[net] = y
+    return heights
+
+
+def row_span(half, spans=(0, 0)):
+    """Length of a row of transistors as mos_row draws it."""
+    width, length, nets, gates = half
+    narrow = width < 0.3
+    outer, middle = max(spans[0], 0.37 if narrow else 0.34), max(spans[1], 0.44 if narrow else 0.38)
+    return 2 * outer + middle * (len(gates) - 1) + length * len(gates)
+
+
+def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=False):
     """PMOS devices in a row over NMOS devices, as in a standard cell but with routing channels: the
     gate tracks (middle, top to bottom) between the rows, and the drain tracks (outer) above the PMOS
     row and below the NMOS row. Each group is a PMOS and an NMOS row, either of which may be None,
     given as (width, length, diffusion nets, gate nets). Rows of the same gate count and length share
-    gate columns. columns gives each net's Metal3 column, and ports the edge ("top" or "bottom") to
-    which a port's column runs, where it is labelled."""
+    gate columns, and centred puts the narrower row of a group under the middle of the wider one. columns
+    gives each net's Metal3 column, and ports the edge ("top", "bottom" or "both") to which a port's
+    column runs, where it is labelled."""
     sheet = Sheet(name)
     pins = {}
     step = PITCH
     bottom_rail = 0.0
-    low_tracks = {net: bottom_rail + 0.6 + step * (len(outer) - 1 - index) for index, net in enumerate(outer)}
+    low_tracks = track_heights(outer, bottom_rail + 0.6, step, downwards=True)
     nmos_top = max(low_tracks.values(), default=0.3) + 0.75
-    gate_tracks = {net: nmos_top + 0.85 + step * (len(middle) - 1 - index) for index, net in enumerate(middle)}
+    gate_tracks = track_heights(middle, nmos_top + 0.85, step, downwards=True)
     pmos_bottom = max(gate_tracks.values()) + 0.85
     tallest = max(max(pmos[0], 0.3) for pmos, _ in groups if pmos)
-    high_tracks = {net: pmos_bottom + tallest + 0.75 + step * index for index, net in enumerate(outer)}
+    high_tracks = track_heights(outer, pmos_bottom + tallest + 0.75, step)
     top_rail = max(high_tracks.values()) + 0.6
 
     # devices, group by group
     x = 0.6
+    sheet.groups = []
     for pmos, nmos in groups:
         halves = [half for half in (pmos, nmos) if half]
         narrow = min(half[0] for half in halves) < 0.3
         aligned = len(halves) == 2 and len(pmos[3]) == len(nmos[3]) and pmos[1] == nmos[1]
         spans = (0.37, 0.44) if narrow and aligned else (0, 0)
         rows = []
+        extents = {kind: row_span(half, spans) for kind, half in (("p", pmos), ("n", nmos)) if half}
         for kind, half in (("p", pmos), ("n", nmos)):
             if not half:
                 continue
             width, length, nets, gates = half
+            shift = snap((max(extents.values()) - extents[kind]) / 2) if centred else 0.0
             y = pmos_bottom + (max(width, 0.3) - width) / 2 if kind == "p" else \
                 nmos_top - max(width, 0.3) + (max(width, 0.3) - width) / 2
-            row = mos_row(sheet, x, y, kind, width, length, len(gates), "below" if kind == "p" else "above",
+            row = mos_row(sheet, x + shift, y, kind, width, length, len(gates), "below" if kind == "p" else "above",
                           spans, implant=False)
             for sd, net in zip(row.sd, nets):
                 pins.setdefault(net, []).append((kind, "sd", sd, row.top - 0.02 if kind == "p" else row.bottom + 0.02))
@@ -297,8 +321,10 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
                 else:
                     pins.setdefault(net, []).append((kind, "gate", gate, row.gate_y))
             rows.append(row)
-        x = max(row.right for row in rows) + gap
-    width = x
+        right = max(row.right for row in rows)
+        sheet.groups.append((x, right))
+        x = right + gap
+    width = x - gap + 0.6
 
     # well, implant and rails
     sheet.box(PSD, 0.3, pmos_bottom - 0.3, width - 0.3, pmos_bottom + tallest + 0.3)
@@ -307,6 +333,7 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
          [(x, y) for kind, what, x, y in pins.pop("vdd")], "vdd")
     rail(sheet, "p", 0.3, width - 0.3, bottom_rail,
          [(x, y) for kind, what, x, y in pins.pop("vss")], "vss")
+    sheet.rails = (bottom_rail, top_rail)
 
     # every other net on its tracks
     for net, found in pins.items():
@@ -319,10 +346,14 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
             else:
                 track = high_tracks[net] if kind == "p" else low_tracks[net]
             taps.append((x, y, track))
-        edge = {"top": top_rail + 0.3, "bottom": bottom_rail - 0.3}.get(ports.get(net))
-        route(sheet, taps, columns.get(net), [edge] if edge is not None else [])
-        if edge is not None:
-            sheet.label(3, net, columns[net], edge)
+        side = ports.get(net)
+        edges = {"top": [top_rail + 0.3], "bottom": [bottom_rail - 0.3],
+                 "both": [top_rail + 0.3, bottom_rail - 0.3]}.get(side, [])
+        route(sheet, taps, columns.get(net), edges)
+        if edges:
+            sheet.label(3, net, columns[net], edges[0])
+    sheet.size = (width, top_rail + 0.39)
+    sheet.net_pins = pins
     return sheet
 
 
@@ -565,6 +596,122 @@ def trim_caps(kit):
     sheet.size = (row_width, gate_y + 1.0)
     return sheet
 
+# Sense amplifier
+
+# Input devices: two rows of four fingers, 1.35 um split in two, in a common-centroid quad that is
+# point-symmetric, so xp and xn see the same diffusion and the same wiring
+STRONGARM_INPUT = (0.675, 0.35)
+STRONGARM_QUAD = [(["xp", "tail", "xn", "tail", "xp"], ["hd", "h1", "h0", "hd"]),
+                  (["xn", "tail", "xp", "tail", "xn"], ["h1", "hd", "hd", "h0"])]
+# Gate tracks between the rows, top to bottom, hd on both sides of h1 and h0
+STRONGARM_HOLD = ["hd", "h1", "h0", "hd"]
+# Drain tracks from each row outwards, the lower set the upper one turned by 180 degrees
+STRONGARM_DRAINS = (["xp", "xn", "tail"], ["xn", "xp", "tail"])
+# The rest mirrored about the tail, with the latch at the inner end beside the mux
+STRONGARM_GROUPS = [
+    ((1.2, 0.13, ["vdd", "evb"], ["ev"]), (0.6, 0.13, ["vss", "evb"], ["ev"])),
+    ((0.3, 0.13, ["vdd", "setd"], ["outd"]), (0.15, 0.13, ["vss", "setd"], ["outd"])),
+    (None, (0.3, 0.13, ["outd", "vss"], ["evb"])),
+    (None, (0.6, 0.13, ["xp", "vss"], ["evb"])),
+    ((1.0, 0.13, ["xp", "outd"], ["outr"]), (0.6, 0.35, ["vss", "outd"], ["outr"])),
+    ((0.75, 0.13, ["vdd", "tail", "vdd"], ["evb", "evb"]), (0.5, 0.13, ["vss", "tail", "vss"], ["evb", "evb"])),
+    ((1.0, 0.13, ["outr", "xn"], ["outd"]), (0.6, 0.35, ["outr", "vss"], ["outd"])),
+    (None, (0.6, 0.13, ["vss", "xn"], ["evb"])),
+    (None, (0.3, 0.13, ["vss", "outr"], ["evb"])),
+    ((0.3, 0.13, ["setr", "vdd"], ["outr"]), (0.15, 0.13, ["setr", "vss"], ["outr"])),
+    ((0.3, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
+    ((0.3, 0.13, ["vdd", "qb", "vdd"], ["q", "setd"]), (0.3, 0.13, ["vss", "nqb", "qb"], ["q", "setd"])),
+]
+# Gate tracks, top to bottom. outd and outr each have a spare track on one side and short nets on the
+# other, since evb and setd cross most of the block.
+STRONGARM_MIDDLE = [("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr"), "setd"]
+STRONGARM_OUTER = [("outd", "tail", "outr"), ("xp", "xn"), ("evb", "setr", "q"), ("setd", "qb")]
+STRONGARM_PORTS = {"xp": "both", "xn": "both", "tail": "top", "ev": "bottom", "q": "bottom"}
+STRONGARM_GAP = 0.4
+# Metal3 columns, as offsets from the tail column. xp and xn run on through the input devices to the trim
+# arrays below, so each has one straight column.
+STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
+                     "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56}
+# Hold-node columns into the input devices, hd between h1 and h0, and the tail columns outside the dummies
+STRONGARM_HOLD_COLUMNS = {"h1": -0.5, "hd": 0.0, "h0": 0.5}
+STRONGARM_TAIL_COLUMNS = (-3.29, 3.29)
+
+
+def strongarm_rows(columns):
+    return logic_block("strongarm_core", STRONGARM_GROUPS, STRONGARM_MIDDLE, STRONGARM_OUTER, columns,
+                       STRONGARM_PORTS, gap=STRONGARM_GAP, centred=True)
+
+
+def strongarm():
+    # device rows, with the columns placed from the tail group
+    probe = strongarm_rows({net: 0.0 for net in STRONGARM_COLUMNS})
+    centre = snap(sum(probe.groups[5]) / 2)
+    columns = {net: snap(centre + offset) for net, offset in STRONGARM_COLUMNS.items()}
+    core = strongarm_rows(columns)
+    sheet = Sheet("strongarm")
+    sheet.place(core, 0.0, 0.0)
+    top_rail = core.rails[1]
+
+    # heights of the input quad from the bottom up
+    width, length = STRONGARM_INPUT
+    lower = {net: top_rail + 0.7 + PITCH * (2 - index) for index, net in enumerate(STRONGARM_DRAINS[1])}
+    low_row = max(lower.values()) + 0.45
+    low_gate = low_row + width + 0.40
+    hold = {}
+    for index, net in enumerate(reversed(STRONGARM_HOLD)):
+        hold.setdefault(net, []).append(low_gate + 0.5 * (index + 1))
+    high_gate = low_gate + 0.5 * (len(STRONGARM_HOLD) + 1)
+    high_row = high_gate + 0.40
+    upper = {net: high_row + width + 0.5 + PITCH * index for index, net in enumerate(STRONGARM_DRAINS[0])}
+    top = max(upper.values()) + 0.5
+
+    # input rows and their dummies, which are tied to tail
+    span = row_span((width, length, None, STRONGARM_QUAD[0][1]))
+    left = snap(centre - span / 2)
+    pins = {}
+    for (nets, gates), y, side, tracks in ((STRONGARM_QUAD[0], high_row, "below", upper),
+                                           (STRONGARM_QUAD[1], low_row, "above", lower)):
+        row = mos_row(sheet, left, y, "p", width, length, len(gates), side)
+        edge = row.top - 0.02 if side == "below" else row.bottom + 0.02
+        for sd, net in zip(row.sd, nets):
+            pins.setdefault(net, []).append((sd, edge, tracks[net]))
+        for gate, net in zip(row.gates, gates):
+            pins.setdefault(net, []).append((gate, row.gate_y, None))
+        for x in (left - 0.3 - row_span((width, length, None, [None])), row.right + 0.3):
+            dummy = mos_row(sheet, x, y, "p", width, length, 1, side)
+            tie_dummy(sheet, dummy, 0, "p" if side == "below" else "n")
+            pins["tail"].append((dummy.sd[0] if x < left else dummy.sd[1], edge, tracks["tail"]))
+    sheet.box(NWELL, centre - 3.9, top_rail, centre + 3.9, top + 0.1)
+
+    # hold nodes on the tracks between the rows, up to the upper edge
+    for net in ("h1", "hd", "h0"):
+        x = snap(centre + STRONGARM_HOLD_COLUMNS[net])
+        taps = []
+        for gate, gate_y, _ in pins[net]:
+            above = gate_y > low_gate + 0.01
+            track = max(hold[net]) if above else min(hold[net])
+            taps.append((gate, gate_y, track))
+        route(sheet, taps, x, [top])
+        sheet.label(3, net, x, top)
+
+    # drains: xp and xn on the straight columns from the rows below, tail at both ends
+    route(sheet, pins["xp"], columns["xp"], [top_rail + 0.3])
+    route(sheet, pins["xn"], columns["xn"], [top_rail + 0.3])
+    route(sheet, pins["tail"], columns=[(snap(centre + x), []) for x in STRONGARM_TAIL_COLUMNS])
+    sheet.vwire(3, columns["tail"], top_rail + 0.3, lower["tail"], end=0.145)
+    sheet.via(2, columns["tail"], lower["tail"], horizontal=(True, False))
+
+    # ports of the block
+    for net in ("xp", "xn", "ev", "q"):
+        x, y = core.pins[net]
+        sheet.label(3, net, x, y)
+    for net in ("vdd", "vss"):
+        x, y = core.pins[net]
+        sheet.label(1, net, x, y)
+    sheet.size = (core.size[0], top)
+    sheet.centre = centre
+    return sheet
+
 
 
 def main(argv=None):
@@ -576,17 +723,18 @@ def main(argv=None):
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
     kit = kit_cells()
-    blocks = {"sampler": sampler, "trim_caps": lambda: trim_caps(kit)}
+    blocks = {"sampler": sampler, "trim_caps": lambda: trim_caps(kit), "strongarm": strongarm}
     drawn = {}
     for name, draw in blocks.items():
         drawn[name] = draw()
         print(f"rx_core.py: drew {name}", flush=True)
     tops = [drawn[args.cell]] if args.cell else list(drawn.values())
-    for cell in kit.values():
-        library.add(cell)
+    cells = {}
     for sheet in tops:
-        library.add(sheet.cell)
-    library.remove(*[cell for cell in library.cells if cell not in sum((sheet.cell.dependencies(True) + [sheet.cell] for sheet in tops), [])])
+        for cell in [sheet.cell] + sheet.cell.dependencies(True):
+            cells[cell.name] = cell
+    for cell in cells.values():
+        library.add(cell)
 
     # write the layout
     output = Path(args.output)
