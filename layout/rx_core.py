@@ -381,7 +381,7 @@ MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1
 
 def rx_mux():
     return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS,
-                       {net: "bottom" for net in ("q1", "q2", "sel", "dout")})
+                       {"q1": "top", "q2": "top", "sel": "bottom", "dout": "bottom"})
 
 
 # Sampler
@@ -478,6 +478,7 @@ def sampler():
         sheet.hwire(2, gate_tracks[net], 0.0, max(x for x, _, _ in pins[net]))
         sheet.label(2, net, 0.1, gate_tracks[net])
     sheet.size = (width, high_plate[1])
+    sheet.rails = {"vss": [(0.3, tie_y)]}
     return sheet
 
 # Trim capacitors
@@ -520,7 +521,8 @@ def unit_row(sheet, x, y, count):
     return centres
 
 
-def trim_caps(kit):
+def trim_caps(kit, contact=2.49):
+    """The trim array, with the gate contacts of xp and xn contact um either side of the centre."""
     sheet = Sheet("trim_caps")
     bits = sorted(set(TRIM["order"]))
     units = len(TRIM["order"])
@@ -565,9 +567,10 @@ def trim_caps(kit):
     # unit rows over the gates, xp on the left and xn on the right, with the control tracks between
     tracks = {bit: ROW_HEIGHT + 0.65 + PITCH * index for index, bit in enumerate(bits)}
     gate_y = max(tracks.values()) + 0.145 + 0.4 + 0.37
-    span = (units - 1) * TRIM["pitch"] + TRIM["unit"][0]
-    for net, control, middle in (("xp", "cp", centre / 2 - 0.36), ("xn", "cn", 1.5 * centre + 0.36)):
-        left = snap(middle - span / 2)
+    for net, control, side in (("xp", "cp", -1), ("xn", "cn", 1)):
+        end = snap(centre + side * contact)
+        left = snap(end + 0.6 - TRIM["unit"][0] / 2 if side > 0 else end - 0.6 - TRIM["unit"][0] / 2
+                    - (units - 1) * TRIM["pitch"])
         centres = unit_row(sheet, left, gate_y, units)
         for bit, x in zip(TRIM["order"], centres):
             sheet.vwire(1, x, tracks[bit] - 0.145, gate_y + TRIM["unit"][1] + 0.07 + 0.28, 0.26)
@@ -581,7 +584,6 @@ def trim_caps(kit):
             sheet.hwire(2, tracks[bit], min(xs + [px]), max(xs + [px]), end=0.145)
 
         # gate contact at the inner end, towards the centre
-        end = centres[-1] + 0.6 if net == "xp" else centres[0] - 0.6
         low, high = sorted((end, centres[-1] if net == "xp" else centres[0]))
         sheet.box(GATPOLY, low, gate_y, high, gate_y + TRIM["unit"][1])
         sheet.box(GATPOLY, end - 0.15, gate_y + TRIM["unit"][1] / 2 - 0.15, end + 0.15, gate_y + TRIM["unit"][1] / 2 + 0.15)
@@ -594,6 +596,8 @@ def trim_caps(kit):
     sheet.label(1, "vss", 0.5, 0.0)
     sheet.label(1, "vdd", 0.5, ROW_HEIGHT)
     sheet.size = (row_width, gate_y + 1.0)
+    sheet.unit_top = gate_y + 0.5
+    sheet.rails = {"vss": [(0.0, 0.0)], "vdd": [(0.0, ROW_HEIGHT)]}
     return sheet
 
 # Sense amplifier
@@ -710,8 +714,128 @@ def strongarm():
         sheet.label(1, net, x, y)
     sheet.size = (core.size[0], top)
     sheet.centre = centre
+    sheet.rails = {"vss": [(0.3, core.rails[0])], "vdd": [(0.3, core.rails[1])]}
+    sheet.bottoms = {net: core.rails[0] - 0.3 for net in ("xp", "xn")}
     return sheet
 
+# Receiver core
+
+# Half 1 is drawn with its inner edge on the right, half 2 is its mirror image. Gaps in um.
+CORE = {"middle": 0.8, "sampler": 0.8, "trim": 0.45, "mux": 1.6, "straps": {"vss": -1.4, "vdd": -2.4},
+        "bus": 1.0}
+PHASES = ["trk", "trk_line", "trk_tap", "shr"]
+SHARED = ["rx", "r1", "r0", "tap"]
+
+
+def rx_core(sampler, strongarm, trim, mux):
+    top = Sheet("rx_core")
+    centre_strongarm = strongarm.centre
+
+    # half 1, with the sense amplifier at the origin
+    origins = {"strongarm": (0.0, 0.0)}
+    origins["sampler"] = (centre_strongarm - SAMPLER_DROPS["hd"], strongarm.size[1] + CORE["sampler"])
+    trim_centre = trim.size[0] / 2
+    origins["trim"] = (centre_strongarm - trim_centre, -0.2 - CORE["trim"] - trim.unit_top)
+    blocks = {"sampler": sampler, "strongarm": strongarm, "trim": trim}
+    inner = max(origins[name][0] + block.extent[1] for name, block in blocks.items())
+    centre = inner + CORE["middle"] / 2
+
+    def at(half, x):
+        return x if half == 1 else 2 * centre - x
+
+    def pin(half, name, net):
+        x, y = blocks[name].pins[net]
+        return snap(at(half, origins[name][0] + x)), snap(origins[name][1] + y)
+
+    # mux below the trim arrays, in the middle
+    mux_y = origins["trim"][1] + trim.extent[2] - CORE["mux"] - mux.size[1]
+    mux_x = snap(centre - mux.size[0] / 2)
+    top.place(mux, mux_x, mux_y)
+
+    def mux_pin(net):
+        x, y = mux.pins[net]
+        return snap(mux_x + x), snap(mux_y + y)
+
+    lowest = mux_y - 0.6
+    for half in (1, 2):
+        for name, block in blocks.items():
+            x, y = origins[name]
+            top.place(block, at(half, x), y, mirror=half == 2, rotation=math.pi if half == 2 else 0)
+
+        # hold nodes straight down from the sampler into the sense amplifier
+        for net in ("h1", "hd", "h0"):
+            x, y0 = pin(half, "strongarm", net)
+            _, y1 = pin(half, "sampler", net)
+            top.vwire(3, x, y0, y1)
+
+        # xp and xn straight down onto the trim gates
+        for net in ("xp", "xn"):
+            x, y = pin(half, "trim", net)
+            top.stack(x, y, 1, 3)
+            top.vwire(3, x, y, origins["strongarm"][1] + strongarm.bottoms[net], end=0.145)
+
+        # decision down the inner edge to the mux, on Metal4 over the trim array
+        x, y = pin(half, "strongarm", "q")
+        mx, my = mux_pin(f"q{half}")
+        turn = my + 0.5 * half
+        top.via(3, x, y, horizontal=(False, False))
+        top.vwire(4, x, turn, y, end=0.145)
+        top.hwire(4, turn, x, mx, end=0.145)
+        top.via(3, mx, turn, horizontal=(True, False))
+        top.vwire(3, mx, my, turn, end=0.145)
+        top.label(4, f"q{half}", x, y)
+
+        # ports of the half
+        for net in PHASES:
+            x, y = pin(half, "sampler", net)
+            name = net.replace("trk", f"trk{half}") if net.startswith("trk") else f"{net}{half}"
+            top.label(2, name, x, y)
+        x, y = pin(half, "strongarm", "ev")
+        top.label(3, f"ev{half}", x, y)
+        for net in ("s", "b0", "b1", "b2", "b3"):
+            x, y = pin(half, "trim", net)
+            top.label(2, f"s{half}" if net == "s" else f"b{half}_{net[1]}", x, y)
+
+        # supply straps on Metal4 at the outer edge, fed by every rail of the half
+        for net, offset in CORE["straps"].items():
+            strap = at(half, offset)
+            highest = lowest
+            for name, block in blocks.items():
+                for rail in block.rails.get(net, []):
+                    ry = origins[name][1] + rail[1]
+                    rx = at(half, origins[name][0] + rail[0])
+                    top.hwire(1, ry, strap, rx, 0.4)
+                    top.stack(strap, ry, 1, 4)
+                    highest = max(highest, ry)
+            top.vwire(4, strap, lowest - (1.0 if net == "vdd" else 0.0), highest + 0.2, 0.6)
+
+    # shared inputs across both samplers
+    for net in SHARED:
+        x, y = pin(1, "sampler", net)
+        top.hwire(2, y, x, at(2, x))
+        top.label(2, net, centre, y)
+
+    # mux ports, and its supplies: vss to the core's bus, vdd_mux a port of its own
+    for net in ("sel", "dout"):
+        x, y = mux_pin(net)
+        top.label(3, net, x, y)
+    for net, y in (("vss", lowest), ("vdd", lowest - 1.0)):
+        top.hwire(4, y, at(1, CORE["straps"][net]) - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
+        top.label(4, net, centre, y)
+    rail_y = mux_y + mux.rails[0]
+    top.hwire(1, rail_y, mux_x - 0.8, mux_x + mux.size[0] + 0.8, 0.4)
+    for x in (mux_x - 0.6, mux_x + mux.size[0] + 0.6):
+        top.stack(x, rail_y, 1, 4)
+        top.vwire(4, x, lowest, rail_y, 0.6)
+    x, y = mux_pin("vdd")
+    top.label(1, "vdd_mux", x, y)
+    return top
+
+
+
+def bounds(sheet):
+    (x0, y0), (x1, y1) = sheet.cell.bounding_box()
+    return x0, y0, x1, y1
 
 
 def main(argv=None):
@@ -723,12 +847,14 @@ def main(argv=None):
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
     kit = kit_cells()
-    blocks = {"sampler": sampler, "trim_caps": lambda: trim_caps(kit), "strongarm": strongarm}
-    drawn = {}
-    for name, draw in blocks.items():
-        drawn[name] = draw()
+    drawn = {"sampler": sampler(), "trim_caps": trim_caps(kit), "strongarm": strongarm(), "rx_mux": rx_mux()}
+    for sheet in drawn.values():
+        x0, y0, x1, y1 = bounds(sheet)
+        sheet.extent = (x0, x1, y0)
+    drawn["rx_core"] = rx_core(drawn["sampler"], drawn["strongarm"], drawn["trim_caps"], drawn["rx_mux"])
+    for name in drawn:
         print(f"rx_core.py: drew {name}", flush=True)
-    tops = [drawn[args.cell]] if args.cell else list(drawn.values())
+    tops = [drawn[args.cell or "rx_core"]]
     cells = {}
     for sheet in tops:
         for cell in [sheet.cell] + sheet.cell.dependencies(True):
