@@ -375,8 +375,9 @@ MUX_GROUPS = [
 ]
 MUX_MIDDLE = ["pass1_b", "pass2_b", "sel", "sel_b", "sel_late", "q1", "q2", "hold", "dout", "pass1", "pass2"]
 MUX_OUTER = ["sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold", "dout"]
+# q1 and q2 keep a track from their neighbours, since both run the height of the block to their ports
 MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1": 6.6, "pass2": 8.6,
-               "pass2_b": 9.9, "q1": 10.45, "q2": 12.0, "hold": 12.9, "dout": 14.5}
+               "pass2_b": 9.9, "q1": 11.0, "q2": 12.0, "hold": 12.9, "dout": 14.5}
 
 
 def rx_mux():
@@ -386,24 +387,26 @@ def rx_mux():
 
 # Sampler
 
-SAMPLER = {"switch": (1.35, 0.6), "share": (3.0, 0.13), "hold": 6.47, "cap_space": 1.56, "margin": 0.6}
+# The share switch and its dummy are drawn as two fingers of 1.5 um, which keeps the switch row low.
+SAMPLER = {"switch": (1.35, 0.6), "share": (1.5, 0.13), "hold": 6.47, "cap_space": 1.56, "margin": 0.6}
 # Rows from the outer edge inwards. Every hold unit has one switch that samples and one open copy beside it.
 SAMPLER_ROWS = [
     ("switch", ["r1", "h1", "r1"], ["trk", "vss"]),
-    ("share", ["h1", "h0"], ["shr"]),
+    ("share", ["h1", "h0", "h1"], ["shr", "shr"]),
     ("switch", ["r0", "h0", "r0"], ["vss", "trk"]),
-    ("share", ["hd", "hd"], ["shr"]),
+    ("share", ["hd", "hd", "hd"], ["shr", "shr"]),
     ("switch", ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
 ]
-# hd on the diagonal, so its two units share the centroid of h1 and h0: (column, row, landing x)
-SAMPLER_CAPS = [("hd", 0, 0, 6.2), ("h0", 1, 0, 9.6), ("h1", 0, 1, 3.2), ("hd", 1, 1, 12.4)]
-# Tracks below the switches from the row downwards, hold nodes first and a spare track before the inputs
-SAMPLER_DRAINS = ["h1", "hd", "h0", None, "r1", "r0", "tap", "rx"]
-# Gate tracks above the switches from the row upwards. shr keeps a spare track from trk, which falls just
-# before shr rises.
-SAMPLER_GATES = ["shr", None, "trk", "trk_tap", "trk_line"]
-# Columns that take the hold nodes down to the sense amplifier, hd between h1 and h0
-SAMPLER_DROPS = {"h1": 7.35, "hd": 7.85, "h0": 8.35}
+# hd on the diagonal, so its two units share the centroid of h1 and h0: (column, row, landing x). The
+# landings sit at the inner corners, near the switches and the columns down to the sense amplifier.
+SAMPLER_CAPS = [("hd", 0, 0, 6.0), ("h0", 1, 0, 9.45), ("h1", 0, 1, 4.5), ("hd", 1, 1, 11.1)]
+# Only the hold nodes run below the switches, from the row downwards
+SAMPLER_HOLD = ["h1", "hd", "h0"]
+# Tracks above the switches from the row upwards. shr keeps a spare track from trk, which falls just
+# before shr rises, and the inputs keep one from the phases.
+SAMPLER_TRACKS = ["shr", None, "trk", "trk_tap", "trk_line", None, "r1", "r0", "tap", "rx"]
+# Columns that take the hold nodes down to the sense amplifier, hd between h1 and h0, a track apart
+SAMPLER_DROPS = {"h1": 6.85, "hd": 7.85, "h0": 8.85}
 
 
 def sampler():
@@ -416,13 +419,11 @@ def sampler():
     # heights from the bottom up
     low_plate = (0.0, plate)
     low_landing = plate + 0.6 + 0.31
-    drain_tracks = {net: low_landing + 0.62 + PITCH * (len(SAMPLER_DRAINS) - 1 - index)
-                    for index, net in enumerate(SAMPLER_DRAINS) if net}
-    row_y = max(drain_tracks.values()) + 0.32
+    hold_tracks = track_heights(SAMPLER_HOLD, low_landing + 0.62, PITCH, downwards=True)
+    row_y = max(hold_tracks.values()) + 0.32
     tallest = max(SAMPLER[kind][0] for kind, *_ in SAMPLER_ROWS)
-    gate_tracks = {net: row_y + tallest + 0.40 + 0.30 + 0.35 + PITCH * index
-                   for index, net in enumerate(SAMPLER_GATES) if net}
-    tie_y = max(gate_tracks.values()) + 0.6
+    tracks = track_heights(SAMPLER_TRACKS, row_y + tallest + 0.40 + 0.30 + 0.35, PITCH)
+    tie_y = max(tracks.values()) + 0.6
     high_landing = tie_y + 0.7
     high_plate = (high_landing + 0.31 + 0.6, high_landing + 0.31 + 0.6 + plate)
 
@@ -433,12 +434,15 @@ def sampler():
         device_width, length = SAMPLER[kind]
         row = mos_row(sheet, x, row_y, "n", device_width, length, len(gates), "above")
         for sd, net in zip(row.sd, nets):
-            pins.setdefault(net, []).append((sd, row.bottom + 0.02, drain_tracks[net]))
+            if net in hold_tracks:
+                pins.setdefault(net, []).append((sd, row.bottom + 0.02, hold_tracks[net]))
+            else:
+                pins.setdefault(net, []).append((sd, row.top - 0.02, tracks[net]))
         for gate, net in zip(row.gates, gates):
             if net == "vss":
                 sheet.vwire(1, gate, row.gate_y, tie_y, M1_WIDTH)
             else:
-                pins.setdefault(net, []).append((gate, row.gate_y, gate_tracks[net]))
+                pins.setdefault(net, []).append((gate, row.gate_y, tracks[net]))
         x = row.right + 0.6
     right = x - 0.6
 
@@ -471,12 +475,12 @@ def sampler():
     # inputs leave on their tracks at the inner edge, phases at the outer edge
     for net in ("r1", "r0", "tap", "rx"):
         route(sheet, pins[net])
-        sheet.hwire(2, drain_tracks[net], min(x for x, _, _ in pins[net]), width)
-        sheet.label(2, net, width - 0.1, drain_tracks[net])
+        sheet.hwire(2, tracks[net], min(x for x, _, _ in pins[net]), width)
+        sheet.label(2, net, width - 0.1, tracks[net])
     for net in ("shr", "trk", "trk_tap", "trk_line"):
         route(sheet, pins[net])
-        sheet.hwire(2, gate_tracks[net], 0.0, max(x for x, _, _ in pins[net]))
-        sheet.label(2, net, 0.1, gate_tracks[net])
+        sheet.hwire(2, tracks[net], 0.0, max(x for x, _, _ in pins[net]))
+        sheet.label(2, net, 0.1, tracks[net])
     sheet.size = (width, high_plate[1])
     sheet.rails = {"vss": [(0.3, tie_y)]}
     return sheet
@@ -637,7 +641,7 @@ STRONGARM_GAP = 0.4
 STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
                      "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56}
 # Hold-node columns into the input devices, hd between h1 and h0, and the tail columns outside the dummies
-STRONGARM_HOLD_COLUMNS = {"h1": -0.5, "hd": 0.0, "h0": 0.5}
+STRONGARM_HOLD_COLUMNS = {"h1": -1.0, "hd": 0.0, "h0": 1.0}
 STRONGARM_TAIL_COLUMNS = (-3.29, 3.29)
 
 
