@@ -373,8 +373,10 @@ MUX_GROUPS = [
     ((0.6, 0.13, ["vdd", "dout"], ["hold"]), (0.3, 0.13, ["vss", "dout"], ["hold"])),
     ((0.15, 0.5, ["vdd", "hold"], ["dout"]), (0.15, 1.0, ["vss", "hold"], ["dout"])),
 ]
-MUX_MIDDLE = ["pass1_b", "pass2_b", "sel", "sel_b", "sel_late", "q1", "q2", "hold", "dout", "pass1", "pass2"]
-MUX_OUTER = ["sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold", "dout"]
+# Nets whose pins and columns do not overlap share a track, which keeps the block low and its columns short.
+# pass1_b and pass2_b, on the PMOS gates over pass1 and pass2, keep their tracks two above those.
+MUX_MIDDLE = [("sel", "q1", "q2", "dout"), ("sel_b", "sel_late", "hold"), "pass1_b", "pass2_b", "pass1", "pass2"]
+MUX_OUTER = [("sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold"), "dout"]
 # q1 and q2 keep a track from their neighbours, since both run the height of the block to their ports
 MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1": 6.6, "pass2": 8.6,
                "pass2_b": 9.9, "q1": 11.0, "q2": 12.0, "hold": 12.9, "dout": 14.5}
