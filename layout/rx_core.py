@@ -377,14 +377,14 @@ MUX_GROUPS = [
 # pass1_b and pass2_b, on the PMOS gates over pass1 and pass2, keep their tracks two above those.
 MUX_MIDDLE = [("sel", "q1", "q2", "dout"), ("sel_b", "sel_late", "hold"), "pass1_b", "pass2_b", "pass1", "pass2"]
 MUX_OUTER = [("sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold"), "dout"]
-# q1 and q2 keep a track from their neighbours, since both run the height of the block to their ports
-MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1": 6.6, "pass2": 8.6,
-               "pass2_b": 9.9, "q1": 11.0, "q2": 12.0, "hold": 12.9, "dout": 14.5}
+# Columns between the groups, or over a drain or a gate of their own net
+MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.32, "sel_late": 3.0, "pass1_b": 4.75, "pass1": 5.87, "pass2": 7.7,
+               "pass2_b": 8.92, "q1": 9.525, "q2": 11.055, "hold": 11.66, "dout": 12.87}
 
 
 def rx_mux():
     return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS,
-                       {"q1": "top", "q2": "top", "sel": "bottom", "dout": "bottom"})
+                       {"q1": "top", "q2": "top", "sel": "bottom", "dout": "bottom"}, gap=0.4)
 
 
 # Sampler
@@ -632,9 +632,9 @@ STRONGARM_GROUPS = [
     ((0.3, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
     ((0.3, 0.13, ["vdd", "qb", "vdd"], ["q", "setd"]), (0.3, 0.13, ["vss", "nqb", "qb"], ["q", "setd"])),
 ]
-# Gate tracks, top to bottom. outd and outr each have a spare track on one side and short nets on the
-# other, since evb and setd cross most of the block.
-STRONGARM_MIDDLE = [("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr"), "setd"]
+# Gate tracks, top to bottom. setd crosses the whole block to the latch, so it runs on the top track with
+# a spare below it. outd and outr each have a spare on one side and short nets on the other.
+STRONGARM_MIDDLE = ["setd", None, ("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr")]
 STRONGARM_OUTER = [("outd", "tail", "outr"), ("xp", "xn"), ("evb", "setr", "q"), ("setd", "qb")]
 STRONGARM_PORTS = {"xp": "both", "xn": "both", "tail": "top", "ev": "bottom", "q": "bottom"}
 STRONGARM_GAP = 0.4
@@ -642,9 +642,9 @@ STRONGARM_GAP = 0.4
 # arrays below, so each has one straight column.
 STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
                      "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56}
-# Hold-node columns into the input devices, hd between h1 and h0, and the tail columns outside the dummies
+# Hold-node columns into the input devices, hd between h1 and h0, and the tail columns clear of xp and xn
 STRONGARM_HOLD_COLUMNS = {"h1": -1.0, "hd": 0.0, "h0": 1.0}
-STRONGARM_TAIL_COLUMNS = (-3.29, 3.29)
+STRONGARM_TAIL_COLUMNS = (-3.79, 3.79)
 
 
 def strongarm_rows(columns):
@@ -691,7 +691,7 @@ def strongarm():
             dummy = mos_row(sheet, x, y, "p", width, length, 1, side)
             tie_dummy(sheet, dummy, 0, "p" if side == "below" else "n")
             pins["tail"].append((dummy.sd[0] if x < left else dummy.sd[1], edge, tracks["tail"]))
-    sheet.box(NWELL, centre - 3.9, top_rail, centre + 3.9, top + 0.1)
+    sheet.box(NWELL, centre - 4.4, top_rail, centre + 4.4, top + 0.1)
 
     # hold nodes on the tracks between the rows, up to the upper edge
     for net in ("h1", "hd", "h0"):
