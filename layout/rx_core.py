@@ -642,9 +642,10 @@ STRONGARM_GAP = 0.4
 # arrays below, so each has one straight column.
 STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
                      "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56}
-# Hold-node columns into the input devices, hd between h1 and h0, and the tail columns clear of xp and xn
+# Hold-node columns into the input devices, hd between h1 and h0, and the tail columns between them and
+# the xp and xn columns
 STRONGARM_HOLD_COLUMNS = {"h1": -1.0, "hd": 0.0, "h0": 1.0}
-STRONGARM_TAIL_COLUMNS = (-3.79, 3.79)
+STRONGARM_TAIL_COLUMNS = (-1.75, 1.75)
 
 
 def strongarm_rows(columns):
@@ -675,7 +676,8 @@ def strongarm():
     upper = {net: high_row + width + 0.5 + PITCH * index for index, net in enumerate(STRONGARM_DRAINS[0])}
     top = max(upper.values()) + 0.5
 
-    # input rows and their dummies, which are tied to tail
+    # input rows and their dummies. A dummy tied to tail would load tail with its gate and junctions, so
+    # the dummies are tied to vdd through one Metal1 strap on each side, down to the rail.
     span = row_span((width, length, None, STRONGARM_QUAD[0][1]))
     left = snap(centre - span / 2)
     pins = {}
@@ -687,11 +689,15 @@ def strongarm():
             pins.setdefault(net, []).append((sd, edge, tracks[net]))
         for gate, net in zip(row.gates, gates):
             pins.setdefault(net, []).append((gate, row.gate_y, None))
+        straps = []
         for x in (left - 0.3 - row_span((width, length, None, [None])), row.right + 0.3):
             dummy = mos_row(sheet, x, y, "p", width, length, 1, side)
             tie_dummy(sheet, dummy, 0, "p" if side == "below" else "n")
-            pins["tail"].append((dummy.sd[0] if x < left else dummy.sd[1], edge, tracks["tail"]))
-    sheet.box(NWELL, centre - 4.4, top_rail, centre + 4.4, top + 0.1)
+            straps.append(dummy.sd[0] if x < left else dummy.sd[1])
+            top_strap = dummy.top - 0.02
+    for x in straps:
+        sheet.vwire(1, x, top_rail, top_strap, M1_WIDTH)
+    sheet.box(NWELL, centre - 3.9, top_rail, centre + 3.9, top + 0.1)
 
     # hold nodes on the tracks between the rows, up to the upper edge
     for net in ("h1", "hd", "h0"):

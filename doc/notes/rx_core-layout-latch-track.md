@@ -12,6 +12,7 @@ outd and outr also shared their other neighbour, the evb gate track, over most o
 on outd).
 
 ## Fix
-setd runs on the lowest gate track, and outd and outr each have a spare track on one side and a short net
-(q and ev, or qb and setr) on the other, so the gate tracks are, from the top: q and ev, outd, spare,
-evb, spare, outr, qb and setr, setd. The block alone then gave 4.53 fF on outd and 4.89 fF on outr.
+setd runs on the top gate track with a spare track below it, and outd and outr each have a spare track on
+one side and short nets on the other. From the top, the gate tracks are: setd, spare, q and ev, outd,
+spare, evb, spare, outr, qb and setr. The block alone then gave 4.75 fF on outd and 4.61 fF on outr.
+With setd on the bottom track instead, and no spare, it gave 4.53 and 4.89 fF.
