@@ -389,8 +389,8 @@ def rx_mux():
 
 # Sampler
 
-# The share switch and its dummy are drawn as two fingers of 1.5 um, which keeps the switch row low.
-SAMPLER = {"switch": (1.35, 0.6), "share": (1.5, 0.13), "hold": 6.47, "cap_space": 1.56, "margin": 0.6}
+# The share switch and its dummy (3/0.13 um) are drawn as two fingers each, which keeps the switch row low.
+SAMPLER = {"switch": (1.35, 0.6), "share": (3.0 / 2, 0.13), "hold": 6.47, "cap_space": 1.56, "margin": 0.6}
 # Rows from the outer edge inwards. Every hold unit has one switch that samples and one open copy beside it.
 SAMPLER_ROWS = [
     ("switch", ["r1", "h1", "r1"], ["trk", "vss"]),
@@ -608,23 +608,24 @@ def trim_caps(kit, contact=2.49):
 
 # Sense amplifier
 
-# Input devices: two rows of four fingers, 1.35 um split in two, in a common-centroid quad that is
+# Input devices of 1.35/0.35 um, each drawn as two fingers in a common-centroid quad of two rows that is
 # point-symmetric, so xp and xn see the same diffusion and the same wiring
-STRONGARM_INPUT = (0.675, 0.35)
+STRONGARM_INPUT = {"w": 1.35, "l": 0.35, "fingers": 2}
 STRONGARM_QUAD = [(["xp", "tail", "xn", "tail", "xp"], ["hd", "h1", "h0", "hd"]),
                   (["xn", "tail", "xp", "tail", "xn"], ["h1", "hd", "hd", "h0"])]
 # Gate tracks between the rows, top to bottom, hd on both sides of h1 and h0
 STRONGARM_HOLD = ["hd", "h1", "h0", "hd"]
 # Drain tracks from each row outwards, the lower set the upper one turned by 180 degrees
 STRONGARM_DRAINS = (["xp", "xn", "tail"], ["xn", "xp", "tail"])
-# The rest mirrored about the tail, with the latch at the inner end beside the mux
+# The rest mirrored about the tail, with the latch at the inner end beside the mux. The tail device and
+# its reset are drawn as two fingers each, which keeps the row symmetric.
 STRONGARM_GROUPS = [
     ((1.2, 0.13, ["vdd", "evb"], ["ev"]), (0.6, 0.13, ["vss", "evb"], ["ev"])),
     ((0.3, 0.13, ["vdd", "setd"], ["outd"]), (0.15, 0.13, ["vss", "setd"], ["outd"])),
     (None, (0.3, 0.13, ["outd", "vss"], ["evb"])),
     (None, (0.6, 0.13, ["xp", "vss"], ["evb"])),
     ((1.0, 0.13, ["xp", "outd"], ["outr"]), (0.6, 0.35, ["vss", "outd"], ["outr"])),
-    ((0.75, 0.13, ["vdd", "tail", "vdd"], ["evb", "evb"]), (0.5, 0.13, ["vss", "tail", "vss"], ["evb", "evb"])),
+    ((1.5 / 2, 0.13, ["vdd", "tail", "vdd"], ["evb", "evb"]), (1.0 / 2, 0.13, ["vss", "tail", "vss"], ["evb", "evb"])),
     ((1.0, 0.13, ["outr", "xn"], ["outd"]), (0.6, 0.35, ["outr", "vss"], ["outd"])),
     (None, (0.6, 0.13, ["vss", "xn"], ["evb"])),
     (None, (0.3, 0.13, ["vss", "outr"], ["evb"])),
@@ -664,7 +665,7 @@ def strongarm():
     top_rail = core.rails[1]
 
     # heights of the input quad from the bottom up
-    width, length = STRONGARM_INPUT
+    width, length = STRONGARM_INPUT["w"] / STRONGARM_INPUT["fingers"], STRONGARM_INPUT["l"]
     lower = {net: top_rail + 0.7 + PITCH * (2 - index) for index, net in enumerate(STRONGARM_DRAINS[1])}
     low_row = max(lower.values()) + 0.45
     low_gate = low_row + width + 0.40

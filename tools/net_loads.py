@@ -15,8 +15,8 @@ from linkchan.net_loads import (NetlistError, device_capacitance, device_terms, 
 
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 CIRCUITS = ["rx_core", "sampler", "strongarm", "trim_caps", "rx_mux"]
-NETS = ["hd1", "h11", "h01", "xp1", "xn1", "xa1_outd", "xa1_outr", "q1",
-        "hd2", "h12", "h02", "xp2", "xn2", "xa2_outd", "xa2_outr", "q2"]
+NETS = ["hd1", "h11", "h01", "xp1", "xn1", "xa1_outd", "xa1_outr", "q1", "xa1_tail", "xa1_evb",
+        "hd2", "h12", "h02", "xp2", "xn2", "xa2_outd", "xa2_outr", "q2", "xa2_tail", "xa2_evb"]
 # Static inputs of the operating point: both halves tracking, sense amplifiers in reset, trim code 0
 BIAS = {"rx": 0.3, "r1": 0.3, "r0": 0.0, "tap": 0.15, "trk1": "vdd", "trk1_line": "vdd", "trk1_tap": 0,
         "shr1": 0, "ev1": 0, "trk2": "vdd", "trk2_line": "vdd", "trk2_tap": 0, "shr2": 0, "ev2": 0, "sel": 0}
