@@ -446,9 +446,8 @@ def sampler():
             else:
                 pins.setdefault(net, []).append((gate, row.gate_y, tracks[net]))
         x = row.right + 0.6
-    right = x - 0.6
 
-    # substrate tie over the gate tracks
+    # substrate tie above the tracks
     tie(sheet, "p", 0.3, tie_y - 0.15, width - 0.3, tie_y + 0.15)
     sheet.hwire(1, tie_y, 0.3, width - 0.3, 0.4)
     sheet.label(1, "vss", width / 2, tie_y)
@@ -486,6 +485,7 @@ def sampler():
     sheet.size = (width, high_plate[1])
     sheet.rails = {"vss": [(0.3, tie_y)]}
     return sheet
+
 
 # Trim capacitors
 
@@ -533,8 +533,9 @@ def trim_caps(kit, contact=2.49):
     bits = sorted(set(TRIM["order"]))
     units = len(TRIM["order"])
 
-    # logic row: the sign inverter between the xp and the xn gates, the xn side mirrored
-    cells = [("sg13g2_nand2_1", "cp", bit, False) for bit in reversed(bits)] + [("sg13g2_inv_1", "sb", None, False)]
+    # logic row: the NANDs of the xp side, the sign inverter, and the NANDs of the xn side mirrored
+    cells = [("sg13g2_nand2_1", "cp", bit, False) for bit in reversed(bits)]
+    cells += [("sg13g2_inv_1", "sb", None, False)]
     cells += [("sg13g2_nand2_1", "cn", bit, True) for bit in bits]
     x, pins = 0.0, {}
     for name, net, bit, mirror in cells:
@@ -592,11 +593,11 @@ def trim_caps(kit, contact=2.49):
         # gate contact at the inner end, towards the centre
         low, high = sorted((end, centres[-1] if net == "xp" else centres[0]))
         sheet.box(GATPOLY, low, gate_y, high, gate_y + TRIM["unit"][1])
-        sheet.box(GATPOLY, end - 0.15, gate_y + TRIM["unit"][1] / 2 - 0.15, end + 0.15, gate_y + TRIM["unit"][1] / 2 + 0.15)
-        sheet.square(CONT, end, gate_y + TRIM["unit"][1] / 2, CONTACT)
+        middle = gate_y + TRIM["unit"][1] / 2
+        sheet.box(GATPOLY, end - 0.15, middle - 0.15, end + 0.15, middle + 0.15)
+        sheet.square(CONT, end, middle, CONTACT)
         sheet.box(METAL[1], end - 0.13, gate_y - 0.15, end + 0.13, gate_y + 0.28)
-        sheet.label(1, net, end, gate_y + TRIM["unit"][1] / 2)
-        sheet.pins[net] = (end, gate_y + TRIM["unit"][1] / 2)
+        sheet.label(1, net, end, middle)
 
     # supplies on the cells' own rails
     sheet.label(1, "vss", 0.5, 0.0)
@@ -605,6 +606,7 @@ def trim_caps(kit, contact=2.49):
     sheet.unit_top = gate_y + 0.5
     sheet.rails = {"vss": [(0.0, 0.0)], "vdd": [(0.0, ROW_HEIGHT)]}
     return sheet
+
 
 # Sense amplifier
 
@@ -731,11 +733,12 @@ def strongarm():
     sheet.bottoms = {net: core.rails[0] - 0.3 for net in ("xp", "xn")}
     return sheet
 
+
 # Receiver core
 
 # Half 1 is drawn with its inner edge on the right, half 2 is its mirror image. Gaps in um.
 CORE = {"middle": 0.8, "sampler": 0.8, "trim": 0.45, "mux": 1.6, "straps": {"vss": -1.4, "vdd": -2.4},
-        "bus": 1.0}
+        "buses": {"vss": 0.6, "vdd": 1.6}}
 PHASES = ["trk", "trk_line", "trk_tap", "shr"]
 SHARED = ["rx", "r1", "r0", "tap"]
 
@@ -769,7 +772,7 @@ def rx_core(sampler, strongarm, trim, mux):
         x, y = mux.pins[net]
         return snap(mux_x + x), snap(mux_y + y)
 
-    lowest = mux_y - 0.6
+    buses = {net: mux_y - offset for net, offset in CORE["buses"].items()}
     for half in (1, 2):
         for name, block in blocks.items():
             x, y = origins[name]
@@ -812,7 +815,7 @@ def rx_core(sampler, strongarm, trim, mux):
         # supply straps on Metal4 at the outer edge, fed by every rail of the half
         for net, offset in CORE["straps"].items():
             strap = at(half, offset)
-            highest = lowest
+            highest = buses[net]
             for name, block in blocks.items():
                 for rail in block.rails.get(net, []):
                     ry = origins[name][1] + rail[1]
@@ -820,7 +823,7 @@ def rx_core(sampler, strongarm, trim, mux):
                     top.hwire(1, ry, strap, rx, 0.4)
                     top.stack(strap, ry, 1, 4)
                     highest = max(highest, ry)
-            top.vwire(4, strap, lowest - (1.0 if net == "vdd" else 0.0), highest + 0.2, 0.6)
+            top.vwire(4, strap, buses[net], highest + 0.2, 0.6)
 
     # shared inputs across both samplers
     for net in SHARED:
@@ -832,18 +835,17 @@ def rx_core(sampler, strongarm, trim, mux):
     for net in ("sel", "dout"):
         x, y = mux_pin(net)
         top.label(3, net, x, y)
-    for net, y in (("vss", lowest), ("vdd", lowest - 1.0)):
+    for net, y in buses.items():
         top.hwire(4, y, at(1, CORE["straps"][net]) - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
         top.label(4, net, centre, y)
     rail_y = mux_y + mux.rails[0]
     top.hwire(1, rail_y, mux_x - 0.8, mux_x + mux.size[0] + 0.8, 0.4)
     for x in (mux_x - 0.6, mux_x + mux.size[0] + 0.6):
         top.stack(x, rail_y, 1, 4)
-        top.vwire(4, x, lowest, rail_y, 0.6)
+        top.vwire(4, x, buses["vss"], rail_y, 0.6)
     x, y = mux_pin("vdd")
     top.label(1, "vdd_mux", x, y)
     return top
-
 
 
 def bounds(sheet):
@@ -860,19 +862,16 @@ def main(argv=None):
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
     kit = kit_cells()
-    drawn = {"sampler": sampler(), "trim_caps": trim_caps(kit), "strongarm": strongarm(), "rx_mux": rx_mux()}
+    drawn = {"sampler": sampler(), "trim_caps": trim_caps(kit, STRONGARM_COLUMNS["xn"]), "strongarm": strongarm(),
+             "rx_mux": rx_mux()}
     for sheet in drawn.values():
         x0, y0, x1, y1 = bounds(sheet)
         sheet.extent = (x0, x1, y0)
     drawn["rx_core"] = rx_core(drawn["sampler"], drawn["strongarm"], drawn["trim_caps"], drawn["rx_mux"])
     for name in drawn:
         print(f"rx_core.py: drew {name}", flush=True)
-    tops = [drawn[args.cell or "rx_core"]]
-    cells = {}
-    for sheet in tops:
-        for cell in [sheet.cell] + sheet.cell.dependencies(True):
-            cells[cell.name] = cell
-    for cell in cells.values():
+    top = drawn[args.cell or "rx_core"].cell
+    for cell in [top] + top.dependencies(True):
         library.add(cell)
 
     # write the layout
