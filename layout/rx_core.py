@@ -354,6 +354,7 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=Fa
             sheet.label(3, net, columns[net], edges[0])
     sheet.size = (width, top_rail + 0.39)
     sheet.net_pins = pins
+    sheet.tracks = {"gate": gate_tracks, "low": low_tracks, "high": high_tracks}
     return sheet
 
 
@@ -633,18 +634,19 @@ STRONGARM_GROUPS = [
     (None, (0.3, 0.13, ["vss", "outr"], ["evb"])),
     ((0.3, 0.13, ["setr", "vdd"], ["outr"]), (0.15, 0.13, ["setr", "vss"], ["outr"])),
     ((0.3, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
-    ((0.3, 0.13, ["vdd", "qb", "vdd"], ["q", "setd"]), (0.3, 0.13, ["vss", "nqb", "qb"], ["q", "setd"])),
+    ((0.3, 0.13, ["vdd", "qb", "vdd"], ["q", "setd_latch"]), (0.3, 0.13, ["vss", "nqb", "qb"], ["q", "setd_latch"])),
 ]
-# Gate tracks, top to bottom. setd crosses the whole block to the latch, so it runs on the top track with
-# a spare below it. outd and outr each have a spare on one side and short nets on the other.
-STRONGARM_MIDDLE = ["setd", None, ("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr")]
+# Gate tracks, top to bottom. setd crosses the whole block from its buffer to the latch, so it is routed
+# in two parts (setd at the buffer, setd_latch at the latch) joined over the block on Metal4. outd and
+# outr each have a spare track on one side and short nets on the other.
+STRONGARM_MIDDLE = ["setd_latch", ("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr")]
 STRONGARM_OUTER = [("outd", "tail", "outr"), ("xp", "xn"), ("evb", "setr", "q"), ("setd", "qb")]
 STRONGARM_PORTS = {"xp": "both", "xn": "both", "tail": "top", "ev": "bottom", "q": "bottom"}
 STRONGARM_GAP = 0.4
 # Metal3 columns, as offsets from the tail column. xp and xn run on through the input devices to the trim
 # arrays below, so each has one straight column.
 STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
-                     "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56}
+                     "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56, "setd_latch": 9.16}
 # Hold-node columns into the input devices, hd between h1 and h0, and the tail columns between them and
 # the xp and xn columns
 STRONGARM_HOLD_COLUMNS = {"h1": -1.0, "hd": 0.0, "h0": 1.0}
@@ -665,6 +667,13 @@ def strongarm():
     sheet = Sheet("strongarm")
     sheet.place(core, 0.0, 0.0)
     top_rail = core.rails[1]
+
+    # setd over the block on Metal4, at the height of the latch's gate track
+    bridge = core.tracks["gate"]["setd_latch"]
+    for net in ("setd", "setd_latch"):
+        sheet.via(3, columns[net], bridge, horizontal=(False, True))
+    sheet.vwire(3, columns["setd_latch"], bridge - 0.4, bridge + 0.4)
+    sheet.hwire(4, bridge, columns["setd"], columns["setd_latch"], end=0.145)
 
     # heights of the input quad from the bottom up
     width, length = STRONGARM_INPUT["w"] / STRONGARM_INPUT["fingers"], STRONGARM_INPUT["l"]
