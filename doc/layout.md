@@ -2,74 +2,147 @@
 
 The receiver core (rx_core) is drawn by one gdstk script, `layout/rx_core.py`, which writes
 `build/layout/rx_core.gds`. The GDS is a build product and is never committed. The script draws every
-transistor, tie and cap_cmim itself and places the kit's sg13g2_inv_1 and sg13g2_nor2_1 from the PDK's
+transistor, tie and cap_cmim itself and places the kit's sg13g2_inv_1 and sg13g2_nand2_1 from the PDK's
 standard-cell GDS. Placement and wiring are explicit in the script.
 
 ![rx_core](rx_core.png)
 
-The two halves are mirror images. Each half has its sampler at the top, its StrongARM below it and its trim
-array below that, and rx_mux sits at the bottom centre. Blocks are joined through Metal4 channels between
-them, and Metal3 columns bring each block's ports to its upper or lower edge. The supplies run on Metal5
-straps at the outer sides and on two Metal4 buses at the bottom.
+## Floorplan
+
+The two halves are mirror images about the middle of the core. Each half is one column: the sampler at
+the top, its StrongARM right below it, and the trim array right below the StrongARM. rx_mux sits at the
+bottom in the middle, under both trim arrays. The nets that decide the offset and the power stay inside
+one column and run mostly straight down:
+
+- The hold nodes leave the sampler on three Metal3 columns 1 um apart (hd in the middle) that land on
+  the gate tracks of the StrongARM's input devices.
+- xp and xn each run on one Metal3 column from the input devices through the device row of the StrongARM
+  to the gate of its trim units.
+- q leaves the latch at the inner end of the device row and runs down the inner edge of the half on
+  Metal4, over the trim array, to the mux.
+
+The phases (trk, trk_line, trk_tap, shr, ev) and the trim codes are labelled at the outer edge of each
+half. rx, r1, r0 and tap cross the middle on Metal2 between the two samplers. The supplies run on Metal4
+straps at the outer edges and on two Metal4 buses under the mux, which has a supply pin of its own
+(vdd_mux) on its rail.
 
 | Block | Arrangement |
 |---|---|
-| sampler | switches in one row over their gate tracks, hold capacitors hd, h1, h0, hd as four equal units on one Metal5 bottom plate, so hd is two units beside h1 and h0 |
-| strongarm | each input device as two fingers of 1.7 um in the common-centroid order hd, h1, h0, h0, h1, hd around shared drains, with a shorted dummy at each end; the kickback copies in rows of their own, also with dummies |
-| trim_caps | the kit gates in one row, the xp units above it and the xn units below it in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3, so each bit's units are centred on the row |
+| sampler | four hold units in a 2 x 2 array with hd on the diagonal (hd, h0 in the lower row, h1, hd in the upper one) on two Metal5 plates. The switches sit in one row between the two rows of units, the hold tracks below the switches and the phase and input tracks above them. Each unit lands at its inner corner. |
+| strongarm | the four input devices as eight fingers in two rows (hd, h1, h0, hd over h1, hd, hd, h0), a common-centroid quad that is point-symmetric, so xp and xn see the same diffusion and the same wiring. A dummy tied to vdd ends each row. The hold nodes run on gate tracks between the rows, the drains on tracks outside them. The other devices form one PMOS row over one NMOS row, mirror-ordered about the tail, with the ev inverter at the outer end and the latch at the inner end. setd reaches the latch on Metal4 over the row. |
+| trim_caps | the kit gates in one row, with the xp units in one row over the NANDs that drive them and the xn units in the mirror row over the other side. Each row of units shares one gate line (xp or xn), contacted at the inner end under the StrongARM's column, and the units of a bit sit in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3. |
 | rx_mux | PMOS row over NMOS row with gate tracks between them, like a standard cell with routing channels |
 
-Note that hd runs between h1 and h0 on every set of tracks, with a spare track to the next switching net. A
-switching net beside hd alone moves the held differential during evaluation (see the note "rx_core layout:
-hold node beside a switching track").
+## Sizes of the drawing
+
+The drawn devices have the sizes of `circuits/sampler.sp`, `strongarm.sp`, `trim_caps.sp` and
+`rx_mux.sp`. Where a device is drawn as parallel fingers, signoff's LVS merges them and compares the total
+width, so the netlists are unchanged.
+
+| Device | Schematic | Drawn |
+|---|---|---|
+| StrongARM input devices (XMD1, XMD2, XMR1, XMR0) | 1.35/0.35 um each | two fingers of 0.675/0.35 um each |
+| StrongARM tail (XMT) and tail reset (XMRT) | 1.5/0.13 and 1.0/0.13 um | two fingers of 0.75 and of 0.5 um |
+| share switch (XMS) and its dummy (XMSD) | 3/0.13 um | two fingers of 1.5/0.13 um |
+| sampling switches and open copies | 1.35/0.6 um | as drawn in the schematic |
+| hold units | 6.47 x 6.47 um | as drawn in the schematic |
+| trim units | 0.15/0.13 um | as drawn in the schematic |
+
+Note that the extracted netlist carries the drawn fingers, with their own junction areas, so the
+extracted core is simulated finger by finger.
+
+## Extracted loads
+
+`tools/net_loads.py` reads the extracted netlist and sums every capacitor that the extraction puts on a
+net (to the substrate, to the supplies and to other nets). It compares this wiring with the capacitance
+of the schematic's devices on the same net, taken from the operating point of the schematic core at typ
+(both halves tracking, sense amplifiers in reset), and with the junction areas of both netlists. The
+device column leaves out the hold units (127.7 fF on hd, 63.8 fF on h1 and h0). Half 2 gives the same
+figures on its own nets, and q2 is listed beside q1 because the two take different paths to the mux.
+
+| Net (half 1) | Devices, schematic (fF) | Wiring, extracted (fF) | Junction area, schematic / layout (um2) |
+|---|---|---|---|
+| hd | 21.16 | 11.42 | 3.876 / 4.892 |
+| h1 | 10.54 | 7.37 | 1.938 / 1.533 |
+| h0 | 11.06 | 7.28 | 1.938 / 1.083 |
+| xp | 6.20 | 6.38 | 1.462 / 1.259 |
+| xn | 6.23 | 6.38 | 1.462 / 1.259 |
+| outd | 4.52 | 4.52 | 0.646 / 0.646 |
+| outr | 4.52 | 4.47 | 0.646 / 0.646 |
+| q1 | 3.66 | 5.93 | 0.306 / 0.216 |
+| q2 | 3.59 | 5.55 | 0.306 / 0.216 |
+| tail | 6.27 | 6.85 | 2.686 / 1.501 |
+| evb | 8.97 | 6.24 | 0.612 / 0.612 |
+
+The wiring of a hold node includes the hold units' own plate capacitance as Magic extracts it, about
+1.8 fF a unit (0.6 fF to the bottom plate and 1.1 fF to the substrate, measured on one unit alone), so
+3.5 fF of hd's figure and 1.8 fF of h1's and h0's are there before any wire is drawn.
 
 ## Results
 
 | Check | Result |
 |---|---|
 | Kit DRC deck (KLayout, one thread) | no violation |
-| LVS (signoff, Magic and netgen) | 260 devices and 30 ports match |
+| LVS (signoff, Magic and netgen) | match, with parallel fingers merged and the vdd-tied dummies dropped |
 | Rule script (LU.b, wide-metal spacing) | no violation |
-| Held differential drift in evaluation, typ / slow_cold / slow_hot / fast_hot | 3.49 / 2.88 / 2.55 / 4.65% of swing (limit 10) |
+| Planted fault (second hd unit left open) | LVS fails on it |
+| Area | 2976 um2 |
 
-The drift figures come from the extracted core in the `core` testbench, with clkgen as a schematic, in one
-`signoff run signoff/rx_core.toml`. The same testbench gives 5.90% at typ with the schematic core. Mismatch
-was not simulated in that run.
+The held differential drift of the `core` testbench, with clkgen as a schematic, in one
+`signoff run signoff/rx_core.toml` (no mismatch):
+
+| Corner | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| drift_pct, extracted core (limit 10) | 4.58 | 4.37 | 4.50 | 4.93 |
+
+The same testbench gives 4.82% at typ with the schematic core, since the wiring adds to the hold nodes.
+
+The channel testbench (`signoff sim signoff/link.toml channel --corner typ`, which also runs the 1.0 V
+condition, with and without `--schematic`) compares the extracted core with its schematic. Everything
+but rx_core is a schematic in both runs.
+
+| Figure | Schematic, typ | Extracted, typ | Schematic, 1.0 V | Extracted, 1.0 V |
+|---|---|---|---|---|
+| errors (bits of 128) | 0 | 0 | 0 | 20 |
+| power_uw | 335.8 | 383.9 | 238.4 | 271.9 |
+| core_uw | 57.2 | 77.2 | 38.3 | 52.1 |
+| mux_uw | 13.0 | 27.4 | 9.1 | 19.3 |
+| clkgen_uw | 161.1 | 174.2 | 107.9 | 117.3 |
+| drift_pct | 5.94 | 5.57 | 13.20 | 11.07 |
+| share_residual_pct | 0.008 | 0.47 | 0.13 | 0.78 |
+| vd_min_mv | 132.4 | 126.4 | 87.2 | 80.0 |
+
+At 1.0 V every bit of the extracted run is right but reaches dout after the bench's fixed read point
+(see the note "rx_core layout: dout late at 1.0 V"). The 1.0 V row is a stretch row, and the drift
+row is held at the corners only.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into `build/layout/rx_core.gds` |
+| `python3 layout/rx_core.py --cell sampler scratch/sampler.gds` | draws one block alone as the top cell, for a check of that block |
 | `make rules` | runs the project's own check of LU.b and the wide-metal spacing rules on that GDS |
 | `make snapshot` | redraws `doc/rx_core.png` with KLayout |
-| `signoff extract signoff/rx_core.toml rx_core` | runs LVS in seconds and writes the extracted netlist |
+| `signoff extract signoff/rx_core.toml rx_core` | runs LVS in seconds and writes `build/extracted/rx_core.spice` |
+| `python3 tools/net_loads.py` | prints the loads table above from that netlist |
 | `signoff run signoff/rx_core.toml` | DRC, LVS, extraction, the `core` testbench at every corner and the layout fault |
 
 `make build` draws the layout, and `make check` runs the rule script before `signoff run`.
 
 ## Changing sizes
 
-Each block takes its sizes from a few constants at the head of its section of the script. The rows are
-placed from their widths, so a change of size needs no other edit. Run `signoff extract` afterwards, since a
-device that grows can run into a Metal3 column or a channel.
+Each block takes its sizes from a few constants at the head of its section of the script. Rows are placed
+from their widths, so a change of size needs no other edit in the rows, but the columns (`SAMPLER_DROPS`,
+`STRONGARM_COLUMNS`) and the landings (`SAMPLER_CAPS`) are placed by hand. Run `signoff extract` and the
+DRC afterwards.
 
 | Block | Constants |
 |---|---|
-| sampler | `SAMPLER` (switch and share switch w and l, hold capacitor side, capacitor pitch) |
-| strongarm | `STRONGARM_INPUT` (finger w and l of the input and kickback devices), the sizes in `STRONGARM_GROUPS` |
-| trim_caps | `TRIM` (unit w and l, order of the units) |
+| sampler | `SAMPLER` (switch and share switch w and l, hold unit side, spacing), `SAMPLER_ROWS`, `SAMPLER_CAPS` |
+| strongarm | `STRONGARM_INPUT` (w, l and fingers of each input device), the sizes in `STRONGARM_GROUPS` |
+| trim_caps | `TRIM` (unit w and l, pitch, order of the units) |
 | rx_mux | the sizes in `MUX_GROUPS` |
-
-## Layout and schematic
-
-The drawn core matches `circuits/rx_core.sp` and its leaves in signoff's LVS, which merges parallel fingers.
-Two sizes differ from the schematic as written:
-
-| Device | Schematic | Drawn |
-|---|---|---|
-| StrongARM input and kickback devices | one device of 3.4 um | two fingers of 1.7 um |
-| trim unit length | 0.243 um | 0.245 um (on the 5 nm grid, inside LVS's 1%) |
 
 ## Rule script
 

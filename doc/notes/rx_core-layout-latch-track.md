@@ -12,7 +12,8 @@ outd and outr also shared their other neighbour, the evb gate track, over most o
 on outd).
 
 ## Fix
-setd runs on the top gate track with a spare track below it, and outd and outr each have a spare track on
-one side and short nets on the other. From the top, the gate tracks are: setd, spare, q and ev, outd,
-spare, evb, spare, outr, qb and setr. The block alone then gave 4.75 fF on outd and 4.61 fF on outr.
-With setd on the bottom track instead, and no spare, it gave 4.53 and 4.89 fF.
+setd is routed in two parts, one at its buffer and one at the latch, joined by a Metal4 wire over the
+block at the height of the latch's gate track, so no long gate track runs beside outd or outr. outd and
+outr each have a spare track on one side and short nets on the other. From the top, the gate tracks are:
+setd at the latch, q and ev, outd, spare, evb, spare, outr, qb and setr. The core's extraction then gives
+4.52 fF on outd and 4.47 fF on outr.
