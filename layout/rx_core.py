@@ -254,40 +254,64 @@ def tie_dummy(sheet, row, index, kind):
         sheet.box(METAL[1], left - M1_WIDTH / 2, row.top - 0.15, right + M1_WIDTH / 2, row.top + 0.05)
 
 
-def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
+def track_heights(entries, base, step, downwards=False):
+    """Track height of every net. An entry is a net, a tuple of nets that share one track side by side, or
+    None for a spare track."""
+    heights = {}
+    for index, entry in enumerate(entries):
+        y = base + step * ((len(entries) - 1 - index) if downwards else index)
+        for net in (entry if isinstance(entry, tuple) else (entry,)):
+            if net:
+                heights[net] = y
+    return heights
+
+
+def row_span(half, spans=(0, 0)):
+    """Length of a row of transistors as mos_row draws it."""
+    width, length, nets, gates = half
+    narrow = width < 0.3
+    outer, middle = max(spans[0], 0.37 if narrow else 0.34), max(spans[1], 0.44 if narrow else 0.38)
+    return 2 * outer + middle * (len(gates) - 1) + length * len(gates)
+
+
+def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=False):
     """PMOS devices in a row over NMOS devices, as in a standard cell but with routing channels: the
     gate tracks (middle, top to bottom) between the rows, and the drain tracks (outer) above the PMOS
     row and below the NMOS row. Each group is a PMOS and an NMOS row, either of which may be None,
     given as (width, length, diffusion nets, gate nets). Rows of the same gate count and length share
-    gate columns. columns gives each net's Metal3 column, and ports the edge ("top" or "bottom") to
-    which a port's column runs, where it is labelled."""
+    gate columns, and centred puts the narrower row of a group under the middle of the wider one. columns
+    gives each net's Metal3 column, and ports the edge ("top", "bottom" or "both") to which a port's
+    column runs, where it is labelled."""
     sheet = Sheet(name)
     pins = {}
     step = PITCH
     bottom_rail = 0.0
-    low_tracks = {net: bottom_rail + 0.6 + step * (len(outer) - 1 - index) for index, net in enumerate(outer)}
+    low_tracks = track_heights(outer, bottom_rail + 0.6, step, downwards=True)
     nmos_top = max(low_tracks.values(), default=0.3) + 0.75
-    gate_tracks = {net: nmos_top + 0.85 + step * (len(middle) - 1 - index) for index, net in enumerate(middle)}
+    gate_tracks = track_heights(middle, nmos_top + 0.85, step, downwards=True)
     pmos_bottom = max(gate_tracks.values()) + 0.85
     tallest = max(max(pmos[0], 0.3) for pmos, _ in groups if pmos)
-    high_tracks = {net: pmos_bottom + tallest + 0.75 + step * index for index, net in enumerate(outer)}
+    high_tracks = track_heights(outer, pmos_bottom + tallest + 0.75, step)
     top_rail = max(high_tracks.values()) + 0.6
 
     # devices, group by group
     x = 0.6
+    sheet.groups = []
     for pmos, nmos in groups:
         halves = [half for half in (pmos, nmos) if half]
         narrow = min(half[0] for half in halves) < 0.3
         aligned = len(halves) == 2 and len(pmos[3]) == len(nmos[3]) and pmos[1] == nmos[1]
         spans = (0.37, 0.44) if narrow and aligned else (0, 0)
         rows = []
+        extents = {kind: row_span(half, spans) for kind, half in (("p", pmos), ("n", nmos)) if half}
         for kind, half in (("p", pmos), ("n", nmos)):
             if not half:
                 continue
             width, length, nets, gates = half
+            shift = snap((max(extents.values()) - extents[kind]) / 2) if centred else 0.0
             y = pmos_bottom + (max(width, 0.3) - width) / 2 if kind == "p" else \
                 nmos_top - max(width, 0.3) + (max(width, 0.3) - width) / 2
-            row = mos_row(sheet, x, y, kind, width, length, len(gates), "below" if kind == "p" else "above",
+            row = mos_row(sheet, x + shift, y, kind, width, length, len(gates), "below" if kind == "p" else "above",
                           spans, implant=False)
             for sd, net in zip(row.sd, nets):
                 pins.setdefault(net, []).append((kind, "sd", sd, row.top - 0.02 if kind == "p" else row.bottom + 0.02))
@@ -297,8 +321,10 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
                 else:
                     pins.setdefault(net, []).append((kind, "gate", gate, row.gate_y))
             rows.append(row)
-        x = max(row.right for row in rows) + gap
-    width = x
+        right = max(row.right for row in rows)
+        sheet.groups.append((x, right))
+        x = right + gap
+    width = x - gap + 0.6
 
     # well, implant and rails
     sheet.box(PSD, 0.3, pmos_bottom - 0.3, width - 0.3, pmos_bottom + tallest + 0.3)
@@ -307,6 +333,7 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
          [(x, y) for kind, what, x, y in pins.pop("vdd")], "vdd")
     rail(sheet, "p", 0.3, width - 0.3, bottom_rail,
          [(x, y) for kind, what, x, y in pins.pop("vss")], "vss")
+    sheet.rails = (bottom_rail, top_rail)
 
     # every other net on its tracks
     for net, found in pins.items():
@@ -319,10 +346,15 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6):
             else:
                 track = high_tracks[net] if kind == "p" else low_tracks[net]
             taps.append((x, y, track))
-        edge = {"top": top_rail + 0.3, "bottom": bottom_rail - 0.3}.get(ports.get(net))
-        route(sheet, taps, columns.get(net), [edge] if edge is not None else [])
-        if edge is not None:
-            sheet.label(3, net, columns[net], edge)
+        side = ports.get(net)
+        edges = {"top": [top_rail + 0.3], "bottom": [bottom_rail - 0.3],
+                 "both": [top_rail + 0.3, bottom_rail - 0.3]}.get(side, [])
+        route(sheet, taps, columns.get(net), edges)
+        if edges:
+            sheet.label(3, net, columns[net], edges[0])
+    sheet.size = (width, top_rail + 0.39)
+    sheet.net_pins = pins
+    sheet.tracks = {"gate": gate_tracks, "low": low_tracks, "high": high_tracks}
     return sheet
 
 
@@ -342,94 +374,128 @@ MUX_GROUPS = [
     ((0.6, 0.13, ["vdd", "dout"], ["hold"]), (0.3, 0.13, ["vss", "dout"], ["hold"])),
     ((0.15, 0.5, ["vdd", "hold"], ["dout"]), (0.15, 1.0, ["vss", "hold"], ["dout"])),
 ]
-MUX_MIDDLE = ["pass1_b", "pass2_b", "sel", "sel_b", "sel_late", "q1", "q2", "hold", "dout", "pass1", "pass2"]
-MUX_OUTER = ["sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold", "dout"]
-MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.8, "sel_late": 3.3, "pass1_b": 5.3, "pass1": 6.6, "pass2": 8.6,
-               "pass2_b": 9.9, "q1": 10.45, "q2": 12.0, "hold": 12.9, "dout": 14.5}
+# Nets whose pins and columns do not overlap share a track, which keeps the block low and its columns short.
+# pass1_b and pass2_b, on the PMOS gates over pass1 and pass2, keep their tracks two above those.
+MUX_MIDDLE = [("sel", "q1", "q2", "dout"), ("sel_b", "sel_late", "hold"), "pass1_b", "pass2_b", "pass1", "pass2"]
+MUX_OUTER = [("sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold"), "dout"]
+# Columns between the groups, or over a drain or a gate of their own net
+MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.32, "sel_late": 3.0, "pass1_b": 4.75, "pass1": 5.87, "pass2": 7.7,
+               "pass2_b": 8.92, "q1": 9.525, "q2": 11.055, "hold": 11.66, "dout": 12.87}
 
 
 def rx_mux():
     return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS,
-                       {net: "bottom" for net in ("q1", "q2", "sel", "dout")})
+                       {"q1": "top", "q2": "top", "sel": "bottom", "dout": "bottom"}, gap=0.4)
 
 
 # Sampler
 
-SAMPLER = {"switch": (1.25, 0.75), "share": (0.6, 0.13), "hold": 5.24, "cap_pitch": 6.8}
-SAMPLER_DEVICES = [
+# The share switch and its dummy (3/0.13 um) are drawn as two fingers each, which keeps the switch row low.
+SAMPLER = {"switch": (1.35, 0.6), "share": (3.0 / 2, 0.13), "hold": 6.47, "cap_space": 1.56, "margin": 0.6}
+# Rows from the outer edge inwards. Every hold unit has one switch that samples and one open copy beside it.
+SAMPLER_ROWS = [
+    ("switch", ["r1", "h1", "r1"], ["trk", "vss"]),
+    ("share", ["h1", "h0", "h1"], ["shr", "shr"]),
+    ("switch", ["r0", "h0", "r0"], ["vss", "trk"]),
+    ("share", ["hd", "hd", "hd"], ["shr", "shr"]),
     ("switch", ["rx", "hd", "tap", "hd", "rx"], ["trk_line", "trk_tap", "trk_tap", "trk_line"]),
-    ("switch", ["r1", "h1"], ["trk"]),
-    ("share", ["h1", "h0"], ["shr"]),
-    ("switch", ["h0", "r0"], ["trk"]),
-    ("share", ["hd", "hd"], ["shr"]),
 ]
-SAMPLER_CAPS = ["hd", "h1", "h0", "hd"]
-# shr keeps a spare track from the other phases, which fall just before it rises.
-SAMPLER_GATES = ["trk_line", "trk_tap", "trk", None, "shr"]
-SAMPLER_DRAINS = ["rx", "tap", "r1", "h1", "hd", "h0", "r0"]
-SAMPLER_COLUMNS = {"rx": 1.3, "tap": 2.0, "r1": 5.0, "trk_line": 6.0, "trk_tap": 7.0, "trk": 8.0,
-                   "shr": 12.0, "r0": 19.0}
+# hd on the diagonal, so its two units share the centroid of h1 and h0: (column, row, landing x). The
+# landings sit at the inner corners, near the switches and the columns down to the sense amplifier.
+SAMPLER_CAPS = [("hd", 0, 0, 6.0), ("h0", 1, 0, 9.45), ("h1", 0, 1, 4.5), ("hd", 1, 1, 11.1)]
+# Only the hold nodes run below the switches, from the row downwards
+SAMPLER_HOLD = ["h1", "hd", "h0"]
+# Tracks above the switches from the row upwards. shr keeps a spare track from trk, which falls just
+# before shr rises, and the inputs keep one from the phases.
+SAMPLER_TRACKS = ["shr", None, "trk", "trk_tap", "trk_line", None, "r1", "r0", "tap", "rx"]
+# Columns that take the hold nodes down to the sense amplifier, hd between h1 and h0, a track apart
+SAMPLER_DROPS = {"h1": 6.85, "hd": 7.85, "h0": 8.85}
 
 
 def sampler():
     sheet = Sheet("sampler")
-    gate_tracks = {net: 0.6 + PITCH * index for index, net in enumerate(SAMPLER_GATES)}
-    row_y = max(gate_tracks.values()) + 0.85
-    tallest = max(SAMPLER[kind][0] for kind, *_ in SAMPLER_DEVICES)
-    drain_tracks = {net: row_y + tallest + 0.75 + PITCH * index for index, net in enumerate(SAMPLER_DRAINS)}
-    landing_y = max(drain_tracks.values()) + 0.8
-    cap_y = landing_y + 1.21
-    size, pitch = SAMPLER["hold"], SAMPLER["cap_pitch"]
-    edge = -0.3
+    size, margin = SAMPLER["hold"], SAMPLER["margin"]
+    pitch = size + SAMPLER["cap_space"]
+    width = 2 * margin + pitch + size
+    plate = size + 2 * margin
 
-    # switches
+    # heights from the bottom up
+    low_plate = (0.0, plate)
+    low_landing = plate + 0.6 + 0.31
+    hold_tracks = track_heights(SAMPLER_HOLD, low_landing + 0.62, PITCH, downwards=True)
+    row_y = max(hold_tracks.values()) + 0.32
+    tallest = max(SAMPLER[kind][0] for kind, *_ in SAMPLER_ROWS)
+    tracks = track_heights(SAMPLER_TRACKS, row_y + tallest + 0.40 + 0.30 + 0.35, PITCH)
+    tie_y = max(tracks.values()) + 0.6
+    high_landing = tie_y + 0.7
+    high_plate = (high_landing + 0.31 + 0.6, high_landing + 0.31 + 0.6 + plate)
+
+    # switches, bottoms aligned, gate contacts above
     pins = {}
-    x = 0.6
-    for kind, nets, gates in SAMPLER_DEVICES:
-        width, length = SAMPLER[kind]
-        row = mos_row(sheet, x, row_y, "n", width, length, len(gates))
+    x = 1.4
+    for kind, nets, gates in SAMPLER_ROWS:
+        device_width, length = SAMPLER[kind]
+        row = mos_row(sheet, x, row_y, "n", device_width, length, len(gates), "above")
         for sd, net in zip(row.sd, nets):
-            pins.setdefault(net, []).append((sd, row.top - 0.02, drain_tracks[net]))
+            if net in hold_tracks:
+                pins.setdefault(net, []).append((sd, row.bottom + 0.02, hold_tracks[net]))
+            else:
+                pins.setdefault(net, []).append((sd, row.top - 0.02, tracks[net]))
         for gate, net in zip(row.gates, gates):
-            pins.setdefault(net, []).append((gate, row.gate_y, gate_tracks[net]))
+            if net == "vss":
+                sheet.vwire(1, gate, row.gate_y, tie_y, M1_WIDTH)
+            else:
+                pins.setdefault(net, []).append((gate, row.gate_y, tracks[net]))
         x = row.right + 0.6
 
-    # hold capacitors on one Metal5 plate, hd as two units beside h1 and h0
+    # substrate tie above the tracks
+    tie(sheet, "p", 0.3, tie_y - 0.15, width - 0.3, tie_y + 0.15)
+    sheet.hwire(1, tie_y, 0.3, width - 0.3, 0.4)
+    sheet.label(1, "vss", width / 2, tie_y)
+
+    # hold capacitors on two Metal5 plates, joined to the tie along the outer edge
     landings = {}
-    for index, net in enumerate(SAMPLER_CAPS):
-        x = 0.6 + index * pitch
-        landing = (snap(x + size / 2), landing_y)
-        mim(sheet, x, cap_y, size, landing)
-        sheet.stack(landing[0], landing_y, 3, 5)
-        landings.setdefault(net, []).append(landing[0])
-    width = 0.6 + (len(SAMPLER_CAPS) - 1) * pitch + size + 0.6
-    sheet.box(METAL[5], 0.0, cap_y - 0.6, width, cap_y + size + 0.6)
+    for net, column, level, landing_x in SAMPLER_CAPS:
+        x0 = margin + column * pitch
+        y0 = (low_plate if level == 0 else high_plate)[0] + margin
+        landing_y = low_landing if level == 0 else high_landing
+        mim(sheet, x0, y0, size, (landing_x, landing_y))
+        sheet.stack(landing_x, landing_y, 3, 5)
+        landings.setdefault(net, []).append((landing_x, landing_y))
+    for y0, y1 in (low_plate, high_plate):
+        sheet.box(METAL[5], 0.0, y0, width, y1)
+    sheet.box(METAL[5], 0.0, low_plate[1], 0.62, high_plate[0])
+    sheet.stack(0.31, tie_y, 1, 5)
 
-    # plate to the rail
-    sheet.box(METAL[5], 0.0, 0.0, 0.62, cap_y)
-    sheet.stack(0.31, 0.0, 1, 5)
-    rail(sheet, "p", 0.3, width - 0.3, 0.0, [], "vss")
+    # hold nodes: tracks, landings and the columns down to the lower edge
+    for net in ("h1", "hd", "h0"):
+        columns = [(x, [y]) for x, y in landings[net]]
+        columns.append((SAMPLER_DROPS[net], [0.0]))
+        route(sheet, pins[net], columns=columns)
+        sheet.label(3, net, SAMPLER_DROPS[net], 0.0)
 
-    # nets, each with a Metal3 column to the lower edge
-    for net, taps in pins.items():
-        if net in landings:
-            first, *more = landings[net]
-            columns = [(first, [landing_y, edge])] + [(x, [landing_y]) for x in more]
-            route(sheet, taps, columns=columns)
-            sheet.label(3, net, first, edge)
-        else:
-            route(sheet, taps, SAMPLER_COLUMNS[net], [edge])
-            sheet.label(3, net, SAMPLER_COLUMNS[net], edge)
+    # inputs leave on their tracks at the inner edge, phases at the outer edge
+    for net in ("r1", "r0", "tap", "rx"):
+        route(sheet, pins[net])
+        sheet.hwire(2, tracks[net], min(x for x, _, _ in pins[net]), width)
+        sheet.label(2, net, width - 0.1, tracks[net])
+    for net in ("shr", "trk", "trk_tap", "trk_line"):
+        route(sheet, pins[net])
+        sheet.hwire(2, tracks[net], 0.0, max(x for x, _, _ in pins[net]))
+        sheet.label(2, net, 0.1, tracks[net])
+    sheet.size = (width, high_plate[1])
+    sheet.rails = {"vss": [(0.3, tie_y)]}
     return sheet
 
 
 # Trim capacitors
 
-TRIM = {"unit": (0.15, 0.245), "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
-KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 0.9), "width": 1.44},
-            "sg13g2_nor2_1": {"A": (0.455, 1.685), "B": (1.475, 1.685), "Y": (0.975, 0.9), "Yhigh": (1.41, 2.7),
-                              "width": 1.92}}
+TRIM = {"unit": (0.15, 0.13), "pitch": 0.51, "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
+KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.6), "width": 1.44},
+            "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6), "width": 1.92}}
 ROW_HEIGHT = 3.78
+# Trim code buses below the gates, from the row downwards
+TRIM_BUSES = ["s", "sb", "b0", "b1", "b2", "b3"]
 
 
 def kit_cells():
@@ -445,149 +511,350 @@ def pin_stack(sheet, x, y):
     sheet.square(METAL[2], x, y, 0.4)
 
 
-def link(sheet, x, start, stop):
-    """Metal3 from a pin stack at height start to a Metal2 track at height stop."""
-    sheet.via(2, x, stop, horizontal=(True, False))
-    sheet.vwire(3, x, start, stop, end=0.145)
-
-
-def trim_caps(kit):
-    sheet = Sheet("trim_caps")
+def unit_row(sheet, x, y, count):
+    """Trim units along one horizontal gate, each on an active island of its own, with the source and
+    drain pads below and above the gate. Returns the x centre of every island."""
     width, length = TRIM["unit"]
+    centres = []
+    for index in range(count):
+        left = x + index * TRIM["pitch"]
+        centre = left + width / 2
+        sheet.box(ACTIV, left, y - 0.37, left + width, y + length + 0.37)
+        for pad in (y - 0.37, y + length + 0.07):
+            sheet.box(ACTIV, centre - 0.15, pad, centre + 0.15, pad + 0.3)
+            sheet.square(CONT, centre, pad + 0.15, CONTACT)
+        centres.append(snap(centre))
+    sheet.box(GATPOLY, x - 0.18, y, x + (count - 1) * TRIM["pitch"] + width + 0.18, y + length)
+    return centres
+
+
+def trim_caps(kit, contact=2.49):
+    """The trim array, with the gate contacts of xp and xn contact um either side of the centre."""
+    sheet = Sheet("trim_caps")
     bits = sorted(set(TRIM["order"]))
-    step = PITCH
-
-    # heights from the bottom up
-    edge = 0.0
-    xn_bar = 0.5
-    xn_row = 0.8
-    gn_tracks = {bit: xn_row + 0.3 + 0.4 + 0.85 + step * index for index, bit in enumerate(bits)}
-    buses = {name: max(gn_tracks.values()) + step * (index + 1) for index, name in enumerate(["bb", "sb", "s"])}
-    cell_y = buses["s"] + 1.0
-    gp_tracks = {bit: cell_y + ROW_HEIGHT + 0.6 + step * index for index, bit in enumerate(reversed(bits))}
-    xp_row = max(gp_tracks.values()) + 0.85 + 0.4
-    xp_bar = xp_row + 0.3 + 0.45 + 0.1
-
-    # logic row: the sign inverter, then each bit's NOR, inverter and NOR
-    cells = [("sg13g2_inv_1", "s", None)]
-    for bit in bits:
-        cells += [("sg13g2_nor2_1", "p", bit), ("sg13g2_inv_1", "b", bit), ("sg13g2_nor2_1", "n", bit)]
-    x, pins = 0.0, []
-    for name, role, bit in cells:
-        sheet.place(kit[name], x, cell_y)
-        pins.append((name, role, bit, x))
-        x += KIT_PINS[name]["width"]
-    row_width = x
-
-    def pin(x0, name, which):
-        px, py = KIT_PINS[name][which]
-        pin_stack(sheet, x0 + px, cell_y + py)
-        return x0 + px, cell_y + py
-
-    # unit rows, xp above the logic and xn below it, in the same order
     units = len(TRIM["order"])
-    span = 0.37 * 2 + 0.44 * (units - 1) + length * units
-    left = snap((row_width - span) / 2)
-    rows = {"xp": mos_row(sheet, left, xp_row, "n", width, length, units, "below"),
-            "xn": mos_row(sheet, left, xn_row, "n", width, length, units, "above")}
-    for net, row in rows.items():
-        bar = xp_bar if net == "xp" else xn_bar
-        end = row_width + 0.8 if net == "xp" else -0.8
-        for sd in row.sd:
-            sheet.vwire(1, sd, row.bottom + 0.3, bar, M1_WIDTH)
-        sheet.hwire(1, bar, min(row.sd[0], end), max(row.sd[-1], end), 0.3, end=0.105)
-        sheet.stack(end, bar, 1, 3)
-        sheet.vwire(3, end, bar, xp_bar + 0.6, end=0.145)
-        sheet.label(3, net, end, xp_bar + 0.6)
 
-    # wire the logic
-    taps = {("p", bit): [] for bit in bits}
-    taps.update({("n", bit): [] for bit in bits})
-    for index, bit in enumerate(TRIM["order"]):
-        taps["p", bit].append((rows["xp"].gates[index], rows["xp"].gate_y, gp_tracks[bit]))
-        taps["n", bit].append((rows["xn"].gates[index], rows["xn"].gate_y, gn_tracks[bit]))
-    bus_columns = {"s": [], "sb": []}
-    for name, role, bit, x0 in pins:
-        if role == "s":
-            ax, ay = pin(x0, name, "A")
-            sheet.vwire(3, ax, edge, ay, end=0.145)
-            sheet.via(2, ax, buses["s"], horizontal=(True, False))
-            sheet.label(3, "s", ax, edge)
-            bus_columns["s"].append(ax)
-            yx, yy = pin(x0, name, "Y")
-            link(sheet, yx, yy, buses["sb"])
-            bus_columns["sb"].append(yx)
-        elif role == "b":
-            ax, ay = pin(x0, name, "A")
-            sheet.vwire(3, ax, edge, ay, end=0.145)
-            sheet.label(3, f"b{bit}", ax, edge)
-            yx, yy = pin(x0, name, "Y")
-            link(sheet, yx, yy, buses["bb"])
-            bb = [yx]
+    # logic row: the NANDs of the xp side, the sign inverter, and the NANDs of the xn side mirrored
+    cells = [("sg13g2_nand2_1", "cp", bit, False) for bit in reversed(bits)]
+    cells += [("sg13g2_inv_1", "sb", None, False)]
+    cells += [("sg13g2_nand2_1", "cn", bit, True) for bit in bits]
+    x, pins = 0.0, {}
+    for name, net, bit, mirror in cells:
+        width = KIT_PINS[name]["width"]
+        if mirror:
+            sheet.place(kit[name], x + width, 0.0, mirror=True, rotation=math.pi)
         else:
-            ax, ay = pin(x0, name, "A")
-            if role == "p":
-                link(sheet, ax, ay, buses["bb"])
-                bb_start = ax
-            else:
-                link(sheet, ax, ay, buses["bb"])
-                sheet.hwire(2, buses["bb"], bb_start, ax, end=0.145)
-            bx, by = pin(x0, name, "B")
-            link(sheet, bx, by, buses["sb" if role == "p" else "s"])
-            bus_columns["sb" if role == "p" else "s"].append(bx)
-            yx, yy = pin(x0, name, "Yhigh" if role == "p" else "Y")
-            route(sheet, taps[role, bit], yx, [yy])
-    for name, xs in bus_columns.items():
-        sheet.hwire(2, buses[name], min(xs), max(xs), end=0.145)
+            sheet.place(kit[name], x, 0.0)
+        for pin in ("A", "B", "Y"):
+            if pin in KIT_PINS[name]:
+                px, py = KIT_PINS[name][pin]
+                pins[net, bit, pin] = (snap(x + (width - px if mirror else px)), py)
+        x += width
+    row_width = x
+    centre = row_width / 2
+
+    # buses below the row
+    buses = {net: -0.6 - PITCH * index for index, net in enumerate(TRIM_BUSES)}
+    inputs = {("sb", None, "A"): "s", ("sb", None, "Y"): "sb"}
+    for bit in bits:
+        inputs.update({("cp", bit, "A"): f"b{bit}", ("cp", bit, "B"): "s",
+                       ("cn", bit, "A"): f"b{bit}", ("cn", bit, "B"): "sb"})
+    reach = {}
+    for key, net in inputs.items():
+        px, py = pins[key]
+        pin_stack(sheet, px, py)
+        sheet.via(2, px, buses[net], horizontal=(True, False))
+        sheet.vwire(3, px, buses[net], py, end=0.145)
+        reach.setdefault(net, []).append(px)
+    for net, xs in reach.items():
+        right = max(xs)
+        sheet.hwire(2, buses[net], 0.0 if net != "sb" else min(xs), right, end=0.145)
+        if net != "sb":
+            sheet.label(2, net, 0.0, buses[net])
+
+    # unit rows over the gates, xp on the left and xn on the right, with the control tracks between
+    tracks = {bit: ROW_HEIGHT + 0.65 + PITCH * index for index, bit in enumerate(bits)}
+    gate_y = max(tracks.values()) + 0.145 + 0.4 + 0.37
+    for net, control, side in (("xp", "cp", -1), ("xn", "cn", 1)):
+        end = snap(centre + side * contact)
+        left = snap(end + 0.6 - TRIM["unit"][0] / 2 if side > 0 else end - 0.6 - TRIM["unit"][0] / 2
+                    - (units - 1) * TRIM["pitch"])
+        centres = unit_row(sheet, left, gate_y, units)
+        for bit, x in zip(TRIM["order"], centres):
+            sheet.vwire(1, x, tracks[bit] - 0.145, gate_y + TRIM["unit"][1] + 0.07 + 0.28, 0.26)
+            sheet.via(1, x, tracks[bit], horizontal=(False, True))
+        for bit in bits:
+            xs = [x for b, x in zip(TRIM["order"], centres) if b == bit]
+            px, py = pins[control, bit, "Y"]
+            pin_stack(sheet, px, py)
+            sheet.via(2, px, tracks[bit], horizontal=(True, False))
+            sheet.vwire(3, px, py, tracks[bit], end=0.145)
+            sheet.hwire(2, tracks[bit], min(xs + [px]), max(xs + [px]), end=0.145)
+
+        # gate contact at the inner end, towards the centre
+        low, high = sorted((end, centres[-1] if net == "xp" else centres[0]))
+        sheet.box(GATPOLY, low, gate_y, high, gate_y + TRIM["unit"][1])
+        middle = gate_y + TRIM["unit"][1] / 2
+        sheet.box(GATPOLY, end - 0.15, middle - 0.15, end + 0.15, middle + 0.15)
+        sheet.square(CONT, end, middle, CONTACT)
+        sheet.box(METAL[1], end - 0.13, gate_y - 0.15, end + 0.13, gate_y + 0.28)
+        sheet.label(1, net, end, middle)
 
     # supplies on the cells' own rails
-    sheet.label(1, "vss", row_width / 2, cell_y)
-    sheet.label(1, "vdd", row_width / 2, cell_y + ROW_HEIGHT)
+    sheet.label(1, "vss", 0.5, 0.0)
+    sheet.label(1, "vdd", 0.5, ROW_HEIGHT)
+    sheet.size = (row_width, gate_y + 1.0)
+    sheet.unit_top = gate_y + 0.5
+    sheet.rails = {"vss": [(0.0, 0.0)], "vdd": [(0.0, ROW_HEIGHT)]}
     return sheet
 
 
 # Sense amplifier
 
-STRONGARM_INPUT = (1.7, 0.13)
+# Input devices of 1.35/0.35 um, each drawn as two fingers in a common-centroid quad of two rows that is
+# point-symmetric, so xp and xn see the same diffusion and the same wiring
+STRONGARM_INPUT = {"w": 1.35, "l": 0.35, "fingers": 2}
+STRONGARM_QUAD = [(["xp", "tail", "xn", "tail", "xp"], ["hd", "h1", "h0", "hd"]),
+                  (["xn", "tail", "xp", "tail", "xn"], ["h1", "hd", "hd", "h0"])]
+# Gate tracks between the rows, top to bottom, hd on both sides of h1 and h0
+STRONGARM_HOLD = ["hd", "h1", "h0", "hd"]
+# Drain tracks from each row outwards, the lower set the upper one turned by 180 degrees
+STRONGARM_DRAINS = (["xp", "xn", "tail"], ["xn", "xp", "tail"])
+# The rest mirrored about the tail, with the latch at the inner end beside the mux. The tail device and
+# its reset are drawn as two fingers each, which keeps the row symmetric.
 STRONGARM_GROUPS = [
-    ((0.45, 0.13, ["vdd", "qb", "vdd"], ["setd", "q"]), (0.3, 0.13, ["qb", "nqb", "vss"], ["setd", "q"])),
-    ((0.45, 0.13, ["vdd", "setd"], ["outd"]), (0.3, 0.13, ["vss", "setd"], ["outd"])),
-    ((2.0, 0.13, ["xp", "outd"], ["outr"]), (1.0, 0.35, ["vss", "outd"], ["outr"])),
-    (None, (0.3, 0.13, ["vss", "outd"], ["evb"])),
-    ((2.0, 0.13, ["vdd", "evb"], ["ev"]), (1.0, 0.13, ["vss", "evb"], ["ev"])),
-    ((2.0, 0.13, ["vdd", "tail"], ["evb"]), (2.0, 0.13, ["vss", "tail"], ["evb"])),
-    ((*STRONGARM_INPUT, ["xn"] * 4, ["xn", "hd", "hd"]), (2.0, 0.13, ["vss", "xn"], ["evb"])),
-    ((*STRONGARM_INPUT, ["tail", "tail", "xp", "tail", "xn", "tail", "xn", "tail", "xp", "tail", "tail"],
-      ["tail", "hd", "hd", "h1", "h0", "h0", "h1", "hd", "hd", "tail"]), None),
-    ((*STRONGARM_INPUT, ["xp"] * 5, ["h1", "h0", "h0", "h1"]), (2.0, 0.13, ["vss", "xp"], ["evb"])),
-    ((*STRONGARM_INPUT, ["xn"] * 4, ["hd", "hd", "xn"]), None),
+    ((1.2, 0.13, ["vdd", "evb"], ["ev"]), (0.6, 0.13, ["vss", "evb"], ["ev"])),
+    ((0.3, 0.13, ["vdd", "setd"], ["outd"]), (0.15, 0.13, ["vss", "setd"], ["outd"])),
+    (None, (0.3, 0.13, ["outd", "vss"], ["evb"])),
+    (None, (0.6, 0.13, ["xp", "vss"], ["evb"])),
+    ((1.0, 0.13, ["xp", "outd"], ["outr"]), (0.6, 0.35, ["vss", "outd"], ["outr"])),
+    ((1.5 / 2, 0.13, ["vdd", "tail", "vdd"], ["evb", "evb"]), (1.0 / 2, 0.13, ["vss", "tail", "vss"], ["evb", "evb"])),
+    ((1.0, 0.13, ["outr", "xn"], ["outd"]), (0.6, 0.35, ["outr", "vss"], ["outd"])),
+    (None, (0.6, 0.13, ["vss", "xn"], ["evb"])),
     (None, (0.3, 0.13, ["vss", "outr"], ["evb"])),
-    ((2.0, 0.13, ["xn", "outr"], ["outd"]), (1.0, 0.35, ["vss", "outr"], ["outd"])),
-    ((0.45, 0.13, ["vdd", "setr"], ["outr"]), (0.3, 0.13, ["vss", "setr"], ["outr"])),
-    ((0.45, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
+    ((0.3, 0.13, ["setr", "vdd"], ["outr"]), (0.15, 0.13, ["setr", "vss"], ["outr"])),
+    ((0.3, 0.13, ["vdd", "q", "vdd"], ["setr", "qb"]), (0.3, 0.13, ["q", "nq", "vss"], ["setr", "qb"])),
+    ((0.3, 0.13, ["vdd", "qb", "vdd"], ["q", "setd_latch"]), (0.3, 0.13, ["vss", "nqb", "qb"], ["q", "setd_latch"])),
 ]
-# Keep the hold nodes on neighbouring tracks, hd between h1 and h0, with a spare track below them. A switching
-# net beside hd alone (xn was there once) couples into the held differential during evaluation.
-STRONGARM_MIDDLE = ["h1", "hd", "h0", None, "ev", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
-STRONGARM_OUTER = ["tail", "xp", "xn", "evb", "outd", "outr", "setd", "setr", "q", "qb"]
-STRONGARM_COLUMNS = {"qb": 0.45, "setd": 2.2, "outd": 3.7, "xp": 5.0, "evb": 6.6, "ev": 7.1, "tail": 9.5,
-                     "xn": 10.9, "hd": 12.3, "h1": 14.0, "h0": 17.8, "outr": 24.7, "setr": 26.5, "q": 28.0}
-STRONGARM_PORTS = {"hd": "top", "h1": "top", "h0": "top", "ev": "bottom", "xp": "bottom", "xn": "bottom", "q": "bottom"}
+# Gate tracks, top to bottom. setd crosses the whole block from its buffer to the latch, so it is routed
+# in two parts (setd at the buffer, setd_latch at the latch) joined over the block on Metal4. outd and
+# outr each have a spare track on one side and short nets on the other.
+STRONGARM_MIDDLE = ["setd_latch", ("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr")]
+STRONGARM_OUTER = [("outd", "tail", "outr"), ("xp", "xn"), ("evb", "setr", "q"), ("setd", "qb")]
+STRONGARM_PORTS = {"xp": "both", "xn": "both", "tail": "top", "ev": "bottom", "q": "bottom"}
+STRONGARM_GAP = 0.4
+# Metal3 columns, as offsets from the tail column. xp and xn run on through the input devices to the trim
+# arrays below, so each has one straight column.
+STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
+                     "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56, "setd_latch": 9.16}
+# Hold-node columns into the input devices, hd between h1 and h0, and the tail columns between them and
+# the xp and xn columns
+STRONGARM_HOLD_COLUMNS = {"h1": -1.0, "hd": 0.0, "h0": 1.0}
+STRONGARM_TAIL_COLUMNS = (-1.75, 1.75)
+
+
+def strongarm_rows(columns):
+    return logic_block("strongarm_core", STRONGARM_GROUPS, STRONGARM_MIDDLE, STRONGARM_OUTER, columns,
+                       STRONGARM_PORTS, gap=STRONGARM_GAP, centred=True)
 
 
 def strongarm():
-    return logic_block("strongarm", STRONGARM_GROUPS, STRONGARM_MIDDLE, STRONGARM_OUTER, STRONGARM_COLUMNS,
-                       STRONGARM_PORTS)
+    # device rows, with the columns placed from the tail group
+    probe = strongarm_rows({net: 0.0 for net in STRONGARM_COLUMNS})
+    centre = snap(sum(probe.groups[5]) / 2)
+    columns = {net: snap(centre + offset) for net, offset in STRONGARM_COLUMNS.items()}
+    core = strongarm_rows(columns)
+    sheet = Sheet("strongarm")
+    sheet.place(core, 0.0, 0.0)
+    top_rail = core.rails[1]
+
+    # setd over the block on Metal4, at the height of the latch's gate track
+    bridge = core.tracks["gate"]["setd_latch"]
+    for net in ("setd", "setd_latch"):
+        sheet.via(3, columns[net], bridge, horizontal=(False, True))
+    sheet.vwire(3, columns["setd_latch"], bridge - 0.4, bridge + 0.4)
+    sheet.hwire(4, bridge, columns["setd"], columns["setd_latch"], end=0.145)
+
+    # heights of the input quad from the bottom up
+    width, length = STRONGARM_INPUT["w"] / STRONGARM_INPUT["fingers"], STRONGARM_INPUT["l"]
+    lower = {net: top_rail + 0.7 + PITCH * (2 - index) for index, net in enumerate(STRONGARM_DRAINS[1])}
+    low_row = max(lower.values()) + 0.45
+    low_gate = low_row + width + 0.40
+    hold = {}
+    for index, net in enumerate(reversed(STRONGARM_HOLD)):
+        hold.setdefault(net, []).append(low_gate + 0.5 * (index + 1))
+    high_gate = low_gate + 0.5 * (len(STRONGARM_HOLD) + 1)
+    high_row = high_gate + 0.40
+    upper = {net: high_row + width + 0.5 + PITCH * index for index, net in enumerate(STRONGARM_DRAINS[0])}
+    top = max(upper.values()) + 0.5
+
+    # input rows and their dummies. A dummy tied to tail would load tail with its gate and junctions, so
+    # the dummies are tied to vdd through one Metal1 strap on each side, down to the rail.
+    span = row_span((width, length, None, STRONGARM_QUAD[0][1]))
+    left = snap(centre - span / 2)
+    pins = {}
+    for (nets, gates), y, side, tracks in ((STRONGARM_QUAD[0], high_row, "below", upper),
+                                           (STRONGARM_QUAD[1], low_row, "above", lower)):
+        row = mos_row(sheet, left, y, "p", width, length, len(gates), side)
+        edge = row.top - 0.02 if side == "below" else row.bottom + 0.02
+        for sd, net in zip(row.sd, nets):
+            pins.setdefault(net, []).append((sd, edge, tracks[net]))
+        for gate, net in zip(row.gates, gates):
+            pins.setdefault(net, []).append((gate, row.gate_y, None))
+        straps = []
+        for x in (left - 0.3 - row_span((width, length, None, [None])), row.right + 0.3):
+            dummy = mos_row(sheet, x, y, "p", width, length, 1, side)
+            tie_dummy(sheet, dummy, 0, "p" if side == "below" else "n")
+            straps.append(dummy.sd[0] if x < left else dummy.sd[1])
+            top_strap = dummy.top - 0.02
+    for x in straps:
+        sheet.vwire(1, x, top_rail, top_strap, M1_WIDTH)
+    sheet.box(NWELL, centre - 3.9, top_rail, centre + 3.9, top + 0.1)
+
+    # hold nodes on the tracks between the rows, up to the upper edge
+    for net in ("h1", "hd", "h0"):
+        x = snap(centre + STRONGARM_HOLD_COLUMNS[net])
+        taps = []
+        for gate, gate_y, _ in pins[net]:
+            above = gate_y > low_gate + 0.01
+            track = max(hold[net]) if above else min(hold[net])
+            taps.append((gate, gate_y, track))
+        route(sheet, taps, x, [top])
+        sheet.label(3, net, x, top)
+
+    # drains: xp and xn on the straight columns from the rows below, tail at both ends
+    route(sheet, pins["xp"], columns["xp"], [top_rail + 0.3])
+    route(sheet, pins["xn"], columns["xn"], [top_rail + 0.3])
+    route(sheet, pins["tail"], columns=[(snap(centre + x), []) for x in STRONGARM_TAIL_COLUMNS])
+    sheet.vwire(3, columns["tail"], top_rail + 0.3, lower["tail"], end=0.145)
+    sheet.via(2, columns["tail"], lower["tail"], horizontal=(True, False))
+
+    # ports of the block
+    for net in ("xp", "xn", "ev", "q"):
+        x, y = core.pins[net]
+        sheet.label(3, net, x, y)
+    for net in ("vdd", "vss"):
+        x, y = core.pins[net]
+        sheet.label(1, net, x, y)
+    sheet.size = (core.size[0], top)
+    sheet.centre = centre
+    sheet.rails = {"vss": [(0.3, core.rails[0])], "vdd": [(0.3, core.rails[1])]}
+    sheet.bottoms = {net: core.rails[0] - 0.3 for net in ("xp", "xn")}
+    return sheet
 
 
 # Receiver core
 
-MUX_SUPPLY_Y = -1.5
-CORE = {"left": 3.0, "trim_shift": 2.0, "centre": 35.0, "track": 0.5, "straps": {"vss": 1.0, "vdd": 2.0}}
-# hd runs between h1 and h0 here too, a spare track away from shr.
-SAMPLER_TRACKS = ["h1", "hd", "h0", None, "shr", "trk", "trk_tap", "trk_line", "r0", "r1", "tap", "rx"]
-SAMPLER_OUTER = {"trk_line", "trk_tap", "trk", "shr"}
-SHARED = {"rx", "r1", "r0", "tap"}
+# Half 1 is drawn with its inner edge on the right, half 2 is its mirror image. Gaps in um.
+CORE = {"middle": 0.8, "sampler": 0.8, "trim": 0.45, "mux": 1.6, "straps": {"vss": -1.4, "vdd": -2.4},
+        "buses": {"vss": 0.6, "vdd": 1.6}}
+PHASES = ["trk", "trk_line", "trk_tap", "shr"]
+SHARED = ["rx", "r1", "r0", "tap"]
+
+
+def rx_core(sampler, strongarm, trim, mux):
+    top = Sheet("rx_core")
+    centre_strongarm = strongarm.centre
+
+    # half 1, with the sense amplifier at the origin
+    origins = {"strongarm": (0.0, 0.0)}
+    origins["sampler"] = (centre_strongarm - SAMPLER_DROPS["hd"], strongarm.size[1] + CORE["sampler"])
+    trim_centre = trim.size[0] / 2
+    origins["trim"] = (centre_strongarm - trim_centre, -0.2 - CORE["trim"] - trim.unit_top)
+    blocks = {"sampler": sampler, "strongarm": strongarm, "trim": trim}
+    inner = max(origins[name][0] + block.extent[1] for name, block in blocks.items())
+    centre = inner + CORE["middle"] / 2
+
+    def at(half, x):
+        return x if half == 1 else 2 * centre - x
+
+    def pin(half, name, net):
+        x, y = blocks[name].pins[net]
+        return snap(at(half, origins[name][0] + x)), snap(origins[name][1] + y)
+
+    # mux below the trim arrays, in the middle
+    mux_y = origins["trim"][1] + trim.extent[2] - CORE["mux"] - mux.size[1]
+    mux_x = snap(centre - mux.size[0] / 2)
+    top.place(mux, mux_x, mux_y)
+
+    def mux_pin(net):
+        x, y = mux.pins[net]
+        return snap(mux_x + x), snap(mux_y + y)
+
+    buses = {net: mux_y - offset for net, offset in CORE["buses"].items()}
+    for half in (1, 2):
+        for name, block in blocks.items():
+            x, y = origins[name]
+            top.place(block, at(half, x), y, mirror=half == 2, rotation=math.pi if half == 2 else 0)
+
+        # hold nodes straight down from the sampler into the sense amplifier
+        for net in ("h1", "hd", "h0"):
+            x, y0 = pin(half, "strongarm", net)
+            _, y1 = pin(half, "sampler", net)
+            top.vwire(3, x, y0, y1)
+
+        # xp and xn straight down onto the trim gates
+        for net in ("xp", "xn"):
+            x, y = pin(half, "trim", net)
+            top.stack(x, y, 1, 3)
+            top.vwire(3, x, y, origins["strongarm"][1] + strongarm.bottoms[net], end=0.145)
+
+        # decision down the inner edge to the mux, on Metal4 over the trim array
+        x, y = pin(half, "strongarm", "q")
+        mx, my = mux_pin(f"q{half}")
+        turn = my + 0.5 * half
+        top.via(3, x, y, horizontal=(False, False))
+        top.vwire(4, x, turn, y, end=0.145)
+        top.hwire(4, turn, x, mx, end=0.145)
+        top.via(3, mx, turn, horizontal=(True, False))
+        top.vwire(3, mx, my, turn, end=0.145)
+        top.label(4, f"q{half}", x, y)
+
+        # ports of the half
+        for net in PHASES:
+            x, y = pin(half, "sampler", net)
+            name = net.replace("trk", f"trk{half}") if net.startswith("trk") else f"{net}{half}"
+            top.label(2, name, x, y)
+        x, y = pin(half, "strongarm", "ev")
+        top.label(3, f"ev{half}", x, y)
+        for net in ("s", "b0", "b1", "b2", "b3"):
+            x, y = pin(half, "trim", net)
+            top.label(2, f"s{half}" if net == "s" else f"b{half}_{net[1]}", x, y)
+
+        # supply straps on Metal4 at the outer edge, fed by every rail of the half
+        for net, offset in CORE["straps"].items():
+            strap = at(half, offset)
+            highest = buses[net]
+            for name, block in blocks.items():
+                for rail in block.rails.get(net, []):
+                    ry = origins[name][1] + rail[1]
+                    rx = at(half, origins[name][0] + rail[0])
+                    top.hwire(1, ry, strap, rx, 0.4)
+                    top.stack(strap, ry, 1, 4)
+                    highest = max(highest, ry)
+            top.vwire(4, strap, buses[net], highest + 0.2, 0.6)
+
+    # shared inputs across both samplers
+    for net in SHARED:
+        x, y = pin(1, "sampler", net)
+        top.hwire(2, y, x, at(2, x))
+        top.label(2, net, centre, y)
+
+    # mux ports, and its supplies: vss to the core's bus, vdd_mux a port of its own
+    for net in ("sel", "dout"):
+        x, y = mux_pin(net)
+        top.label(3, net, x, y)
+    for net, y in buses.items():
+        top.hwire(4, y, at(1, CORE["straps"][net]) - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
+        top.label(4, net, centre, y)
+    rail_y = mux_y + mux.rails[0]
+    top.hwire(1, rail_y, mux_x - 0.8, mux_x + mux.size[0] + 0.8, 0.4)
+    for x in (mux_x - 0.6, mux_x + mux.size[0] + 0.6):
+        top.stack(x, rail_y, 1, 4)
+        top.vwire(4, x, buses["vss"], rail_y, 0.6)
+    x, y = mux_pin("vdd")
+    top.label(1, "vdd_mux", x, y)
+    return top
 
 
 def bounds(sheet):
@@ -595,145 +862,26 @@ def bounds(sheet):
     return x0, y0, x1, y1
 
 
-def rx_core(sampler, strongarm, trim, mux):
-    top = Sheet("rx_core")
-    step, centre, left = CORE["track"], CORE["centre"], CORE["left"]
-
-    def at(half, x):
-        return x if half == 1 else 2 * centre - x
-
-    def tracks(base, names):
-        return {name: base + step * index for index, name in enumerate(names)}
-
-    def drop(half, block, origin, net, track):
-        """Take a block's port column to a Metal4 track."""
-        x, y = block.pins[net]
-        x, y = at(half, origin[0] + x), origin[1] + y
-        top.vwire(3, x, y, track, end=0.145)
-        top.via(3, x, track, horizontal=(False, True))
-        return x
-
-    def port(x, y, name):
-        """A labelled Metal4 stub on a port's column. The stub is kept short, since every fF on a phase
-        narrows clkgen's pulses."""
-        top.hwire(4, y, x - 0.4, x + 0.4)
-        top.label(4, name, x, y)
-
-    def place(half, block, x, y):
-        top.place(block, at(half, x), y, mirror=half == 2, rotation=math.pi if half == 2 else 0)
-
-    # heights from the bottom up
-    buses = {"vss": 0.0, "vdd": 1.0}
-    mux_tracks = tracks(2.0, ["dout", "sel", "q2", "q1"])
-    mux_y = mux_tracks["q1"] + 1.2
-    mux_top = mux_y + bounds(mux)[3]
-    bit_tracks = tracks(mux_top + 1.0, ["b3", "b2", "b1", "b0", "s"])
-    trim_y = bit_tracks["s"] + 1.0
-    trim_top = trim_y + bounds(trim)[3]
-    middle_tracks = tracks(trim_top + 0.8, ["xp", "xn", "q", "ev"])
-    strongarm_y = middle_tracks["ev"] + 1.2
-    strongarm_top = strongarm_y + bounds(strongarm)[3]
-    sampler_tracks = tracks(strongarm_top + 0.8, SAMPLER_TRACKS)
-    sampler_y = sampler_tracks["rx"] + 1.2
-    origins = {"sampler": (left, sampler_y), "strongarm": (left, strongarm_y),
-               "trim": (left + CORE["trim_shift"], trim_y)}
-    blocks = {"sampler": sampler, "strongarm": strongarm, "trim": trim}
-    mux_x = centre - (bounds(mux)[2] - bounds(mux)[0]) / 2
-    top.place(mux, mux_x, mux_y)
-
-    shared = {net: [] for net in SHARED}
-    for half in (1, 2):
-        for name, block in blocks.items():
-            place(half, block, *origins[name])
-
-        # samplers to sense amplifiers, and the sampler ports
-        for net in filter(None, SAMPLER_TRACKS):
-            x = drop(half, sampler, origins["sampler"], net, sampler_tracks[net])
-            if net in SHARED:
-                shared[net].append(x)
-            elif net in SAMPLER_OUTER:
-                name = net.replace("trk", f"trk{half}") if net.startswith("trk") else f"{net}{half}"
-                port(x, sampler_tracks[net], name)
-            else:
-                other = drop(half, strongarm, origins["strongarm"], net, sampler_tracks[net])
-                top.hwire(4, sampler_tracks[net], x, other, end=0.145)
-
-        # sense amplifiers to trim arrays, evaluation phase and decision
-        for net in ("xp", "xn"):
-            a = drop(half, strongarm, origins["strongarm"], net, middle_tracks[net])
-            b = drop(half, trim, origins["trim"], net, middle_tracks[net])
-            top.hwire(4, middle_tracks[net], a, b, end=0.145)
-        x = drop(half, strongarm, origins["strongarm"], "ev", middle_tracks["ev"])
-        port(x, middle_tracks["ev"], f"ev{half}")
-        x = drop(half, strongarm, origins["strongarm"], "q", middle_tracks["q"])
-        down = at(half, centre - 0.75)
-        top.hwire(4, middle_tracks["q"], x, down, end=0.145)
-        top.via(4, down, middle_tracks["q"], horizontal=(True, False))
-        top.via(4, down, mux_tracks[f"q{half}"], horizontal=(True, False))
-        top.vwire(5, down, mux_tracks[f"q{half}"], middle_tracks["q"], 0.3, end=0.145)
-        other = drop(1, mux, (mux_x, mux_y), f"q{half}", mux_tracks[f"q{half}"])
-        top.hwire(4, mux_tracks[f"q{half}"], down, other, end=0.145)
-        top.label(4, f"q{half}", down, mux_tracks[f"q{half}"])
-
-        # trim codes
-        for net in ("s", "b0", "b1", "b2", "b3"):
-            x = drop(half, trim, origins["trim"], net, bit_tracks[net])
-            port(x, bit_tracks[net], f"s{half}" if net == "s" else f"b{half}_{net[1]}")
-
-        # supply straps on Metal5, fed by every rail of the half
-        for net, strap in CORE["straps"].items():
-            strap = at(half, strap)
-            rails = [(origins[name], block.pins[net]) for name, block in blocks.items() if net in block.pins]
-            highest = buses[net]
-            for (ox, oy), (_, ry) in rails:
-                y = oy + ry
-                top.hwire(1, y, strap, at(half, ox + 0.5), 0.4)
-                top.stack(strap, y, 1, 5)
-                highest = max(highest, y)
-            top.vwire(5, strap, buses[net], highest, 0.6)
-            top.via(4, strap, buses[net], horizontal=(True, False))
-
-    # shared inputs across both samplers
-    for net, xs in shared.items():
-        top.hwire(4, sampler_tracks[net], min(xs), max(xs), end=0.145)
-        top.label(4, net, centre, sampler_tracks[net])
-
-    # mux ports and supplies
-    for net in ("sel", "dout"):
-        x = drop(1, mux, (mux_x, mux_y), net, mux_tracks[net])
-        port(x, mux_tracks[net], net)
-    for net, offset in (("vss", 1.0), ("vdd", 2.0)):
-        strap = mux_x - offset
-        y = mux_y + mux.pins[net][1]
-        top.hwire(1, y, strap, mux_x + 0.5, 0.4)
-        top.stack(strap, y, 1, 5)
-        if net == "vss":
-            top.vwire(5, strap, buses[net], y, 0.6)
-            top.via(4, strap, buses[net], horizontal=(True, False))
-        else:
-            # The mux has a supply of its own: its strap passes over both buses to a port below them.
-            top.vwire(5, strap, MUX_SUPPLY_Y, y, 0.6)
-            top.label(5, "vdd_mux", strap, MUX_SUPPLY_Y)
-    for net, y in buses.items():
-        top.hwire(4, y, CORE["straps"][net] - 0.3, at(2, CORE["straps"][net]) + 0.3, 0.6)
-        top.label(4, net, centre, y)
-    return top
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("output", nargs="?", default=str(ROOT / "build/layout/rx_core.gds"))
+    parser.add_argument("--cell", help="write this block alone, as the top cell")
     args = parser.parse_args(argv)
 
     # draw the blocks
     library = gdstk.Library("rx_core", unit=1e-6, precision=1e-9)
     kit = kit_cells()
-    for cell in kit.values():
+    drawn = {"sampler": sampler(), "trim_caps": trim_caps(kit, STRONGARM_COLUMNS["xn"]), "strongarm": strongarm(),
+             "rx_mux": rx_mux()}
+    for sheet in drawn.values():
+        x0, y0, x1, y1 = bounds(sheet)
+        sheet.extent = (x0, x1, y0)
+    drawn["rx_core"] = rx_core(drawn["sampler"], drawn["strongarm"], drawn["trim_caps"], drawn["rx_mux"])
+    for name in drawn:
+        print(f"rx_core.py: drew {name}", flush=True)
+    top = drawn[args.cell or "rx_core"].cell
+    for cell in [top] + top.dependencies(True):
         library.add(cell)
-    blocks = [sampler(), strongarm(), trim_caps(kit), rx_mux()]
-    for block in blocks + [rx_core(*blocks)]:
-        print(f"rx_core.py: drew {block.cell.name}", flush=True)
-        library.add(block.cell)
 
     # write the layout
     output = Path(args.output)
