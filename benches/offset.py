@@ -24,6 +24,8 @@ SOURCE_OHMS = 30
 PERIOD_NS = 2.5
 FIRST_RISE_NS = 0.5
 STEP_PS = 20.0
+# Without a limit ngspice takes steps of half a nanosecond between edges and can step over a pause.
+MAX_STEP_PS = 50.0
 
 # The trim slice starts from the periodic steady state of the nominal die (offset_state.ic) and runs
 # whole periods until the tap's drift shows it within UNSETTLED_MV of its own steady state. The tap
@@ -156,9 +158,9 @@ class Slice:
         self.rise = FIRST_RISE_NS + PERIOD_NS * SETTLE_PERIODS
         stop = (FIRST_RISE_NS + TAP_SETTLE_NS + 400 * PERIOD_NS) * 1e-9
         if state is None:
-            session.transient(STEP_PS * 1e-12, stop, self.rise * 1e-9)
+            session.transient(STEP_PS * 1e-12, stop, self.rise * 1e-9, MAX_STEP_PS * 1e-12)
         else:
-            session.transient(STEP_PS * 1e-12, stop, FIRST_RISE_NS * 1e-9)
+            session.transient(STEP_PS * 1e-12, stop, FIRST_RISE_NS * 1e-9, MAX_STEP_PS * 1e-12)
             self.settle()
         self.reads = [self.reading_point(1, self.rise), self.reading_point(2, self.rise + PERIOD_NS / 2)]
         self.rise += PERIOD_NS

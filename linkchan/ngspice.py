@@ -92,14 +92,17 @@ class Session:
     def _pause(self, text, seconds):
         self.command("delete all")
         self.command(f"stop when time = {seconds:.9e}")
+        # a pause that ngspice steps over stops at the next point, so it fails at once
+        self.command(f"stop when time > {seconds:.9e}")
         self.command(text, paused=True)
         reached = float(self.vector("time")[-1])
         if abs(reached - seconds) > 1e-15 + 1e-9 * seconds:
             raise SpiceError(f"{text}: the transient stopped at {reached:.6g} s, not at {seconds:.6g} s")
 
-    def transient(self, step, stop, pause):
+    def transient(self, step, stop, pause, max_step=None):
         """Start a transient that runs to stop, and pause it at the time pause (all in seconds)."""
-        self._pause(f"tran {step:.6e} {stop:.6e}", pause)
+        limit = "" if max_step is None else f" 0 {max_step:.6e}"
+        self._pause(f"tran {step:.6e} {stop:.6e}{limit}", pause)
 
     def resume(self, pause):
         """Run the paused transient on to the time pause, where it pauses again."""
