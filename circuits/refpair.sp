@@ -1,9 +1,12 @@
 * Reference line pair
 .subckt refpair r1 r0 vdd vss
 
-* Sixteen drivers share the one line, because the hold capacitors of 64 receivers take about
-* 0.4 pC from it every bit and each keeper supplies only some tens of microamperes. The 50 pF at the
-* near end carries the line through each reconnection and sets the dominant pole of the shared loop.
+* The hold capacitors of 64 receivers take about 0.6 pC from r1 every bit, some 450 uA that only the
+* keepers of the drivers supply, because the edge pull-ups stay latched off with the inputs tied high.
+* A keeper gives 0.14 mS at slow_cold (keeper sweep in refpair-sag-and-margin.md), so 48 of them
+* hold the loaded level near 0.25 V there and settle the step from idle within about 50 ns. Fewer
+* keepers each carry more current, which leaves their sensor nodes to a diode load in weak inversion,
+* and the line then takes microseconds to recover.
 * one reference
 Xone1 vdd near1 vdd vss vtdrv
 Xone2 vdd near1 vdd vss vtdrv
@@ -21,11 +24,49 @@ Xone13 vdd near1 vdd vss vtdrv
 Xone14 vdd near1 vdd vss vtdrv
 Xone15 vdd near1 vdd vss vtdrv
 Xone16 vdd near1 vdd vss vtdrv
+Xone17 vdd near1 vdd vss vtdrv
+Xone18 vdd near1 vdd vss vtdrv
+Xone19 vdd near1 vdd vss vtdrv
+Xone20 vdd near1 vdd vss vtdrv
+Xone21 vdd near1 vdd vss vtdrv
+Xone22 vdd near1 vdd vss vtdrv
+Xone23 vdd near1 vdd vss vtdrv
+Xone24 vdd near1 vdd vss vtdrv
+Xone25 vdd near1 vdd vss vtdrv
+Xone26 vdd near1 vdd vss vtdrv
+Xone27 vdd near1 vdd vss vtdrv
+Xone28 vdd near1 vdd vss vtdrv
+Xone29 vdd near1 vdd vss vtdrv
+Xone30 vdd near1 vdd vss vtdrv
+Xone31 vdd near1 vdd vss vtdrv
+Xone32 vdd near1 vdd vss vtdrv
+Xone33 vdd near1 vdd vss vtdrv
+Xone34 vdd near1 vdd vss vtdrv
+Xone35 vdd near1 vdd vss vtdrv
+Xone36 vdd near1 vdd vss vtdrv
+Xone37 vdd near1 vdd vss vtdrv
+Xone38 vdd near1 vdd vss vtdrv
+Xone39 vdd near1 vdd vss vtdrv
+Xone40 vdd near1 vdd vss vtdrv
+Xone41 vdd near1 vdd vss vtdrv
+Xone42 vdd near1 vdd vss vtdrv
+Xone43 vdd near1 vdd vss vtdrv
+Xone44 vdd near1 vdd vss vtdrv
+Xone45 vdd near1 vdd vss vtdrv
+Xone46 vdd near1 vdd vss vtdrv
+Xone47 vdd near1 vdd vss vtdrv
+Xone48 vdd near1 vdd vss vtdrv
+
+* The 60 pF here, with the 14 pF of the drivers' own output capacitors, sets the dominant pole of the
+* shared loop. With 30 pF the idle loop crossed over at 33 MHz at slow_cold, close to the keepers'
+* internal pole, and r1 undershot by 9 mV after the bus started.
+* near-end decoupling
 XCnear1 near1 vss cap_cmim w=81.65u l=81.65u
 XCnear2 near1 vss cap_cmim w=81.65u l=81.65u
 XCnear3 near1 vss cap_cmim w=81.65u l=81.65u
 XCnear4 near1 vss cap_cmim w=81.65u l=81.65u
 XCnear5 near1 vss cap_cmim w=81.65u l=81.65u
+XCnear6 near1 vss cap_cmim w=81.65u l=81.65u
 Xline1 near1 r1 line
 
 * Bleed r1 so that the keepers always conduct and the holding loop can also pull the line down.

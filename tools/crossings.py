@@ -22,10 +22,11 @@ BENCHES = [
     ("refpair, refload", "startup", [("settle_ns", "at most 100"), ("static_mv", ""), ("loaded_mv", ""),
                                      ("r1_ripple_mv", ""), ("r0_error_mv", "")]),
     ("clkgen", "clkgen", [("min_gap1_ps", "at least 40"), ("min_gap2_ps", "at least 40"), ("power_uw", "")]),
-    ("sampler, strongarm", "rx_slice", [("errors", "0"), ("drift_pct", "at most 5"), ("swing_mv", ""),
-                                        ("hd_return_mv", "")]),
+    ("sampler, strongarm", "rx_slice", [("errors", "0"), ("errors_5mv", "0"), ("drift_pct", "at most 10"),
+                                        ("share_residual_pct", "at most 5"), ("hold_return_mv", ""),
+                                        ("resolve_margin_ps", "above 0")]),
     ("trim_caps", "trim_caps", [("lsb_mv", "at most 2"), ("range_pos_mv", ""), ("range_neg_mv", "")]),
-    ("trim_div", "trim_div", [("ratio_error_pct", "within 0.3"), ("current_ua", "under 2")]),
+    ("trim_div", "trim_div", [("tap_error_mv", "within 1"), ("tau_ns", ""), ("current_ua", "under 2")]),
     ("rx_mux", "rx_mux", [("errors", "0")]),
 ]
 
@@ -74,13 +75,19 @@ def table(block, bench, wanted, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4)
-    parser.add_argument("benches", nargs="*", help="only these benches")
+    parser.add_argument("benches", nargs="*", help="only rerun these benches")
     options = parser.parse_args()
     sections, failures = [], 0
     for block, bench, wanted in BENCHES:
         if options.benches and bench not in options.benches:
-            continue
-        values, status = run(bench, options.jobs)
+            # take the last run of a bench that is not rerun, if there is one
+            out = ROOT / "build" / "crossings" / bench
+            if not out.is_dir():
+                continue
+            print(f"reading the last run of {bench}", flush=True)
+            values, status = {corner: figures(out / "spec" / bench / corner) for corner in CORNERS}, 0
+        else:
+            values, status = run(bench, options.jobs)
         lines, missing = table(block, bench, wanted, values)
         sections += lines
         failures += missing + (status != 0)

@@ -52,11 +52,15 @@ pending list, and such a run is not a sign-off.
 | Command | What it does |
 |---|---|
 | `make sim` | regenerates the stimulus and runs the channel bench at the typical corner |
-| `make check` | regenerates the tables and stimulus, runs the tests, then `signoff run` on every configuration in `signoff/` |
+| `make check` | regenerates the tables and stimulus, draws rx_core, runs the tests and the layout rule script, then `signoff run` on every configuration in `signoff/` (`link.toml` for the channel, `rx_core.toml` for the drawn core) |
+| `make layout` | draws rx_core into `build/layout/rx_core.gds` |
+| `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
+| `make offset-state` | rewrites `benches/offset_state.ic`, the offset slice's steady state, after a change of the receiver |
 
 `.ci/run` installs the Python packages of `requirements.txt` and calls `make check`. On a fresh machine
 these two commands do all the set-up that the project needs beyond the tools of the machine image
-(ngspice, signoff and the IHP SG13G2 PDK under `$PDK_ROOT`).
+(ngspice, KLayout, Magic, netgen, signoff and the IHP SG13G2 PDK under `$PDK_ROOT`). The layout script
+needs the Python package gdstk, which `requirements.txt` lists.
 
 ## Operation
 

@@ -11,4 +11,4 @@ The bleed is a long NMOS (w = 1.2 um, l = 10 um, gate at vdd). Its current rises
 
 At w = 0.4 um the pull-up gates still sat at 1.20 V at fast_hot and r1 sagged 26 mV under the sampler load. At w = 1.2 um they sit at 1.15 V and the sag is 16 mV, so the loop still conducts only weakly there.
 
-With the present pair of sixteen drivers, whose edge pull-ups stay latched off, the same bleed keeps the idle loop conducting at every corner: the loop bench reads 34 dB of dc gain at fast_hot and 40 to 48 dB elsewhere.
+With the present pair of 48 drivers, whose edge pull-ups stay latched off, the same bleed keeps the idle loop conducting at every corner: the loop bench reads 29 dB of dc gain at fast_hot and 47 to 51 dB elsewhere.

@@ -1,30 +1,66 @@
 # Reference sag under the bus load
 
-This failure is not fixed.
+This failure is only partly fixed. The loaded one reference now holds a steady level at every corner, but that level lies 30 to 90 mV below the idle level, and at slow_cold it takes about 50 ns to settle after the bus starts.
 
 ## Symptom
-Under the load of 64 receivers, r1 just before each sampling edge lies far below the level that the same pair holds with the samplers tracking and nothing shared. The startup bench reads both after a 100 ns supply ramp.
-
-| Corner | r1 with samplers tracking (mV) | r1 under the bus load (mV) | r1_error_mv | r1_ripple_mv | r0_error_mv | settle_ns |
-|---|---|---|---|---|---|---|
-| typ | 332 | 283 | 49 | 0.75 | 2.5 | 3.1 |
-| slow_cold | 350 | 221 | 131 | 3.3 | 3.1 | 85.6 |
-| slow_hot | 281 | 203 | 79 | 2.9 | 13.5 | 15.6 |
-| fast_hot | 318 | 285 | 33 | 0.85 | 2.1 | 0 |
-
-These figures are for the drivers whose keeper has its own sensor (see vtdrv-frame-one-level.md), with the final bus load, from the schematic.
-
-The ripple, the spread of r1 over the last eight sampling edges, shows that r1 does settle to the same value every bit. What remains is a steady sag of the loaded level. The target is 5 mV for r1 and r0.
+With sixteen drivers and 50 pF at the near end, the channel bench at slow_cold (schematic) saw r1 fall from 345 mV at the operating point to 142 mV within 60 ns and then recover at about 0.3 mV/ns. The sampled r1 spread by 60.7 mV over the frame, the sampled swing was only 133 mV, and the drift row failed at 16.5 %. A scratch bench of the pair alone with the bus load and the bench clock showed the same fall at slow_cold (145 mV at 80 ns, 172 mV at 190 ns) and a steady 262 mV at typ.
 
 ## Cause
-The receivers take about 0.4 pC from r1 every bit, an average of 300 to 380 uA that the keepers of the sixteen drivers must supply. The keeper is a mirror of 4.7 on a diode-loaded gate (see vtdrv-holding-loop-margin.md), so the loop has only 7 to 22 dB of gain under this load, and the level falls by the load current over the loop transconductance. At slow_cold the keepers run out of drive altogether. The stronger keeper and gate of the earlier versions gave up to 40 dB and r1 within 2 mV at typ, but the data driver's own loop then had no phase margin, and the same cell serves both.
+The receivers take about 0.6 pC from r1 every bit, an average of 400 to 500 uA. With the inputs tied high the edge pull-ups of the drivers fire once at start-up and then stay latched off, so only the keepers carry this current. A sweep of one vtdrv with its input high and its output forced (schematic) gives the keeper's current and transconductance:
 
-r0 is limited by the receivers' switches and the line: after each reconnection it decays with about 300 ps, and in this bench the buses reconnect 0.3 to 0.9 ns after the clock edge, leaving 0.4 to 0.9 ns before the next sampling edge.
+| Corner | Keeper off above (mV) | gm at 0.25 to 0.30 V (mS) | Current at 0.10 V (uA) |
+|---|---|---|---|
+| typ | 320 | 0.58 | 85 |
+| slow_cold | 355 | 0.14 | 42 |
+| slow_hot | 280 | 0.29 | 44 |
+| fast_hot | 300 | 1.05 | 135 |
+
+The loaded level therefore sits below the idle level by the load current over the keepers' total transconductance. With sixteen drivers at slow_cold each keeper must carry about 30 uA. Its sensor is then nearly off and the sensor node rises on the weak-inversion current of its diode load, at a fraction of a millivolt per nanosecond, so the keepers reach that current only after microseconds (the operating point with the 610 Ohm equivalent of the bus load gives 207 mV, the transient 145 mV at 80 ns).
+
+The operating point of the pair with the 610 Ohm equivalent, with the number of drivers on the one line (mV):
+
+| Drivers | typ loaded / idle | slow_cold loaded / idle | slow_hot loaded / idle | fast_hot loaded / idle |
+|---|---|---|---|---|
+| 16 | 262 / 317 | 208 / 346 | 201 / 273 | 253 / 298 |
+| 32 | 282 / 318 | 253 / 347 | 227 / 274 | 265 / 302 |
+| 48 | 290 / 319 | 275 / 348 | 237 / 274 | 270 / 305 |
+| 64 | 293 / 319 | 289 / 348 | 242 / 275 | 272 / 308 |
+
+## Fix
+The one reference has 48 drivers and 30 pF (three plates of 10 pF) at the near end, the zero reference keeps eight drivers, and the bleed is unchanged. Each keeper now carries about 10 uA under the load, and the sensor nodes stay where their diode loads still conduct. The figures of this pair (schematic):
+
+| Bench | Figure | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|---|
+| loop | phase_margin_deg, reference loaded / idle | 71.9 / 71.5 | 74.1 / 53.3 | 77.6 / 73.9 | 68.2 / 91.6 |
+| loop | with the divider, loaded / idle | 71.9 / 70.6 | 74.1 / 53.9 | 77.7 / 72.3 | 68.2 / 91.3 |
+| loop | crossover loaded / idle (MHz) | 90 / 45 | 17 / 33 | 42 / 19 | 157 / 3.9 |
+| startup | settle_ns | 0 | 44.4 | 0 | 0 |
+| startup | loaded_mv / static_mv | 293 / 319 | 257 / 348 | 226 / 274 | 278 / 303 |
+| startup | r1_error_mv / r0_error_mv | 26.0 / 1.8 | 92.9 / 4.2 | 50.5 / 15.4 | 25.1 / 2.2 |
+| startup | r1_ripple_mv (last eight edges) | 0.7 | 3.0 | 3.3 | 0.7 |
+| channel | errors, drift_pct | | 0, 8.3 | | |
+| channel | r1_spread_mv, swing_mv | | 11.8, 227 | | |
+
+At slow_cold in the channel bench r1 falls from 348 mV to 245 mV at 22 ns, undershoots, and holds 254 mV (mean over a bit) from 50 ns to the end of the frame. The pair's current rises from 70 uA to 700 uA over about 30 ns.
 
 ## Attempts
+| Pair | Result (schematic) |
+|---|---|
+| 16 drivers, 50 pF (before) | slow_cold: r1 collapses to 142 mV, r1_spread_mv 60.7, drift 16.5 %; loop margin 85 to 89 deg |
+| 48 drivers, 30 pF (present) | table above: drift met, r1_spread_mv 11.8 at slow_cold, idle margin 53.3 deg at slow_cold |
+| 64 drivers, 30 pF | channel at slow_cold: errors 0, drift 7.6 %, r1_spread_mv 7.1, swing 245 mV, r1 settled to 257 mV by 40 ns; loop bench not run, the idle crossover at slow_cold would rise by about a fifth and the idle margin fall below 53 deg (estimate) |
+
+Earlier attempts with the keeper of other driver versions are kept here because they bound the same trade:
 - Eight drivers, 60 pF, keeper gate straight from the copy of the NAND: r1 within 2 mV at typ, but 35 mV at slow_cold, where the loop oscillated (r1 varied by 53 mV from bit to bit).
 - Eight drivers and 100 pF with a 0.15/0.5 um gate diode and a 2 um keeper: margins of 62 to 82 degrees, r1 low by 5 mV at typ, 42 mV at slow_cold and 23 mV at slow_hot, but the data driver's own loop at -5 to 5 degrees.
-- Thirty-two drivers of the present cell and 50 pF: r1 low by 15 mV at typ, 79 mV at slow_cold and 37 mV at slow_hot, for 1.0 mW at typ and 1.7 mW at fast_hot.
-- A bleed NMOS of 12/2 um in place of 1.2/10 um, which shortens the span of keeper current from idle to loaded: 4.6 mV at typ with eight drivers and 60 pF, but with the unstable keeper gate of the first attempt.
+- A bleed NMOS of 12/2 um in place of 1.2/10 um: 4.6 mV at typ with eight drivers and 60 pF, but with the unstable keeper gate of the first attempt.
 
-Reaching 5 mV at every corner needs a holding stage for the reference lines with both more gain and a faster second pole than the data driver can afford on its 10 uA. That is a change to the architecture (a reference driver of its own, or a regulator), which has not been made.
+## What remains
+Four targets are not met with drivers of the vtdrv cell:
+- r1 within 5 mV of its idle level (startup r1_error_mv). The sag is the load current over N x gm. For 5 mV at 450 uA the pair needs about 90 mS, which is 640 keepers at slow_cold and 155 at typ.
+- r1 within 5 mV over the channel frame at slow_cold (r1_spread_mv 11.8). The frame starts 22.5 ns after the bus starts, and the step from idle to loaded is 95 mV at slow_cold. Settling it to 5 mV in that time needs a loaded time constant under about 7 ns, while the pair now reaches about 9 ns with an undershoot.
+- 60 degrees in the idle loop at slow_cold (53.3 deg with 30 pF). The idle keepers cross over at 33 MHz, where the keepers' internal pole costs 37 degrees. With 60 pF at the near end (six plates) the loop bench at slow_cold reads 21 MHz and 65.6 deg idle, 82.7 deg loaded, but the settling at slow_cold is slower (see the attempts).
+
+- r0 within 5 mV at slow_hot (startup r0_error_mv 15.4, loaded r0 11 mV). r0 is returned through the line and the receivers' switches, which are slowest when hot, and more zero drivers only lower the part of that resistance that is theirs.
+
+The second and third pull against each other through the same crossover, since a keeper's gm at slow_cold is a seventh of its gm at fast_hot. Meeting the first three needs a holding stage for the reference lines with more transconductance than the data driver's keeper and a faster internal pole, for example a reference driver of its own or a regulator with a wide PMOS pass device. That is a change to the architecture, which has not been made.
