@@ -11,36 +11,45 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 ```
  din --[vtdrv]--[line 5 mm]-- rx --+--[sampler 1]--[strongarm 1 + trim_caps 1]--q1--+
                                    |                                                 +--[rx_mux]-- dout
- vdd --[vtdrv x8]-[line 5 mm]- r1 -+--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--+
+ vdd --[vtdrv x48]-[line 5 mm]- r1 +--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--+
  vss --[vtdrv]--[line 5 mm]-- r0 --+   tap <--[trim_div]        clk --[clkgen]--> phases
 ```
 
 ## Results
 
-| Row | Limit | typ | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|---|
-| Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 |
-| Errors at 1.0 V (stretch, bits) | 0 | 0 | | | |
-| Held differential drift in evaluation (% of swing) | 10 | 5.5 | 5.5 | 6.0 | 7.9 |
-| Channel power on PRBS7 data (uW) | 600 | 314 | | | |
-| Reference pair power with the bus load (uW, reported) | | 466 | | | |
-| Smallest held differential vd (mV, for reading) | | 109 | 81 | 97 | 111 |
-| Sampled swing v(h1) - v(h0) (mV, for reading) | | 292 | 328 | 239 | 265 |
-| Line one level at sampling (mV, for reading) | | 311 | 362 | 321 | 324 |
-| Holding-loop phase margin (deg) | 45 | 69 | 27 (unmet) | 65 | 94 |
-| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 2.5 | 0 | 140 (unmet) |
-| Untrimmed offset, worse of two, 40 samples (mV, reported) | | 2.3 to 25.9 | | | |
-| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 10 to 33 (unmet) | | | |
-| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.6 to 35 (unmet) | | | |
+| Row | Limit | typ | slow_cold | slow_hot | fast_hot | From |
+|---|---|---|---|---|---|---|
+| Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | typ extracted core, others schematic (16 reference drivers) |
+| Errors at 1.0 V (stretch, bits) | 0 | 20 | | | | extracted core (0 on the schematic) |
+| Held differential drift in evaluation (% of swing) | 10 | 5.2 | 12.2 (unmet with 16 drivers), 8.3 with 48 | 9.2 | 6.0 | as above; 48 drivers from a schematic run with the earlier keeper |
+| Channel power on PRBS7 data (uW) | 600 | 390 | | | | extracted core |
+| Share residual at the start of evaluation (% of swing) | 5 | 0.44 | 0.11 | 0.007 | 0.12 | typ extracted, others schematic |
+| One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 13.0 (unmet) | 12.9 (unmet) | 10.8 (unmet) | channel bench as above |
+| Holding-loop phase margin (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic, 16 drivers |
+| Reference start-up after a 100 ns ramp (ns) | 100 | 3.1 | 85.6 | 15.6 | 0 | startup bench, schematic, 16 drivers |
+| Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
+| Held differential drift, core alone (%) | 10 | 4.58 | 4.37 | 4.50 | 4.93 | core bench, extracted core |
+| Untrimmed offset, 40 samples (mV, reported) | | mean -0.46, sigma 7.60, worst 17.9 | | | | offset command, schematic |
+| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.62 | | | | offset command, schematic |
+| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.58, sigma 6.31, worst 15.3; 105 C: mean -4.25, sigma 7.52, worst 21.0 | | | | offset command, schematic |
+| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.19 (-40 C), 7.56 (105 C) | | | | offset command, schematic |
+| Trim tap less the sampled midpoint, trim mode, 40 samples (mV) | 1 (budget) | -1.05 to 0.41 | | | | offset command, schematic |
 
-Every figure above is from the schematic (transistors with junction areas and estimated wire loads), made
-by one whole `signoff run signoff/link.toml` on a clean clone of this revision through `.ci/run`, on
-2026-12-23. The channel at 1.0 V is at the typical corner only. An empty cell is a corner at which the row is
-not held. The offset rows are at the typical process corner with mismatch, as the specification places them.
-No figure comes from an extracted layout yet, and the Python model is not built yet. The rows that are not
-met, and every part of the specification that is not built yet, are listed in `signoff/pending`, which CI
-prints. In that run each channel bench took 5 to 6 minutes and each offset sample about 2 minutes, on one
-thread each with the 8 cores shared, and the spec check took 33 minutes in all.
+The offset rows come from the offset command of `signoff run signoff/link.toml` in `.ci/run` on a clean clone
+on 2026-12-24 (the same figures as a `signoff sim` run of all 40 samples). In that run the channel bench,
+with the final reference pair of 48 drivers, did not finish within its 30 minutes at any corner under the
+load of the whole sign-off, so its rows gave no value there; the bench now has 60 minutes. The channel
+figures above are from `signoff sim` runs of the same day: the typical corner on the extracted core with 16
+reference drivers, the other corners on the schematic with 16 drivers, and slow_cold once more with 48
+drivers (before the keeper rework). No channel figure with the final pair on the extracted core exists yet.
+The loop, startup and vtdrv figures are the driver rework's schematic runs with 16 reference drivers.
+Every unmet figure and every part of the specification not built yet is listed in `signoff/pending`.
+
+Bench times seen on 2026-12-24, one thread each with the 8 cores shared: the offset command 52 to 129 CPU-s a
+sample (72 s on average at 1.2 V, 27 C), the channel bench 13 to 24 minutes a corner with 16 reference
+drivers and over 30 minutes with 48 under the sign-off's load, the startup bench 730 to 750 s a corner with
+48 drivers, the loop bench 195 to 215 s (1030 s at slow_cold), the tap bench 3.7 minutes at typ with 16
+drivers. The whole sign-off took 66 minutes to its channel time-outs.
 
 ## Sign-off
 
@@ -65,12 +74,13 @@ needs the Python package gdstk, which `requirements.txt` lists.
 ## Operation
 
 The driver's PMOS pull-up charges the line until a long-channel NMOS sensor at the near end conducts and
-turns the pull-up off through a NAND with the data. A weak PMOS load keeps the feedback node live, so the
-loop restores the one level through a long run of ones. The NMOS pull-down returns the line to ground. The
-reference pair is eight drivers in parallel on the one line, with a cap_cmim decoupling capacitor at
-their common output (they must restore the charge that 64 receivers' hold capacitors take each bit), and one
-driver on the zero line, and the one line carries a standing
-rhigh bleed to ground, so its loop conducts in both directions.
+turns the pull-up off through a NAND with the data. The NAND is armed while the input is low and disarmed
+once it has cut the edge, so it draws no current while the line holds a one. A small keeper with a sensor
+of its own then holds the line at the one level through a long run of ones, and the NMOS pull-down returns
+the line to ground. The reference pair is 48 such drivers in parallel on the one line, with 30 pF of
+cap_cmim at their common output, and eight on the zero line. Its inputs are tied, so only the keepers carry
+the charge that the hold capacitors of 64 receivers take from r1 every bit (about 0.6 pC). The one line
+carries a standing rhigh bleed to ground, so its loop conducts in both directions.
 
 The receiver has two identical halves. Half 1 tracks while clk is high and decides while clk is low, half 2
 the other way. When a half's sampling edge arrives, its NMOS switches open and hold the line (hd), r1 (h1)
@@ -78,13 +88,11 @@ and r0 (h0) on cap_cmim capacitors. A share switch then joins h1 and h0, so both
 PMOS-input StrongARM see the exact midpoint. The sense amplifier evaluates, and its SR latch holds the
 decision for a full cycle. rx_mux passes q1 while clk is high and q2 while clk is low into its output latch.
 
-| Edge of each half, from its clk edge | typ (ps) | slow_cold (ps) | fast_hot (ps) |
-|---|---|---|---|
-| samplers open (trk falls) | 46 to 78 | 71 to 121 | 35 to 57 |
-| share switch closes and opens | 117 to 227 | 187 to 368 | 85 to 164 |
-| evaluation starts (ev rises) | 299 to 332 | 483 to 534 | 217 to 240 |
-
-These edge times are from the clkgen testbench (`benches/clkgen.sp`, schematic).
+clkgen orders the phases of each half: the samplers open, the share switch closes and opens, and
+evaluation starts. Its testbench (`benches/clkgen.sp`) prints every edge and the smallest gap between
+phases that must not overlap; the gaps at the crossings of the specification's ranges are in
+`doc/crossings.md`. When evaluation ends, the tail and both output nodes are reset, so every hold node
+returns to its sampled voltage before its switch closes again.
 
 ### Latency
 
@@ -95,10 +103,12 @@ after that edge. The channel bench reads dout 2.4 ns after the source edge that 
 ### Trim
 
 Each sense amplifier has a 5-bit trim (sign s and bits b0 to b3) that switches binary-weighted MOS
-capacitors onto its output nodes. The production procedure (`linkchan/trim.py`) runs at 1.2 V and 27 C with
-tm high, which feeds the data samplers from the tap of the rhigh divider between r1 and r0. It sets the
-sign from the decision at code 0, finds b3 to b0 from the MSB down, keeping each bit that leaves the
-decision unflipped, and then tries the next code once. Trim lanes one at a time.
+capacitors onto its output nodes, about 1.8 mV a code and +-27 mV over the 15 codes at typ (trim_caps
+testbench). The production procedure (`linkchan/trim.py`) runs at 1.2 V and 27 C with tm high, which feeds
+the data samplers from the tap of the rhigh divider between r1 and r0. It waits until the tap has settled
+(its time constant is about 50 ns at typ), sets the sign from the decision at code 0, finds b3 to b0 from
+the MSB down, keeping each bit that leaves the decision unflipped, and then tries the next code once. Trim
+lanes one at a time.
 
 ## Ports
 
@@ -113,15 +123,31 @@ decision unflipped, and then tries the next code once. Trim lanes one at a time.
 | dout | out | received data |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
+These are the lane's pins. The drawn core rx_core has one more supply pin, vdd_mux, which feeds rx_mux
+alone so that the mux's switching current stays off the sense amplifiers' supply; the receiver ties it to
+vdd.
+
+## Layout
+
+rx_core (both samplers, both sense amplifiers, both trim arrays and rx_mux) is drawn by
+`layout/rx_core.py` with gdstk and checked by the kit's KLayout DRC deck, by LVS with Magic and netgen, and
+by the project's own rule script for LU.b and the wide-metal spacing rules (`tools/layout_rules.py`). Every
+channel row runs on the extracted core. `doc/layout.md` gives the floorplan and the extracted loads.
+
+![rx_core](doc/rx_core.png)
+
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a block, and the levels rx_core, receiver, lane and refpair |
 | benches/ | ngspice decks and their post scripts, the offset command bench |
-| linkchan/ | pattern, waveform reader, measurements, ngspice session and trim procedure |
+| linkchan/ | pattern, waveform reader, measurements, ngspice session, trim procedure, layout rules and net loads |
+| layout/ | the rx_core layout script and its picture script |
+| tools/ | table sweeps, stimulus writer, layout rule script, net load report and the crossings runner |
 | tables/ | gm/ID, threshold and inverter delay tables, generated by `tools/sweep_devices.py` |
 | tests/ | pytest tests of every measurement and script, and the planted faults |
-| doc/ | the design review table and the notes on design failures |
+| doc/ | the design review table, the layout description, the crossings table and the notes on design failures |
 
-The sizing tables and `benches/channel_stimulus.inc` are generated files, committed with their generators.
+The sizing tables, `benches/channel_stimulus.inc`, `benches/rx_slice_stimulus.inc`, `benches/offset_state.ic`,
+`doc/crossings.md` and `doc/rx_core.png` are generated files, committed with their generators.
