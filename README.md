@@ -21,7 +21,7 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 |---|---|---|---|---|---|---|
 | Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | typ extracted core, others schematic (16 reference drivers) |
 | Errors at 1.0 V (stretch, bits) | 0 | 20 | | | | extracted core (0 on the schematic) |
-| Held differential drift in evaluation (% of swing) | 10 | 5.2 | 12.2 (unmet with 16 drivers), 8.3 with 48 | 9.2 | 6.0 | as above; 48 drivers from a schematic run with the earlier keeper |
+| Held differential drift in evaluation (% of swing) | 10 | 5.2 | 12.2 (unmet with 16 drivers), 8.3 with 48 drivers and 60 pF | 9.2 | 6.0 | as above; 48 drivers from a schematic run with the keeper before its rework |
 | Channel power on PRBS7 data (uW) | 600 | 390 | | | | extracted core |
 | Share residual at the start of evaluation (% of swing) | 5 | 0.44 | 0.11 | 0.007 | 0.12 | typ extracted, others schematic |
 | One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 13.0 (unmet) | 12.9 (unmet) | 10.8 (unmet) | channel bench as above |
@@ -41,7 +41,7 @@ with the final reference pair of 48 drivers, did not finish within its 30 minute
 load of the whole sign-off, so its rows gave no value there; the bench now has 60 minutes. The channel
 figures above are from `signoff sim` runs of the same day: the typical corner on the extracted core with 16
 reference drivers, the other corners on the schematic with 16 drivers, and slow_cold once more with 48
-drivers (before the keeper rework). No channel figure with the final pair on the extracted core exists yet.
+drivers and 60 pF (before the keeper rework). No channel figure with the final pair on the extracted core exists yet.
 The loop, startup and vtdrv figures are the driver rework's schematic runs with 16 reference drivers.
 Every unmet figure and every part of the specification not built yet is listed in `signoff/pending`.
 
@@ -77,7 +77,7 @@ The driver's PMOS pull-up charges the line until a long-channel NMOS sensor at t
 turns the pull-up off through a NAND with the data. The NAND is armed while the input is low and disarmed
 once it has cut the edge, so it draws no current while the line holds a one. A small keeper with a sensor
 of its own then holds the line at the one level through a long run of ones, and the NMOS pull-down returns
-the line to ground. The reference pair is 48 such drivers in parallel on the one line, with 30 pF of
+the line to ground. The reference pair is 48 such drivers in parallel on the one line, with 60 pF of
 cap_cmim at their common output, and eight on the zero line. Its inputs are tied, so only the keepers carry
 the charge that the hold capacitors of 64 receivers take from r1 every bit (about 0.6 pC). The one line
 carries a standing rhigh bleed to ground, so its loop conducts in both directions.
