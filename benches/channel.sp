@@ -34,7 +34,7 @@ Xref r1 r0 vref 0 refpair
 Xbus r1 r0 clk btrk1 btrk2 bshr1 bshr2 vbench 0 busload
 
 * A weak shunt on every node helps the operating point at the slow corner.
-.option rshunt=1e12
+.option rshunt=1e10
 
 .control
 set num_threads=1

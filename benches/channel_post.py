@@ -8,9 +8,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from linkchan import measure, pattern  # noqa: E402
 from linkchan.waves import read_wrdata  # noqa: E402
 
-# dout is read this long after the clk source edge that closes the bit's sampler: 1 7/8 bit plus the clock buffer
-LATENCY_NS = 2.4
-
 PHASES = {
     1: ("v(xcore.hd1)", "v(xcore.h11)", "v(xcore.h01)", "v(shr1)", "v(ev1)"),
     2: ("v(xcore.hd2)", "v(xcore.h12)", "v(xcore.h02)", "v(shr2)", "v(ev2)"),
@@ -22,8 +19,9 @@ def figures(waves, vdd):
     time = waves["time"]
     bits = pattern.frame()
     indices = list(pattern.frame_range())
-    samples = [(pattern.capture_ns(index) + LATENCY_NS) * 1e-9 for index in indices]
+    samples = [pattern.read_ns(index) * 1e-9 for index in indices]
     errors, compared = measure.count_errors(time, waves["v(dout)"], bits, samples, vdd / 2)
+    read_margin = measure.read_margin(time, waves["v(dout)"], samples, vdd / 2)
 
     # power over the 64 PRBS7 bits only
     start = pattern.launch_ns(indices[0]) * 1e-9
@@ -55,6 +53,7 @@ def figures(waves, vdd):
     result = {
         "errors": errors,
         "bits_compared": compared,
+        "read_margin_ns": read_margin * 1e9,
         "power_uw": sum(blocks.values()) * 1e6,
         "ref_power_uw": references * 1e6,
         "drift_pct": measure.drift_percent(decisions),

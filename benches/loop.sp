@@ -70,390 +70,14 @@ XR3closed e3closed 0 0 rhigh w=1e-6 l=7.4e-6
 XR3killed e3killed 0 0 rhigh w=1e-6 l=7.4e-6
 
 * kill every loop by grounding both sensor nodes for ac
-Cka1 xakilled.xone1.fb 0 1
-Cka1k xakilled.xone1.kfb 0 1
-Cka2 xakilled.xone2.fb 0 1
-Cka2k xakilled.xone2.kfb 0 1
-Cka3 xakilled.xone3.fb 0 1
-Cka3k xakilled.xone3.kfb 0 1
-Cka4 xakilled.xone4.fb 0 1
-Cka4k xakilled.xone4.kfb 0 1
-Cka5 xakilled.xone5.fb 0 1
-Cka5k xakilled.xone5.kfb 0 1
-Cka6 xakilled.xone6.fb 0 1
-Cka6k xakilled.xone6.kfb 0 1
-Cka7 xakilled.xone7.fb 0 1
-Cka7k xakilled.xone7.kfb 0 1
-Cka8 xakilled.xone8.fb 0 1
-Cka8k xakilled.xone8.kfb 0 1
-Cka9 xakilled.xone9.fb 0 1
-Cka9k xakilled.xone9.kfb 0 1
-Cka10 xakilled.xone10.fb 0 1
-Cka10k xakilled.xone10.kfb 0 1
-Cka11 xakilled.xone11.fb 0 1
-Cka11k xakilled.xone11.kfb 0 1
-Cka12 xakilled.xone12.fb 0 1
-Cka12k xakilled.xone12.kfb 0 1
-Cka13 xakilled.xone13.fb 0 1
-Cka13k xakilled.xone13.kfb 0 1
-Cka14 xakilled.xone14.fb 0 1
-Cka14k xakilled.xone14.kfb 0 1
-Cka15 xakilled.xone15.fb 0 1
-Cka15k xakilled.xone15.kfb 0 1
-Cka16 xakilled.xone16.fb 0 1
-Cka16k xakilled.xone16.kfb 0 1
-Cka17 xakilled.xone17.fb 0 1
-Cka17k xakilled.xone17.kfb 0 1
-Cka18 xakilled.xone18.fb 0 1
-Cka18k xakilled.xone18.kfb 0 1
-Cka19 xakilled.xone19.fb 0 1
-Cka19k xakilled.xone19.kfb 0 1
-Cka20 xakilled.xone20.fb 0 1
-Cka20k xakilled.xone20.kfb 0 1
-Cka21 xakilled.xone21.fb 0 1
-Cka21k xakilled.xone21.kfb 0 1
-Cka22 xakilled.xone22.fb 0 1
-Cka22k xakilled.xone22.kfb 0 1
-Cka23 xakilled.xone23.fb 0 1
-Cka23k xakilled.xone23.kfb 0 1
-Cka24 xakilled.xone24.fb 0 1
-Cka24k xakilled.xone24.kfb 0 1
-Cka25 xakilled.xone25.fb 0 1
-Cka25k xakilled.xone25.kfb 0 1
-Cka26 xakilled.xone26.fb 0 1
-Cka26k xakilled.xone26.kfb 0 1
-Cka27 xakilled.xone27.fb 0 1
-Cka27k xakilled.xone27.kfb 0 1
-Cka28 xakilled.xone28.fb 0 1
-Cka28k xakilled.xone28.kfb 0 1
-Cka29 xakilled.xone29.fb 0 1
-Cka29k xakilled.xone29.kfb 0 1
-Cka30 xakilled.xone30.fb 0 1
-Cka30k xakilled.xone30.kfb 0 1
-Cka31 xakilled.xone31.fb 0 1
-Cka31k xakilled.xone31.kfb 0 1
-Cka32 xakilled.xone32.fb 0 1
-Cka32k xakilled.xone32.kfb 0 1
-Cka33 xakilled.xone33.fb 0 1
-Cka33k xakilled.xone33.kfb 0 1
-Cka34 xakilled.xone34.fb 0 1
-Cka34k xakilled.xone34.kfb 0 1
-Cka35 xakilled.xone35.fb 0 1
-Cka35k xakilled.xone35.kfb 0 1
-Cka36 xakilled.xone36.fb 0 1
-Cka36k xakilled.xone36.kfb 0 1
-Cka37 xakilled.xone37.fb 0 1
-Cka37k xakilled.xone37.kfb 0 1
-Cka38 xakilled.xone38.fb 0 1
-Cka38k xakilled.xone38.kfb 0 1
-Cka39 xakilled.xone39.fb 0 1
-Cka39k xakilled.xone39.kfb 0 1
-Cka40 xakilled.xone40.fb 0 1
-Cka40k xakilled.xone40.kfb 0 1
-Cka41 xakilled.xone41.fb 0 1
-Cka41k xakilled.xone41.kfb 0 1
-Cka42 xakilled.xone42.fb 0 1
-Cka42k xakilled.xone42.kfb 0 1
-Cka43 xakilled.xone43.fb 0 1
-Cka43k xakilled.xone43.kfb 0 1
-Cka44 xakilled.xone44.fb 0 1
-Cka44k xakilled.xone44.kfb 0 1
-Cka45 xakilled.xone45.fb 0 1
-Cka45k xakilled.xone45.kfb 0 1
-Cka46 xakilled.xone46.fb 0 1
-Cka46k xakilled.xone46.kfb 0 1
-Cka47 xakilled.xone47.fb 0 1
-Cka47k xakilled.xone47.kfb 0 1
-Cka48 xakilled.xone48.fb 0 1
-Cka48k xakilled.xone48.kfb 0 1
-Ckb1 xbkilled.xone1.fb 0 1
-Ckb1k xbkilled.xone1.kfb 0 1
-Ckb2 xbkilled.xone2.fb 0 1
-Ckb2k xbkilled.xone2.kfb 0 1
-Ckb3 xbkilled.xone3.fb 0 1
-Ckb3k xbkilled.xone3.kfb 0 1
-Ckb4 xbkilled.xone4.fb 0 1
-Ckb4k xbkilled.xone4.kfb 0 1
-Ckb5 xbkilled.xone5.fb 0 1
-Ckb5k xbkilled.xone5.kfb 0 1
-Ckb6 xbkilled.xone6.fb 0 1
-Ckb6k xbkilled.xone6.kfb 0 1
-Ckb7 xbkilled.xone7.fb 0 1
-Ckb7k xbkilled.xone7.kfb 0 1
-Ckb8 xbkilled.xone8.fb 0 1
-Ckb8k xbkilled.xone8.kfb 0 1
-Ckb9 xbkilled.xone9.fb 0 1
-Ckb9k xbkilled.xone9.kfb 0 1
-Ckb10 xbkilled.xone10.fb 0 1
-Ckb10k xbkilled.xone10.kfb 0 1
-Ckb11 xbkilled.xone11.fb 0 1
-Ckb11k xbkilled.xone11.kfb 0 1
-Ckb12 xbkilled.xone12.fb 0 1
-Ckb12k xbkilled.xone12.kfb 0 1
-Ckb13 xbkilled.xone13.fb 0 1
-Ckb13k xbkilled.xone13.kfb 0 1
-Ckb14 xbkilled.xone14.fb 0 1
-Ckb14k xbkilled.xone14.kfb 0 1
-Ckb15 xbkilled.xone15.fb 0 1
-Ckb15k xbkilled.xone15.kfb 0 1
-Ckb16 xbkilled.xone16.fb 0 1
-Ckb16k xbkilled.xone16.kfb 0 1
-Ckb17 xbkilled.xone17.fb 0 1
-Ckb17k xbkilled.xone17.kfb 0 1
-Ckb18 xbkilled.xone18.fb 0 1
-Ckb18k xbkilled.xone18.kfb 0 1
-Ckb19 xbkilled.xone19.fb 0 1
-Ckb19k xbkilled.xone19.kfb 0 1
-Ckb20 xbkilled.xone20.fb 0 1
-Ckb20k xbkilled.xone20.kfb 0 1
-Ckb21 xbkilled.xone21.fb 0 1
-Ckb21k xbkilled.xone21.kfb 0 1
-Ckb22 xbkilled.xone22.fb 0 1
-Ckb22k xbkilled.xone22.kfb 0 1
-Ckb23 xbkilled.xone23.fb 0 1
-Ckb23k xbkilled.xone23.kfb 0 1
-Ckb24 xbkilled.xone24.fb 0 1
-Ckb24k xbkilled.xone24.kfb 0 1
-Ckb25 xbkilled.xone25.fb 0 1
-Ckb25k xbkilled.xone25.kfb 0 1
-Ckb26 xbkilled.xone26.fb 0 1
-Ckb26k xbkilled.xone26.kfb 0 1
-Ckb27 xbkilled.xone27.fb 0 1
-Ckb27k xbkilled.xone27.kfb 0 1
-Ckb28 xbkilled.xone28.fb 0 1
-Ckb28k xbkilled.xone28.kfb 0 1
-Ckb29 xbkilled.xone29.fb 0 1
-Ckb29k xbkilled.xone29.kfb 0 1
-Ckb30 xbkilled.xone30.fb 0 1
-Ckb30k xbkilled.xone30.kfb 0 1
-Ckb31 xbkilled.xone31.fb 0 1
-Ckb31k xbkilled.xone31.kfb 0 1
-Ckb32 xbkilled.xone32.fb 0 1
-Ckb32k xbkilled.xone32.kfb 0 1
-Ckb33 xbkilled.xone33.fb 0 1
-Ckb33k xbkilled.xone33.kfb 0 1
-Ckb34 xbkilled.xone34.fb 0 1
-Ckb34k xbkilled.xone34.kfb 0 1
-Ckb35 xbkilled.xone35.fb 0 1
-Ckb35k xbkilled.xone35.kfb 0 1
-Ckb36 xbkilled.xone36.fb 0 1
-Ckb36k xbkilled.xone36.kfb 0 1
-Ckb37 xbkilled.xone37.fb 0 1
-Ckb37k xbkilled.xone37.kfb 0 1
-Ckb38 xbkilled.xone38.fb 0 1
-Ckb38k xbkilled.xone38.kfb 0 1
-Ckb39 xbkilled.xone39.fb 0 1
-Ckb39k xbkilled.xone39.kfb 0 1
-Ckb40 xbkilled.xone40.fb 0 1
-Ckb40k xbkilled.xone40.kfb 0 1
-Ckb41 xbkilled.xone41.fb 0 1
-Ckb41k xbkilled.xone41.kfb 0 1
-Ckb42 xbkilled.xone42.fb 0 1
-Ckb42k xbkilled.xone42.kfb 0 1
-Ckb43 xbkilled.xone43.fb 0 1
-Ckb43k xbkilled.xone43.kfb 0 1
-Ckb44 xbkilled.xone44.fb 0 1
-Ckb44k xbkilled.xone44.kfb 0 1
-Ckb45 xbkilled.xone45.fb 0 1
-Ckb45k xbkilled.xone45.kfb 0 1
-Ckb46 xbkilled.xone46.fb 0 1
-Ckb46k xbkilled.xone46.kfb 0 1
-Ckb47 xbkilled.xone47.fb 0 1
-Ckb47k xbkilled.xone47.kfb 0 1
-Ckb48 xbkilled.xone48.fb 0 1
-Ckb48k xbkilled.xone48.kfb 0 1
-Ckc1 xckilled.xone1.fb 0 1
-Ckc1k xckilled.xone1.kfb 0 1
-Ckc2 xckilled.xone2.fb 0 1
-Ckc2k xckilled.xone2.kfb 0 1
-Ckc3 xckilled.xone3.fb 0 1
-Ckc3k xckilled.xone3.kfb 0 1
-Ckc4 xckilled.xone4.fb 0 1
-Ckc4k xckilled.xone4.kfb 0 1
-Ckc5 xckilled.xone5.fb 0 1
-Ckc5k xckilled.xone5.kfb 0 1
-Ckc6 xckilled.xone6.fb 0 1
-Ckc6k xckilled.xone6.kfb 0 1
-Ckc7 xckilled.xone7.fb 0 1
-Ckc7k xckilled.xone7.kfb 0 1
-Ckc8 xckilled.xone8.fb 0 1
-Ckc8k xckilled.xone8.kfb 0 1
-Ckc9 xckilled.xone9.fb 0 1
-Ckc9k xckilled.xone9.kfb 0 1
-Ckc10 xckilled.xone10.fb 0 1
-Ckc10k xckilled.xone10.kfb 0 1
-Ckc11 xckilled.xone11.fb 0 1
-Ckc11k xckilled.xone11.kfb 0 1
-Ckc12 xckilled.xone12.fb 0 1
-Ckc12k xckilled.xone12.kfb 0 1
-Ckc13 xckilled.xone13.fb 0 1
-Ckc13k xckilled.xone13.kfb 0 1
-Ckc14 xckilled.xone14.fb 0 1
-Ckc14k xckilled.xone14.kfb 0 1
-Ckc15 xckilled.xone15.fb 0 1
-Ckc15k xckilled.xone15.kfb 0 1
-Ckc16 xckilled.xone16.fb 0 1
-Ckc16k xckilled.xone16.kfb 0 1
-Ckc17 xckilled.xone17.fb 0 1
-Ckc17k xckilled.xone17.kfb 0 1
-Ckc18 xckilled.xone18.fb 0 1
-Ckc18k xckilled.xone18.kfb 0 1
-Ckc19 xckilled.xone19.fb 0 1
-Ckc19k xckilled.xone19.kfb 0 1
-Ckc20 xckilled.xone20.fb 0 1
-Ckc20k xckilled.xone20.kfb 0 1
-Ckc21 xckilled.xone21.fb 0 1
-Ckc21k xckilled.xone21.kfb 0 1
-Ckc22 xckilled.xone22.fb 0 1
-Ckc22k xckilled.xone22.kfb 0 1
-Ckc23 xckilled.xone23.fb 0 1
-Ckc23k xckilled.xone23.kfb 0 1
-Ckc24 xckilled.xone24.fb 0 1
-Ckc24k xckilled.xone24.kfb 0 1
-Ckc25 xckilled.xone25.fb 0 1
-Ckc25k xckilled.xone25.kfb 0 1
-Ckc26 xckilled.xone26.fb 0 1
-Ckc26k xckilled.xone26.kfb 0 1
-Ckc27 xckilled.xone27.fb 0 1
-Ckc27k xckilled.xone27.kfb 0 1
-Ckc28 xckilled.xone28.fb 0 1
-Ckc28k xckilled.xone28.kfb 0 1
-Ckc29 xckilled.xone29.fb 0 1
-Ckc29k xckilled.xone29.kfb 0 1
-Ckc30 xckilled.xone30.fb 0 1
-Ckc30k xckilled.xone30.kfb 0 1
-Ckc31 xckilled.xone31.fb 0 1
-Ckc31k xckilled.xone31.kfb 0 1
-Ckc32 xckilled.xone32.fb 0 1
-Ckc32k xckilled.xone32.kfb 0 1
-Ckc33 xckilled.xone33.fb 0 1
-Ckc33k xckilled.xone33.kfb 0 1
-Ckc34 xckilled.xone34.fb 0 1
-Ckc34k xckilled.xone34.kfb 0 1
-Ckc35 xckilled.xone35.fb 0 1
-Ckc35k xckilled.xone35.kfb 0 1
-Ckc36 xckilled.xone36.fb 0 1
-Ckc36k xckilled.xone36.kfb 0 1
-Ckc37 xckilled.xone37.fb 0 1
-Ckc37k xckilled.xone37.kfb 0 1
-Ckc38 xckilled.xone38.fb 0 1
-Ckc38k xckilled.xone38.kfb 0 1
-Ckc39 xckilled.xone39.fb 0 1
-Ckc39k xckilled.xone39.kfb 0 1
-Ckc40 xckilled.xone40.fb 0 1
-Ckc40k xckilled.xone40.kfb 0 1
-Ckc41 xckilled.xone41.fb 0 1
-Ckc41k xckilled.xone41.kfb 0 1
-Ckc42 xckilled.xone42.fb 0 1
-Ckc42k xckilled.xone42.kfb 0 1
-Ckc43 xckilled.xone43.fb 0 1
-Ckc43k xckilled.xone43.kfb 0 1
-Ckc44 xckilled.xone44.fb 0 1
-Ckc44k xckilled.xone44.kfb 0 1
-Ckc45 xckilled.xone45.fb 0 1
-Ckc45k xckilled.xone45.kfb 0 1
-Ckc46 xckilled.xone46.fb 0 1
-Ckc46k xckilled.xone46.kfb 0 1
-Ckc47 xckilled.xone47.fb 0 1
-Ckc47k xckilled.xone47.kfb 0 1
-Ckc48 xckilled.xone48.fb 0 1
-Ckc48k xckilled.xone48.kfb 0 1
-Ckd1 xdkilled.xone1.fb 0 1
-Ckd1k xdkilled.xone1.kfb 0 1
-Ckd2 xdkilled.xone2.fb 0 1
-Ckd2k xdkilled.xone2.kfb 0 1
-Ckd3 xdkilled.xone3.fb 0 1
-Ckd3k xdkilled.xone3.kfb 0 1
-Ckd4 xdkilled.xone4.fb 0 1
-Ckd4k xdkilled.xone4.kfb 0 1
-Ckd5 xdkilled.xone5.fb 0 1
-Ckd5k xdkilled.xone5.kfb 0 1
-Ckd6 xdkilled.xone6.fb 0 1
-Ckd6k xdkilled.xone6.kfb 0 1
-Ckd7 xdkilled.xone7.fb 0 1
-Ckd7k xdkilled.xone7.kfb 0 1
-Ckd8 xdkilled.xone8.fb 0 1
-Ckd8k xdkilled.xone8.kfb 0 1
-Ckd9 xdkilled.xone9.fb 0 1
-Ckd9k xdkilled.xone9.kfb 0 1
-Ckd10 xdkilled.xone10.fb 0 1
-Ckd10k xdkilled.xone10.kfb 0 1
-Ckd11 xdkilled.xone11.fb 0 1
-Ckd11k xdkilled.xone11.kfb 0 1
-Ckd12 xdkilled.xone12.fb 0 1
-Ckd12k xdkilled.xone12.kfb 0 1
-Ckd13 xdkilled.xone13.fb 0 1
-Ckd13k xdkilled.xone13.kfb 0 1
-Ckd14 xdkilled.xone14.fb 0 1
-Ckd14k xdkilled.xone14.kfb 0 1
-Ckd15 xdkilled.xone15.fb 0 1
-Ckd15k xdkilled.xone15.kfb 0 1
-Ckd16 xdkilled.xone16.fb 0 1
-Ckd16k xdkilled.xone16.kfb 0 1
-Ckd17 xdkilled.xone17.fb 0 1
-Ckd17k xdkilled.xone17.kfb 0 1
-Ckd18 xdkilled.xone18.fb 0 1
-Ckd18k xdkilled.xone18.kfb 0 1
-Ckd19 xdkilled.xone19.fb 0 1
-Ckd19k xdkilled.xone19.kfb 0 1
-Ckd20 xdkilled.xone20.fb 0 1
-Ckd20k xdkilled.xone20.kfb 0 1
-Ckd21 xdkilled.xone21.fb 0 1
-Ckd21k xdkilled.xone21.kfb 0 1
-Ckd22 xdkilled.xone22.fb 0 1
-Ckd22k xdkilled.xone22.kfb 0 1
-Ckd23 xdkilled.xone23.fb 0 1
-Ckd23k xdkilled.xone23.kfb 0 1
-Ckd24 xdkilled.xone24.fb 0 1
-Ckd24k xdkilled.xone24.kfb 0 1
-Ckd25 xdkilled.xone25.fb 0 1
-Ckd25k xdkilled.xone25.kfb 0 1
-Ckd26 xdkilled.xone26.fb 0 1
-Ckd26k xdkilled.xone26.kfb 0 1
-Ckd27 xdkilled.xone27.fb 0 1
-Ckd27k xdkilled.xone27.kfb 0 1
-Ckd28 xdkilled.xone28.fb 0 1
-Ckd28k xdkilled.xone28.kfb 0 1
-Ckd29 xdkilled.xone29.fb 0 1
-Ckd29k xdkilled.xone29.kfb 0 1
-Ckd30 xdkilled.xone30.fb 0 1
-Ckd30k xdkilled.xone30.kfb 0 1
-Ckd31 xdkilled.xone31.fb 0 1
-Ckd31k xdkilled.xone31.kfb 0 1
-Ckd32 xdkilled.xone32.fb 0 1
-Ckd32k xdkilled.xone32.kfb 0 1
-Ckd33 xdkilled.xone33.fb 0 1
-Ckd33k xdkilled.xone33.kfb 0 1
-Ckd34 xdkilled.xone34.fb 0 1
-Ckd34k xdkilled.xone34.kfb 0 1
-Ckd35 xdkilled.xone35.fb 0 1
-Ckd35k xdkilled.xone35.kfb 0 1
-Ckd36 xdkilled.xone36.fb 0 1
-Ckd36k xdkilled.xone36.kfb 0 1
-Ckd37 xdkilled.xone37.fb 0 1
-Ckd37k xdkilled.xone37.kfb 0 1
-Ckd38 xdkilled.xone38.fb 0 1
-Ckd38k xdkilled.xone38.kfb 0 1
-Ckd39 xdkilled.xone39.fb 0 1
-Ckd39k xdkilled.xone39.kfb 0 1
-Ckd40 xdkilled.xone40.fb 0 1
-Ckd40k xdkilled.xone40.kfb 0 1
-Ckd41 xdkilled.xone41.fb 0 1
-Ckd41k xdkilled.xone41.kfb 0 1
-Ckd42 xdkilled.xone42.fb 0 1
-Ckd42k xdkilled.xone42.kfb 0 1
-Ckd43 xdkilled.xone43.fb 0 1
-Ckd43k xdkilled.xone43.kfb 0 1
-Ckd44 xdkilled.xone44.fb 0 1
-Ckd44k xdkilled.xone44.kfb 0 1
-Ckd45 xdkilled.xone45.fb 0 1
-Ckd45k xdkilled.xone45.kfb 0 1
-Ckd46 xdkilled.xone46.fb 0 1
-Ckd46k xdkilled.xone46.kfb 0 1
-Ckd47 xdkilled.xone47.fb 0 1
-Ckd47k xdkilled.xone47.kfb 0 1
-Ckd48 xdkilled.xone48.fb 0 1
-Ckd48k xdkilled.xone48.kfb 0 1
+Cka xakilled.xone.fb 0 1
+Ckak xakilled.xone.kfb 0 1
+Ckb xbkilled.xone.fb 0 1
+Ckbk xbkilled.xone.kfb 0 1
+Ckc xckilled.xone.fb 0 1
+Ckck xckilled.xone.kfb 0 1
+Ckd xdkilled.xone.fb 0 1
+Ckdk xdkilled.xone.kfb 0 1
 Cke1 xe1killed.fb 0 1
 Cke1k xe1killed.kfb 0 1
 Cke2 xe2killed.fb 0 1

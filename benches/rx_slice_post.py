@@ -11,9 +11,6 @@ from linkchan.waves import read_wrdata  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import make_slice_stimulus as stimulus  # noqa: E402
 
-# dout is read this long after the clk source edge that closes the bit's sampler, as in the channel bench
-LATENCY_NS = 2.4
-
 HALVES = {
     1: ("v(hd1)", "v(h11)", "v(h01)", "v(shr1)", "v(ev1)", "v(trk1)", "v(trk1_line)", "v(xa1.outd)", "v(xa1.outr)"),
     2: ("v(hd2)", "v(h12)", "v(h02)", "v(shr2)", "v(ev2)", "v(trk2)", "v(trk2_line)", "v(xa2.outd)", "v(xa2.outr)"),
@@ -27,9 +24,9 @@ def figures(waves, vdd):
     first = pattern.PREAMBLE_BITS
     prbs = range(first, first + pattern.PRBS_BITS)
     small = [index for index, symbol in enumerate(symbols) if symbol in ("+", "-")]
-    read = [(pattern.capture_ns(index) + LATENCY_NS) * 1e-9 for index in prbs]
+    read = [pattern.read_ns(index) * 1e-9 for index in prbs]
     errors, _ = measure.count_errors(time, waves["v(dout)"], [symbols[index] for index in prbs], read, vdd / 2)
-    read = [(pattern.capture_ns(index) + LATENCY_NS) * 1e-9 for index in small]
+    read = [pattern.read_ns(index) * 1e-9 for index in small]
     small_errors, _ = measure.count_errors(time, waves["v(dout)"], [int(symbols[index] == "+") for index in small],
                                            read, vdd / 2)
     result = {"errors": errors, "errors_5mv": small_errors}

@@ -22,7 +22,7 @@ Xown1 r0 r1 r0 r0 0 0 owntrk1 ownshr1 hd1 h11 h01 0 sampler
 Xown2 r0 r1 r0 r0 0 0 owntrk2 ownshr2 hd2 h12 h02 0 sampler
 
 * A weak shunt on every node gives the open hold nodes a dc path for the operating point.
-.option rshunt=1e12
+.option rshunt=1e10
 
 .control
 set num_threads=1

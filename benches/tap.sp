@@ -26,7 +26,7 @@ Xlane din clk r1 r0 tm code code code code code code code code code code q1 q2 d
 * reference pair and the other 63 receivers of the bus
 Xref r1 r0 vref 0 refpair
 Xbus r1 r0 clk btrk1 btrk2 bshr1 bshr2 vbench 0 busload
-.option rshunt=1e12
+.option rshunt=1e10
 
 .control
 set num_threads=1

@@ -7,55 +7,11 @@
 * hold the loaded level near 0.25 V there and settle the step from idle within about 50 ns. Fewer
 * keepers each carry more current, which leaves their sensor nodes to a diode load in weak inversion,
 * and the line then takes microseconds to recover.
+* The 48 drivers are drawn as copies of the data driver. Their inputs and outputs are common, so
+* every copy sits at the same node voltages, and they are simulated as one instance whose devices
+* each carry m=48.
 * one reference
-Xone1 vdd near1 vdd vss vtdrv
-Xone2 vdd near1 vdd vss vtdrv
-Xone3 vdd near1 vdd vss vtdrv
-Xone4 vdd near1 vdd vss vtdrv
-Xone5 vdd near1 vdd vss vtdrv
-Xone6 vdd near1 vdd vss vtdrv
-Xone7 vdd near1 vdd vss vtdrv
-Xone8 vdd near1 vdd vss vtdrv
-Xone9 vdd near1 vdd vss vtdrv
-Xone10 vdd near1 vdd vss vtdrv
-Xone11 vdd near1 vdd vss vtdrv
-Xone12 vdd near1 vdd vss vtdrv
-Xone13 vdd near1 vdd vss vtdrv
-Xone14 vdd near1 vdd vss vtdrv
-Xone15 vdd near1 vdd vss vtdrv
-Xone16 vdd near1 vdd vss vtdrv
-Xone17 vdd near1 vdd vss vtdrv
-Xone18 vdd near1 vdd vss vtdrv
-Xone19 vdd near1 vdd vss vtdrv
-Xone20 vdd near1 vdd vss vtdrv
-Xone21 vdd near1 vdd vss vtdrv
-Xone22 vdd near1 vdd vss vtdrv
-Xone23 vdd near1 vdd vss vtdrv
-Xone24 vdd near1 vdd vss vtdrv
-Xone25 vdd near1 vdd vss vtdrv
-Xone26 vdd near1 vdd vss vtdrv
-Xone27 vdd near1 vdd vss vtdrv
-Xone28 vdd near1 vdd vss vtdrv
-Xone29 vdd near1 vdd vss vtdrv
-Xone30 vdd near1 vdd vss vtdrv
-Xone31 vdd near1 vdd vss vtdrv
-Xone32 vdd near1 vdd vss vtdrv
-Xone33 vdd near1 vdd vss vtdrv
-Xone34 vdd near1 vdd vss vtdrv
-Xone35 vdd near1 vdd vss vtdrv
-Xone36 vdd near1 vdd vss vtdrv
-Xone37 vdd near1 vdd vss vtdrv
-Xone38 vdd near1 vdd vss vtdrv
-Xone39 vdd near1 vdd vss vtdrv
-Xone40 vdd near1 vdd vss vtdrv
-Xone41 vdd near1 vdd vss vtdrv
-Xone42 vdd near1 vdd vss vtdrv
-Xone43 vdd near1 vdd vss vtdrv
-Xone44 vdd near1 vdd vss vtdrv
-Xone45 vdd near1 vdd vss vtdrv
-Xone46 vdd near1 vdd vss vtdrv
-Xone47 vdd near1 vdd vss vtdrv
-Xone48 vdd near1 vdd vss vtdrv
+Xone vdd near1 vdd vss vtdrv mult=48
 
 * The 60 pF here, with the 14 pF of the drivers' own output capacitors, sets the dominant pole of the
 * shared loop. With 30 pF the idle loop crossed over at 33 MHz at slow_cold, close to the keepers'
@@ -74,13 +30,6 @@ XMbleed r1 vdd vss vss sg13_lv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd
 
 * The pull-downs of eight drivers return r0 after the hold capacitors have shared it up.
 * zero reference
-Xzero1 vss near0 vdd vss vtdrv
-Xzero2 vss near0 vdd vss vtdrv
-Xzero3 vss near0 vdd vss vtdrv
-Xzero4 vss near0 vdd vss vtdrv
-Xzero5 vss near0 vdd vss vtdrv
-Xzero6 vss near0 vdd vss vtdrv
-Xzero7 vss near0 vdd vss vtdrv
-Xzero8 vss near0 vdd vss vtdrv
+Xzero vss near0 vdd vss vtdrv mult=8
 Xline0 near0 r0 line
 .ends refpair

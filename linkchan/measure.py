@@ -44,6 +44,26 @@ def count_errors(time, dout, bits, sample_times, threshold):
     return errors, len(bits)
 
 
+def read_margin(time, dout, sample_times, threshold):
+    """Smallest time between a read point and a dout edge, either way.
+
+    Every edge of dout inside the span of the read points, widened by the largest gap between
+    them, counts, so an edge that comes just after the last read is seen too.
+    """
+    if len(sample_times) < 2:
+        raise MeasureError("at least two read points are needed")
+    reads = np.sort(np.asarray(sample_times, dtype=float))
+    gap = float(np.max(np.diff(reads)))
+    start, stop = reads[0] - gap, reads[-1] + gap
+    if not (time[0] <= start and stop <= time[-1]):
+        raise MeasureError("read points and their neighbourhood are outside the waveform")
+    edges = np.concatenate([crossings(time, dout, threshold, "rise"), crossings(time, dout, threshold, "fall")])
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size == 0:
+        raise MeasureError("dout has no edge around the read points")
+    return float(np.min(np.abs(edges[:, None] - reads[None, :])))
+
+
 def average_power(time, current, voltage, start, stop):
     """Mean power drawn from a supply over [start, stop].
 

@@ -6,6 +6,9 @@ PREAMBLE_BITS = 16
 TRAILER_BITS = 4
 PRBS_BITS = 64
 RUN_BITS = 32
+# dout holds a bit from 2.58 to 2.99 ns after the edge that closed its sampler at every corner of
+# the extracted core, because the mux's select-to-dout delay runs from 0.5 to 1.05 ns.
+READ_NS = 2.78
 
 
 def prbs7(count, seed=0x7F):
@@ -43,6 +46,11 @@ def launch_ns(index):
 def capture_ns(index):
     """The clk edge that closes the sampler holding bit `index`."""
     return (index + 2) * BIT_NS
+
+
+def read_ns(index):
+    """The time at which dout is read for bit `index`, a fixed latency after its capture edge."""
+    return capture_ns(index) + READ_NS
 
 
 def clock_high(edge):

@@ -26,7 +26,7 @@ def synthetic(shift_bits=0, lane_ua=200.0, drift=0.0, residual=0.0, low_one=None
     dout = np.zeros_like(time)
     rx = np.zeros_like(time)
     for index, bit in enumerate(bits):
-        start = (pattern.capture_ns(index + shift_bits) + channel_post.LATENCY_NS - pattern.BIT_NS / 2) * 1e-9
+        start = (pattern.read_ns(index + shift_bits) - pattern.BIT_NS / 2) * 1e-9
         dout[time >= start] = bit * VDD
         level = low_one if (low_one is not None and index == pattern.PREAMBLE_BITS + 4) else 0.3
         rx[time >= pattern.launch_ns(index) * 1e-9 + 0.2e-9] = bit * level
@@ -59,6 +59,7 @@ def synthetic(shift_bits=0, lane_ua=200.0, drift=0.0, residual=0.0, low_one=None
 def test_ideal_channel_has_no_errors():
     result = channel_post.figures(synthetic(), VDD)
     assert result["errors"] == 0 and result["bits_compared"] == 128
+    assert result["read_margin_ns"] == pytest.approx(pattern.BIT_NS / 2, abs=0.01)
     assert result["power_uw"] == pytest.approx(240.0, rel=1e-3)
     assert result["ref_power_uw"] == pytest.approx(60.0, rel=1e-3)
     assert result["swing_mv"] == pytest.approx(300.0, abs=1)
@@ -95,6 +96,13 @@ def test_one_spread_finds_a_low_one():
 
 def test_one_bit_of_latency_shows_errors():
     assert channel_post.figures(synthetic(shift_bits=1), VDD)["errors"] > 20
+
+
+def test_late_dout_narrows_the_read_margin():
+    late = synthetic()
+    late["time"] = late["time"] + 0.4e-9
+    late["time"][0] = 0.0
+    assert channel_post.figures(late, VDD)["read_margin_ns"] == pytest.approx(pattern.BIT_NS / 2 - 0.4, abs=0.01)
 
 
 def test_drift_reads_in_percent_of_swing():
