@@ -25,8 +25,10 @@ XCnear5 near1 vss cap_cmim w=81.65u l=81.65u
 XCnear6 near1 vss cap_cmim w=81.65u l=81.65u
 Xline1 near1 r1 line
 
-* Bleed r1 so that the keepers always conduct and the holding loop can also pull the line down.
-XMbleed r1 vdd vss vss sg13_lv_nmos w=1.2u l=10u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; gmid_nmos L=10 vgs=1.2 15 uA/um
+* Bleed r1 so that the keepers always conduct and the holding loop can also pull the line down. With
+* 1.2 um the idle keepers ran so far into weak inversion that their internal pole came near the
+* crossover, and the idle loop kept 54 deg at slow_cold.
+XMbleed r1 vdd vss vss sg13_lv_nmos w=4.8u l=10u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; gmid_nmos L=10 vgs=1.2 15 uA/um, idle keepers at 1.5 uA each
 
 * The pull-downs of eight drivers return r0 after the hold capacitors have shared it up.
 * zero reference

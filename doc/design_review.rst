@@ -82,8 +82,8 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
      - serious
      - The reference side is sized for the charge of 64 hold capacitors at half the swing each bit, and the
        channel bench carries that load through ``refload``.
-     - ``channel`` bench (``r1_lift_mv``, ``swing_mv`` at every corner); settling of r1 and r0 to 5 mV before
-       each sampling edge is not a row yet (listed in ``signoff/pending`` as review-R2-1)
+     - ``channel`` bench prints ``r1_spread_mv`` (the sampled r1 over the frame) at every corner; the 5 mV
+       budget is unmet at the slow corners and listed in ``signoff/pending`` as review-R2-1
    * - R2-2
      - The trim tap follows the time average of r1 and r0, while hm follows their values at the sampling
        instant. Ripple from the bus load moves one against the other, and the lean offset slice, with steady
@@ -91,7 +91,8 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
      - serious
      - Simulate the tap against the sampled hm once at each trim condition with the reference pair, lines
        and bus load, and add that difference to the trim step of the offset and model runs.
-     - not built yet (listed in ``signoff/pending``)
+     - ``tap`` bench prints ``tap_ripple_error_mv`` at every corner, and the ``offset`` command prints
+       ``tap_error_mv`` for every sample
    * - R2-3
      - Shifting a new trim code through the same register as tm drops tm, so the data hold capacitors return
        to the line and pull the tap down when tm comes back, for about 44 cycles.
@@ -149,7 +150,8 @@ run are in the README's results table.
        had no bench.
      - serious
      - The keeper's gate comes from a scaled copy of the edge NAND through a diode, which keeps the loop gain
-       low. Every holding loop at least 60 deg at every corner, with and without the divider current.
+       low, and the bleed on r1 keeps the idle keepers out of deep weak inversion. Every holding loop at
+       least 60 deg at every corner, with and without the divider current.
      - ``loop`` bench prints ``phase_margin_deg`` (worst of all loops, row ``driver_stability``) and each
        loop's margin at every corner
    * - FC-5

@@ -12,44 +12,45 @@ Voltage Swing On-Chip BUS", Sections II to IV.
  din --[vtdrv]--[line 5 mm]-- rx --+--[sampler 1]--[strongarm 1 + trim_caps 1]--q1--+
                                    |                                                 +--[rx_mux]-- dout
  vdd --[vtdrv x48]-[line 5 mm]- r1 +--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--+
- vss --[vtdrv]--[line 5 mm]-- r0 --+   tap <--[trim_div]        clk --[clkgen]--> phases
+ vss --[vtdrv x8]-[line 5 mm]- r0 --+   tap <--[trim_div]        clk --[clkgen]--> phases
 ```
 
 ## Results
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
-| Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | typ extracted core, others schematic (16 reference drivers) |
-| Errors at 1.0 V (stretch, bits) | 0 | 20 | | | | extracted core (0 on the schematic) |
-| Held differential drift in evaluation (% of swing) | 10 | 5.2 | 12.2 (unmet with 16 drivers), 8.3 with 48 drivers and 60 pF | 9.2 | 6.0 | as above; 48 drivers from a schematic run with the keeper before its rework |
-| Channel power on PRBS7 data (uW) | 600 | 390 | | | | extracted core |
-| Share residual at the start of evaluation (% of swing) | 5 | 0.44 | 0.11 | 0.007 | 0.12 | typ extracted, others schematic |
-| One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 13.0 (unmet) | 12.9 (unmet) | 10.8 (unmet) | channel bench as above |
-| Holding-loop phase margin (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic, 16 drivers |
-| Reference start-up after a 100 ns ramp (ns) | 100 | 3.1 | 85.6 | 15.6 | 0 | startup bench, schematic, 16 drivers |
+| Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted core |
+| Errors at 1.0 V (stretch, bits) | 0 | 0 | | | | channel bench, extracted core |
+| dout read margin (ns, for reading) | | 0.42 | 0.20 | 0.24 | 0.21 | channel bench, extracted core |
+| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.6 | 6.2 | 5.1 | channel bench, extracted core |
+| Channel power on PRBS7 data (uW) | 600 | 390 | 324 | 309 | 497 | channel bench, extracted core (the limit is at typ) |
+| Reference pair power (uW, reported) | | 1216 | 756 | 662 | 2218 | channel bench, schematic pair |
+| Smallest held differential vd (mV, for reading) | | 127 | 135 | 71 | 142 | channel bench, extracted core |
+| Share residual at the start of evaluation (% of swing) | 5 | 0.40 | 0.38 | 0.61 | 0.42 | channel bench, extracted core |
+| One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 13.0 (unmet) | 13.5 (unmet) | 10.3 (unmet) | channel bench, schematic driver |
+| Sampled r1 over the frame (mV) | 5 | 2.0 | 7.2 (unmet) | 5.3 (unmet) | 2.0 | channel bench, schematic pair |
+| Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
+| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 41.9 | 3.1 | 0 | startup bench, schematic |
 | Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
+| Trim tap less the sampled midpoint, ripple part (mV) | 1 at typ (budget) | 0.53 | -0.76 | -3.13 | 1.19 | tap bench, schematic |
 | Held differential drift, core alone (%) | 10 | 4.58 | 4.37 | 4.50 | 4.93 | core bench, extracted core |
 | Untrimmed offset, 40 samples (mV, reported) | | mean -0.46, sigma 7.60, worst 17.9 | | | | offset command, schematic |
 | Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.62 | | | | offset command, schematic |
 | Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.58, sigma 6.31, worst 15.3; 105 C: mean -4.25, sigma 7.52, worst 21.0 | | | | offset command, schematic |
 | Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.19 (-40 C), 7.56 (105 C) | | | | offset command, schematic |
-| Trim tap less the sampled midpoint, trim mode, 40 samples (mV) | 1 (budget) | -1.05 to 0.41 | | | | offset command, schematic |
+| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.05 to 0.41 | | | | offset command, schematic |
 
-The offset rows come from the offset command of `signoff run signoff/link.toml` in `.ci/run` on a clean clone
-on 2026-12-24 (the same figures as a `signoff sim` run of all 40 samples). In that run the channel bench,
-with the final reference pair of 48 drivers, did not finish within its 30 minutes at any corner under the
-load of the whole sign-off, so its rows gave no value there; the bench now has 60 minutes. The channel
-figures above are from `signoff sim` runs of the same day: the typical corner on the extracted core with 16
-reference drivers, the other corners on the schematic with 16 drivers, and slow_cold once more with 48
-drivers and 60 pF (before the keeper rework). No channel figure with the final pair on the extracted core exists yet.
-The loop, startup and vtdrv figures are the driver rework's schematic runs with 16 reference drivers.
-Every unmet figure and every part of the specification not built yet is listed in `signoff/pending`.
+The channel, loop, startup and tap figures come from `signoff sim` runs of each bench on 2026-12-24 with the
+committed circuits: the receiver core extracted from its layout, and the driver, lines, clkgen, trim
+divider and reference pair from their schematics. The offset figures come from the offset command of
+`signoff run signoff/link.toml` in `.ci/run` on a clean clone on the same day, and the holding currents
+from the vtdrv bench. Every unmet figure and every part of the specification not built yet is listed in
+`signoff/pending`, and `doc/crossings.md` has each block's figures at the crossings of the specification's
+ranges.
 
-Bench times seen on 2026-12-24, one thread each with the 8 cores shared: the offset command 52 to 129 CPU-s a
-sample (72 s on average at 1.2 V, 27 C), the channel bench 13 to 24 minutes a corner with 16 reference
-drivers and over 30 minutes with 48 under the sign-off's load, the startup bench 730 to 750 s a corner with
-48 drivers, the loop bench 195 to 215 s (1030 s at slow_cold), the tap bench 3.7 minutes at typ with 16
-drivers. The whole sign-off took 66 minutes to its channel time-outs.
+Bench times on 2026-12-24, one thread each with the 8 cores shared: the channel bench 7 to 9 minutes a
+corner, the startup bench 83 to 100 s, the loop bench about 45 s, the tap bench 119 to 135 s, and the offset
+command 52 to 129 CPU-s a sample in the last sign-off run.
 
 ## Sign-off
 
@@ -96,9 +97,11 @@ returns to its sampled voltage before its switch closes again.
 
 ### Latency
 
-A bit launched after clk edge n is held at edge n + 1 and appears on dout between 1.3 and 1.5 bit times
-after that edge. The channel bench reads dout 2.4 ns after the source edge that closes the bit's sampler
-(1 7/8 bit plus the clock buffer), so the latency from the sampling edge to dout is fixed at two bits.
+A bit launched after clk edge n is held at edge n + 1, decided while the other half samples, and passed
+to dout by rx_mux at edge n + 2. The mux's delay from its select to dout is 0.5 ns at fast_hot and 1.05 ns
+at slow_hot on the extracted core, so dout holds each bit from 2.58 to 2.99 ns after the source edge that
+closed the bit's sampler at every corner. The channel bench reads dout 2.78 ns after that edge and prints
+`read_margin_ns`, the smallest time from a read point to a dout edge.
 
 ### Trim
 

@@ -12,6 +12,36 @@ simulated by `signoff sim benches/crossings.toml` at the crossings of the specif
 
 A cell that reads 'no figure' is a run that did not print the figure.
 
+### vtdrv, line (`vtdrv` bench)
+
+| Figure | Budget | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| one_mean_mv | 0.20 to 0.40 V | 348.2 | 297.3 | 292.2 | 481 |
+| one_deviation_pct | at most 10 | 12.46 | 13.5 | 17.53 | 13.08 |
+| overshoot_mv | at most 100 | 50.12 | 51.26 | 34.9 | 70.67 |
+| rise_ns | at most 0.35 at slow_hot | 0.427 | 0.2645 | 9.216 | 0.4394 |
+| fall_ns | at most 0.5 at slow_hot | 0.4599 | 0.3284 | 0.3505 | 0.367 |
+| hold_ua | at most 10 at typ | 0.5817 | 7.288 | 20.38 | 4.207 |
+
+### vtdrv, refpair (`loop` bench)
+
+| Figure | Budget | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| data_margin_deg | at least 60 | 63.53 | 76.3 | 77.99 | 74.51 |
+| reference_margin_deg | at least 60 | 85.16 | 80.16 | 80.06 | 77.55 |
+| reference_divider_margin_deg | at least 60 | 85.16 | 80.18 | 80.07 | 77.53 |
+| phase_margin_deg | at least 45 | 63.53 | 76.3 | 77.99 | 70.93 |
+
+### refpair, refload (`startup` bench)
+
+| Figure | Budget | slow_cold | fast_hot_low | fast_wcs | slow_bcs |
+|---|---|---|---|---|---|
+| settle_ns | at most 100 | 41.88 | 0 | 0 | 34.38 |
+| static_mv |  | 347.9 | 253.2 | 315.5 | 348.7 |
+| loaded_mv |  | 271.1 | 233.3 | 290.1 | 283.8 |
+| r1_ripple_mv |  | 3.199 | 0.8589 | 0.2176 | 0.7175 |
+| r0_error_mv |  | 4.624 | 3.697 | 9.848 | 5.904 |
+
 ### clkgen (`clkgen` bench)
 
 | Figure | Budget | slow_cold | fast_hot_low | fast_wcs | slow_bcs |

@@ -112,9 +112,12 @@ but rx_core is a schematic in both runs.
 | share_residual_pct | 0.008 | 0.47 | 0.13 | 0.78 |
 | vd_min_mv | 132.4 | 126.4 | 87.2 | 80.0 |
 
-At 1.0 V every bit of the extracted run is right but reaches dout after the bench's fixed read point
-(see the note "rx_core layout: dout late at 1.0 V"). The 1.0 V row is a stretch row, and the drift
-row is held at the corners only.
+These runs had 16 reference drivers and read dout 2.4 ns after the sampling edge. At 1.0 V every bit of
+the extracted run was right but reached dout after that read point (see the note "rx_core layout: dout
+late at 1.0 V"). The bench now reads dout 2.78 ns after the edge, the middle of the window that every
+corner shares on the extracted core (note "Channel: dout read point at the slow corners"), and the
+extracted run at 1.0 V with the final reference pair has no error, with 0.31 ns of read margin. The
+drift row is held at the corners only.
 
 ## Commands
 
