@@ -28,7 +28,7 @@ Xline1 near1 r1 line
 * Bleed r1 so that the keepers always conduct and the holding loop can also pull the line down. With
 * 1.2 um the idle keepers ran so far into weak inversion that their internal pole came near the
 * crossover, and the idle loop kept 54 deg at slow_cold.
-XMbleed r1 vdd vss vss sg13_lv_nmos w=4.8u l=10u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; gmid_nmos L=10 vgs=1.2 15 uA/um, idle keepers at 1.5 uA each
+XMbleed r1 vdd vss vss sg13_lv_nmos w=4.8u l=10u as=1.632p ad=1.632p ps=10.28u pd=10.28u ; 49 uA at 0.33 V at typ, about 1 uA an idle keeper
 
 * The pull-downs of eight drivers return r0 after the hold capacitors have shared it up.
 * zero reference

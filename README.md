@@ -34,23 +34,27 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 | Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
 | Trim tap less the sampled midpoint, ripple part (mV) | 1 at typ (budget) | 0.53 | -0.76 | -3.13 | 1.19 | tap bench, schematic |
 | Held differential drift, core alone (%) | 10 | 4.58 | 4.37 | 4.50 | 4.93 | core bench, extracted core |
-| Untrimmed offset, 40 samples (mV, reported) | | mean -0.46, sigma 7.60, worst 17.9 | | | | offset command, schematic |
+| Untrimmed offset, 40 samples (mV, reported) | | mean -0.45, sigma 7.60, worst 17.9 | | | | offset command, schematic |
 | Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.62 | | | | offset command, schematic |
-| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.58, sigma 6.31, worst 15.3; 105 C: mean -4.25, sigma 7.52, worst 21.0 | | | | offset command, schematic |
-| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.19 (-40 C), 7.56 (105 C) | | | | offset command, schematic |
-| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.05 to 0.41 | | | | offset command, schematic |
+| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.57, sigma 6.33, worst 15.3; 105 C: mean -4.08, sigma 7.55, worst 21.3 | | | | offset command, schematic |
+| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.44 (-40 C), 7.69 (105 C) | | | | offset command, schematic |
+| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -0.96 to 0.44 | | | | offset command, schematic |
 
 The channel, loop, startup and tap figures come from `signoff sim` runs of each bench on 2026-12-24 with the
 committed circuits: the receiver core extracted from its layout, and the driver, lines, clkgen, trim
-divider and reference pair from their schematics. The offset figures come from the offset command of
-`signoff run signoff/link.toml` in `.ci/run` on a clean clone on the same day, and the holding currents
-from the vtdrv bench. Every unmet figure and every part of the specification not built yet is listed in
+divider and reference pair from their schematics. `signoff run signoff/link.toml` in `.ci/run` on a clean
+clone on the same day gave the same errors, drift, power, loop and start-up figures, and the offset figures
+above come from that run. At slow_hot the channel's operating point failed gmin and source stepping and was
+found by ngspice's transient operating point, which the sign-off notes. The holding currents come from the
+vtdrv bench. Every unmet figure and every part of the specification not built yet is listed in
 `signoff/pending`, and `doc/crossings.md` has each block's figures at the crossings of the specification's
 ranges.
 
 Bench times on 2026-12-24, one thread each with the 8 cores shared: the channel bench 7 to 9 minutes a
-corner, the startup bench 83 to 100 s, the loop bench about 45 s, the tap bench 119 to 135 s, and the offset
-command 52 to 129 CPU-s a sample in the last sign-off run.
+corner, the startup bench 83 to 100 s, the loop bench about 45 s and the tap bench 119 to 135 s in
+`signoff sim` runs, and the offset command 57 to 156 CPU-s a sample (90 to 101 s on average by condition)
+in the sign-off run. The whole of `.ci/run` on a clean clone with an empty HOME took 39 minutes 42 s: the
+rows of `link.toml` 30 minutes, its planted fault 8 minutes, and `rx_core.toml` about a minute.
 
 ## Sign-off
 
@@ -80,8 +84,10 @@ once it has cut the edge, so it draws no current while the line holds a one. A s
 of its own then holds the line at the one level through a long run of ones, and the NMOS pull-down returns
 the line to ground. The reference pair is 48 such drivers in parallel on the one line, with 60 pF of
 cap_cmim at their common output, and eight on the zero line. Its inputs are tied, so only the keepers carry
-the charge that the hold capacitors of 64 receivers take from r1 every bit (about 0.6 pC). The one line
-carries a standing rhigh bleed to ground, so its loop conducts in both directions.
+the charge that the hold capacitors of 64 receivers take from r1 every bit (about 0.6 pC). A long NMOS
+bleeds about 50 uA at typ from the one line to ground, so the keepers always conduct and the loop can also pull
+the line down. The 48 drivers are simulated as one instance whose devices each carry m=48, which gives the
+same figures as 48 instances (note "Reference pair: simulation time with 48 drivers").
 
 The receiver has two identical halves. Half 1 tracks while clk is high and decides while clk is low, half 2
 the other way. When a half's sampling edge arrives, its NMOS switches open and hold the line (hd), r1 (h1)

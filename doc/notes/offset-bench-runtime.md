@@ -37,3 +37,6 @@ from that state stayed at 153.53 mV. Another die (sample 26) started from the st
 
 This is still above 40 s a sample. What remains is the simulation itself: about 25 periods of 2.5 ns a
 condition. Loosening reltol to 1e-3 halved the time but moved the settled tap by 1.7 mV, so it was not taken.
+
+In the sign-off run of `.ci/run` on 2026-12-24, eight dies at a time on 8 cores, the 120 runs took 57 to
+156 CPU-s each, 90 s on average at 1.2 V, 27 C.

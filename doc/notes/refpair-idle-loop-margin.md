@@ -6,13 +6,13 @@ With the keeper rework and the pair at 48 drivers and 60 pF, the loop bench gave
 that every holding loop must keep. The row driver_stability (45 deg) was met.
 
 ## Cause
-The bleed of 1.2/10 um carried about 18 uA at slow_cold, so each of the 48 idle keepers conducted well
+The bleed of 1.2/10 um carried about 12 uA at typ, so each of the 48 idle keepers conducted well
 under 1 uA. Its diode-connected gate and its own sensor node then sat deep in weak inversion, and their pole
 came down near the idle crossover of 24 MHz. The loaded loop, where the bus load sets the current, kept
 86 deg.
 
 ## Fix
-The bleed is 4.8/10 um, about 72 uA at typ (1.5 uA a keeper). Loop bench, schematic
+The bleed is 4.8/10 um, 49 uA at 0.33 V at typ (about 1 uA a keeper). Loop bench, schematic
 (`signoff sim signoff/link.toml loop`, `signoff sim benches/crossings.toml loop`):
 
 | Loop margin (deg) | typ | slow_cold | slow_hot | fast_hot | slow_bcs | fast_wcs | fast_hot_low |
