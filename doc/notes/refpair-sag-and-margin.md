@@ -63,4 +63,4 @@ Three targets are not met with drivers of the vtdrv cell:
 - r1 within 5 mV over the channel frame at slow_cold (r1_spread_mv 8.9). The frame starts 22.5 ns after the bus starts, and the step from idle to loaded is about 105 mV at slow_cold. Settling it to 5 mV in that time needs a loaded time constant under about 7 ns and no undershoot. Less capacitance speeds the first part of the step but undershoots (11.8 mV with 30 pF), and 64 drivers reach 7.1 mV at the cost of loop margin.
 - r0 within 5 mV at slow_hot (startup r0_error_mv 15.4, loaded r0 11 mV). r0 is returned through the line and the receivers' switches, which are slowest when hot, and more zero drivers only lower the part of that resistance that is theirs.
 
-The loop margin is met (65.6 deg at least) only because the crossover is kept low. With 30 pF the idle keepers crossed over at 33 MHz at slow_cold, where the keepers' internal pole costs 37 degrees, and the margin fell to 53.3 deg. The settling at slow_cold and the loop margin therefore pull against each other through the same crossover, since a keeper's gm at slow_cold is a seventh of its gm at fast_hot. Meeting the first two targets needs a holding stage for the reference lines with more transconductance than the data driver's keeper and a faster internal pole, for example a reference driver of its own or a regulator with a wide PMOS pass device. That is a change to the architecture, which has not been made.
+The loop margin is met (65.6 deg at least) only because the crossover is kept low. With 30 pF the idle keepers crossed over at 33 MHz at slow_cold, where the keepers' internal pole costs 37 degrees, and the margin fell to 53.3 deg. The settling at slow_cold and the loop margin therefore pull against each other through the same crossover, since a keeper's gm at slow_cold is a seventh of its gm at fast_hot. Meeting the first two targets needs a holding stage for the reference lines with more transconductance than the data driver's keeper and a faster internal pole, for example a reference driver of its own or a regulator with a wide PMOS pass device. That is a change to the architecture, which has not been made. The loop figures above were taken with the keeper before its rework. With the reworked keeper the idle loop kept only 53.8 deg at slow_cold, and a wider bleed on r1 brought every loop back above 60 deg (note "Reference pair: idle loop margin at slow_cold").
