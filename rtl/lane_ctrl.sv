@@ -40,7 +40,7 @@ module lane_ctrl #(
     localparam logic [6:0] SEED = 7'h7F;
     localparam logic [ERROR_BITS+1:0] ERROR_MAX = {2'b00, {ERROR_BITS{1'b1}}};
 
-    // Two steps of the x^7 + x^6 + 1 Fibonacci register. Stage 7 (bit 6) is the earlier bit.
+    // Step the x^7 + x^6 + 1 register twice, stage 7 (bit 6) first
     function automatic logic [6:0] prbs_step2(input logic [6:0] state);
         return {state[4:0], state[6] ^ state[5], state[5] ^ state[4]};
     endfunction
@@ -49,7 +49,7 @@ module lane_ctrl #(
         return {state[5], state[6]};
     endfunction
 
-    // Pair of the frame at a pair index, given the PRBS state that holds it
+    // Pick a pair of the frame from its index
     function automatic logic [1:0] frame_pair(input logic [5:0] index, input logic [6:0] state);
         if (index < FIRST_ONES_PAIR)
             return prbs_pair(state);
@@ -59,7 +59,7 @@ module lane_ctrl #(
             return 2'b00;
     endfunction
 
-    // Trim shift register and load count
+    // Shift the trim word in and count its bits
     logic [WORD_BITS-1:0] trim_word;
     logic [3:0] trim_count;
     logic trim_complete;
@@ -83,7 +83,9 @@ module lane_ctrl #(
         end
     end
 
-    // Update stage driving the receiver pins
+    // Copy a complete word to the pins.
+    // The pins change only here, so tm stays high while the next code is shifted in. A dropped tm would
+    // return the data hold capacitors to the line and pull the trim tap down for tens of cycles.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             {tm, s1, b1, s2, b2} <= '0;
@@ -98,7 +100,7 @@ module lane_ctrl #(
         end
     end
 
-    // Pattern generator
+    // Send the frame, two bits a cycle
     logic [5:0] tx_index;
     logic [6:0] tx_prbs;
 
@@ -108,7 +110,7 @@ module lane_ctrl #(
             tx_active <= 1'b0;
             tx_done <= 1'b0;
             tx_index <= '0;
-            tx_prbs <= SEED;
+            tx_prbs <= '0;
         end else begin
             tx_done <= 1'b0;
             if (tx_start) begin
@@ -131,7 +133,7 @@ module lane_ctrl #(
         end
     end
 
-    // Checker start, LATENCY + 1 cycles after tx_start so that it lines up with the first pair on rx_bits
+    // Delay tx_start to the cycle in which the first pair reaches rx_bits
     logic [LATENCY:0] start_delay;
     logic check_start;
 
@@ -153,7 +155,7 @@ module lane_ctrl #(
 
     assign check_start = rx_start | start_delay[LATENCY];
 
-    // Received pair and its expected copy
+    // Sample the received pair beside its expected copy
     logic [1:0] rx_sampled;
     logic [1:0] rx_expected;
     logic [5:0] rx_index;
@@ -165,7 +167,7 @@ module lane_ctrl #(
             rx_expected <= 2'b00;
             rx_active <= 1'b0;
             rx_index <= '0;
-            rx_prbs <= SEED;
+            rx_prbs <= '0;
         end else begin
             rx_sampled <= rx_bits;
             if (check_start) begin
@@ -186,7 +188,7 @@ module lane_ctrl #(
         end
     end
 
-    // Error count, saturating
+    // Count mismatches, saturating
     logic [1:0] mismatch;
     logic [ERROR_BITS+1:0] errors_before;
     logic [ERROR_BITS+1:0] errors_sum;
