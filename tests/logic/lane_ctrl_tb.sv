@@ -305,7 +305,7 @@ module lane_ctrl_tb;
     task automatic directed_frames();
         logic [127:0] sent;
         int active_cycles;
-        int flips;
+        int expected_count;
         int expected_errors;
 
         $display("frame: bit order against the pattern");
@@ -352,8 +352,8 @@ module lane_ctrl_tb;
         end
         rx_flip = 2'b00;
         wait_frame_done(4);
-        flips = (expected_errors > (1 << ERROR_BITS) - 1) ? (1 << ERROR_BITS) - 1 : expected_errors;
-        expect_true(dut_out.error_count == flips, $sformatf("error_count %0d, %0d bits flipped",
+        expected_count = (expected_errors > (1 << ERROR_BITS) - 1) ? (1 << ERROR_BITS) - 1 : expected_errors;
+        expect_true(dut_out.error_count == expected_count, $sformatf("error_count %0d, %0d bits flipped",
                                                             dut_out.error_count, expected_errors));
         repeat (4) tick();
 
@@ -366,8 +366,8 @@ module lane_ctrl_tb;
         repeat (FRAME_CYCLES) tick();
         rx_flip = 2'b00;
         wait_frame_done(4);
-        flips = (128 > (1 << ERROR_BITS) - 1) ? (1 << ERROR_BITS) - 1 : 128;
-        expect_true(dut_out.error_count == flips, "inverted frame counts 128 errors or saturates");
+        expected_count = (128 > (1 << ERROR_BITS) - 1) ? (1 << ERROR_BITS) - 1 : 128;
+        expect_true(dut_out.error_count == expected_count, "inverted frame counts 128 errors or saturates");
         repeat (4) tick();
 
         $display("frame: checker started by rx_start");
