@@ -104,7 +104,7 @@ def deck(header, netlist, vdd, temp, state=None, save=True):
     if not save:
         text = text.split("\n.save")[0]
     lines = ["* offset slice", f".include {header}", f".temp {temp}", f".param vdd={vdd}",
-             ".option rshunt=1e12", f".include {STDCELLS}", f".include {netlist}", text, ".end"]
+             ".option rshunt=1e10", f".include {STDCELLS}", f".include {netlist}", text, ".end"]
     return "\n".join(lines)
 
 
@@ -297,7 +297,7 @@ def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
     for amplifier in (0, 1):
         print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
               f"{after[amplifier] * 1e3:+.2f} mV trimmed", flush=True)
-    return at_trim, codes, before, after, periods
+    return at_trim, codes, before, after, periods, here
 
 
 def main():
@@ -319,14 +319,14 @@ def main():
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
         try:
-            at_trim, codes, before, after, periods = trim_and_measure(session, header, netlist, vdd, temp, state,
+            at_trim, codes, before, after, periods, _ = trim_and_measure(session, header, netlist, vdd, temp, state,
                                                              READ_AFTER_NS)
         except SpiceError as error:
             # ngspice now and then runs past a pause; the same die is run again with other pause times
             if "the transient stopped at" not in str(error):
                 raise
             print(f"  {error}; running again with the readings {RETRY_SHIFT_NS * 1e3:.0f} ps later", flush=True)
-            at_trim, codes, before, after, periods = trim_and_measure(session, header, netlist, vdd, temp, state,
+            at_trim, codes, before, after, periods, _ = trim_and_measure(session, header, netlist, vdd, temp, state,
                                                              READ_AFTER_NS + RETRY_SHIFT_NS)
     for amplifier in (0, 1):
         print(f"untrimmed{amplifier + 1}_mv = {before[amplifier] * 1e3:.4g}")
