@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT := build/layout/rx_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables stimulus layout rules snapshot sim test check signoff crossings offset-state clean
+.PHONY: all build tables stimulus layout rules snapshot sim flow test check signoff crossings offset-state clean
 
 all: build
 
@@ -27,6 +27,10 @@ snapshot: layout
 
 sim: stimulus
 	signoff sim signoff/link.toml channel --corner typ
+
+# lane_ctrl through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	$(PYTHON) benches/flow.py
 
 test: stimulus
 	$(PYTHON) -m pytest -q tests
