@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT := build/layout/rx_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables stimulus layout rules snapshot sim flow test check signoff crossings offset-state clean
+.PHONY: all build tables stimulus layout rules snapshot sim flow plots test check signoff crossings offset-state clean
 
 all: build
 
@@ -31,6 +31,10 @@ sim: stimulus
 # lane_ctrl through the stock OpenROAD flow, timed at the slow and fast corners
 flow:
 	$(PYTHON) benches/flow.py
+
+# datasheet curves from the last sign-off run of link.toml
+plots:
+	$(PYTHON) tools/datasheet_plots.py --run build/signoff/link --out doc/plots
 
 test: stimulus
 	$(PYTHON) -m pytest -q tests

@@ -27,10 +27,9 @@ Xline near rx line
 * Both data samplers track the line as in the receiver. Kit gates open each bank one gate after its
 * clk edge and reconnect it a delay gate later, as clkgen does, because clkgen's 128 devices would take
 * most of the run.
-Xlate late clk vdd 0 sg13g2_dlygate4sd1_1
-Xphase1 phase1 clk late vdd 0 sg13g2_and2_2
+Xlate late clk vdd 0 sg13g2_dlygate4sd3_1
+Xphase1 trk1 clk late vdd 0 sg13g2_and2_2
 Xphase2 phase2 clk late vdd 0 sg13g2_nor2_2
-Xtrack1 trk1 phase1 vdd 0 sg13g2_buf_2
 Xtrack2 trk2 phase2 vdd 0 sg13g2_buf_2
 Xs1 rx r1 0 0 trk1 0 trk1 0 hd1 h11 h01 0 sampler
 Xs2 rx r1 0 0 trk2 0 trk2 0 hd2 h12 h02 0 sampler
@@ -90,13 +89,15 @@ def deck(title, header, netlist, vdd, temp, body, includes=()):
 
 
 def levels(session, header, netlist, vdd, temp):
-    """The data line as its sampler holds it, v(hd) where the sampler opens, for each bit of the frame,
-    split into ones and zeros."""
+    """The data line as its sampler has tracked it, v(hd) where the sampler starts to open, for each bit
+    of the frame, split into ones and zeros."""
     session.load(deck("driver and line levels", header, netlist, vdd, temp, LEVELS,
                       ["benches/channel_stimulus.inc"]))
     session.command(f"tran 20p {LEVELS_STOP_NS:.4f}n")
     time_s = session.vector("time")
-    opens = {half: measure.crossings(time_s, session.vector(f"v(trk{half})"), vdd / 2, "fall") for half in (1, 2)}
+    # Read hd as trk starts to fall, before the switch's own charge lands on it.
+    opens = {half: measure.crossings(time_s, session.vector(f"v(trk{half})"), 0.9 * vdd, "fall")
+             for half in (1, 2)}
     held = []
     for index in pattern.frame_range():
         edge = pattern.capture_ns(index) * 1e-9

@@ -1,0 +1,99 @@
+# Low-swing link channel: datasheet
+
+The IP is one data channel of a low-swing on-chip link on IHP SG13G2 (sg13_lv devices). It carries one bit
+per wire at 800 Mb/s over 5 mm of shielded TopMetal2 with a 400 MHz clock. A threshold-voltage swing driver
+limits the line to about one NMOS threshold (near 0.3 V at typical), and a dual sense-amplifier receiver
+samples each bit onto hold capacitors and decides it while the line already carries the next bit. A bus
+places one channel per wire and shares one reference pair among up to 64 channels.
+
+## Blocks and pins
+
+| Block | Contents |
+|---|---|
+| lane | vtdrv (driver), the 5 mm line, and the receiver: rx_core (drawn), clkgen and trim_div |
+| refpair | the one and zero reference drivers with their lines and the bleed on r1, one for the bus |
+| lane_ctrl | synthesisable logic: trim register with an update stage, frame generator and checker |
+
+| Pin of lane | Direction | Description |
+|---|---|---|
+| din | in | data, full swing, launched 100 ps after a clk edge |
+| clk | in | 400 MHz receiver clock |
+| r1, r0 | in | the shared reference lines at the receiver end |
+| tm | in | trim mode, feeds the data samplers from the trim divider |
+| s1, b1[3:0], s2, b2[3:0] | in | trim codes of sense amplifiers 1 and 2 |
+| q1, q2 | out | decisions of the two sense amplifiers, each held for one clock period |
+| dout | out | received data |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+refpair has the pins r1, r0, vdd and vss. The pins of lane_ctrl are listed in `doc/lane_ctrl.md`.
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Data rate | 800 Mb/s per wire, two bits a period of the 400 MHz clock |
+| Line | 5 mm of shielded TopMetal2, 2 um wide (about 28 Ohm and 0.64 pF at typical) |
+| Lanes on one reference pair | up to 64 |
+| Latency | dout holds a bit from 2.58 to 2.99 ns after the clk edge that closed its sampler |
+
+The sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V,
+105 C) and fast_hot (ff, 1.32 V, 105 C), each with the kit's matching resistor, capacitor and line corner.
+
+## Trim procedure
+
+Each sense amplifier has a 5-bit offset trim, a sign s and four binary-weighted capacitors b0 to b3 on
+its output nodes. You trim every lane once at 1.2 V and 27 C, one lane at a time:
+
+1. Load tm high with code 0 through lane_ctrl, and wait until the trim tap has settled (its time constant
+   is about 50 ns at typical, so allow 250 ns).
+2. Set the sign from the decision at code 0, so that the trim pushes the decision away from it.
+3. Find b3 to b0 from the MSB down, keeping each bit that leaves the decision unflipped.
+4. Try the next code once, and keep it if the decision is still unflipped.
+5. Load the codes with tm low.
+
+lane_ctrl's update stage changes tm and the codes only after a complete 11-bit load, so tm stays high
+while each trial code is shifted in. `linkchan/trim.py` holds the procedure as the offset and model
+benches run it.
+
+## Results
+
+RESULTS
+
+## Curves
+
+The plots are made by `tools/datasheet_plots.py` from the sign-off run's `spec/values.csv` and the channel
+bench's logs of the same run.
+
+![Eye margin](plots/eye_margin.png)
+
+![Offsets](plots/offsets.png)
+
+![Power by block](plots/power.png)
+
+![rx_core layout](rx_core.png)
+
+## Noise
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise figure is an
+estimate from .noise (`linkchan/noise.py`): kT/C of each hold node while it tracks, and the input-referred
+noise of the sense amplifier's input pair at the operating point where evaluation starts, integrated over
+the bandwidth of its integration time. Every run first checks that the rhigh legs of the trim divider make
+their thermal noise in .noise, and runs .noise with the Sparse solver because KLU breaks it.
+
+## Model
+
+`linkchan/model.py` computes the eye margin of each die from block simulations that the `model` bench makes
+at the run's corner and mismatch sample:
+
+- the data line as the sampler has tracked it at each bit of the frame, from the driver, line and samplers,
+- the held vd and the sampled swing with the references driven by the pair and loaded by the other 63
+  receivers of the bus, at the smallest one level,
+- the sampler's gain, from the offset slice at two line levels,
+- the trimmed offsets of both sense amplifiers at the corner, after the production trim at 1.2 V and 27 C,
+- the noise sigma (.noise estimate).
+
+The held vd of each bit is vd = vd(anchor) + gain x (v(hd) - anchor), the eye margin is the smallest |vd|
+less the worse trimmed offset and seven noise sigma, and the error rate is the mean over the frame's bits
+of the Gaussian tail beyond each bit's vd, with every bit taken at the worse sense amplifier.
