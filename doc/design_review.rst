@@ -38,7 +38,7 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
      - Overshoot at most 0.10 V. The model takes the swing from the sampled h1 and h0 and the one level from
        the line.
      - ``channel`` bench prints ``one_mv``, ``swing_mv`` and ``vd_min_mv`` at every corner; ``vtdrv`` bench
-       prints ``overshoot_mv``; row ``model_agreement`` (model not built yet)
+       prints ``overshoot_mv``; row ``model_agreement`` (``agreement`` bench at every corner)
    * - 4
      - The switch charge of 64 receivers lifts r1 by about 39 mV, which a pull-up-only loop cannot remove.
        A static load capacitor in the bench hides it.
@@ -99,7 +99,9 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
      - serious
      - The trim register gets an update stage, so tm and the codes change together only after a complete
        load and tm stays high throughout the trim.
-     - not built yet: the logic is listed in ``signoff/pending``
+     - ``logic`` bench (row logic_bench): the self-checking testbench holds tm and the pins through every
+       shift and rejects an update after an incomplete load; the planted fault that bypasses the update
+       stage is caught
 
 Review of the first cut
 -----------------------

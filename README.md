@@ -34,27 +34,36 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 | Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
 | Trim tap less the sampled midpoint, ripple part (mV) | 1 at typ (budget) | 0.53 | -0.76 | -3.13 | 1.19 | tap bench, schematic |
 | Held differential drift, core alone (%) | 10 | 4.58 | 4.37 | 4.50 | 4.93 | core bench, extracted core |
-| Untrimmed offset, 40 samples (mV, reported) | | mean -0.45, sigma 7.60, worst 17.9 | | | | offset command, schematic |
+| Untrimmed offset, 40 samples (mV, reported) | | mean -0.45, sigma 7.65, worst 17.9 | | | | offset command, schematic |
 | Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.62 | | | | offset command, schematic |
-| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.57, sigma 6.33, worst 15.3; 105 C: mean -4.08, sigma 7.55, worst 21.3 | | | | offset command, schematic |
-| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.44 (-40 C), 7.69 (105 C) | | | | offset command, schematic |
-| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -0.96 to 0.44 | | | | offset command, schematic |
+| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.56, sigma 6.37, worst 15.4; 105 C: mean -4.08, sigma 7.60, worst 21.3 | | | | offset command, schematic |
+| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.31 (-40 C), 7.69 (105 C) | | | | offset command, schematic |
+| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -0.98 to 0.48 | | | | offset command, schematic |
+| Eye margin, smallest of 40 samples (mV) | 30 | 94.3 | 132.8 | 45.5 | 98.6 | model command (schematic blocks) |
+| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.1 | 1.3 | 6.4 | agreement command, extracted core |
+| Sampler and comparator noise, .noise estimate, mean of 40 samples (mV) | 1.5 (budget) | 1.49 | 0.99 | 1.53 (over) | 2.36 (over) | model command (schematic blocks) |
+| Error rate bound, worst of 40 samples (log10) | | -1047 | -4225 | -470 | -507 | model command (schematic blocks) |
+| Logic testbench failures | 0 | 0 | | | | logic command, Icarus |
+| Routed logic: worst setup and hold slack with a 5% derate (ns), violations | 0 | setup 0.191 (slow), hold 0.108 (fast), 0 violations | | | | flow command, routed lane_ctrl |
+| Full-swing baseline power on PRBS7 data (uW, reported) | | 195 | | | | baseline deck, kit cells |
 
-The channel, loop, startup and tap figures come from `signoff sim` runs of each bench on 2026-12-24 with the
-committed circuits: the receiver core extracted from its layout, and the driver, lines, clkgen, trim
-divider and reference pair from their schematics. `signoff run signoff/link.toml` in `.ci/run` on a clean
-clone on the same day gave the same errors, drift, power, loop and start-up figures, and the offset figures
-above come from that run. At slow_hot the channel's operating point failed gmin and source stepping and was
-found by ngspice's transient operating point, which the sign-off notes. The holding currents come from the
-vtdrv bench. Every unmet figure and every part of the specification not built yet is listed in
-`signoff/pending`, and `doc/crossings.md` has each block's figures at the crossings of the specification's
-ranges.
+Every figure in the table comes from one `signoff run signoff/link.toml` in `.ci/run` on a clean clone
+with an empty HOME on 2026-12-24, except the holding currents (vtdrv bench), the tap ripple and the core
+bench's drift, which come from `signoff sim` runs on the same day, since no row of the sign-off uses those
+benches. The channel ran with the receiver core extracted from its layout, and the driver, lines, clkgen,
+trim divider and reference pair from their schematics. At slow_hot the channel's operating point failed
+gmin and source stepping and was found by ngspice's transient operating point, which the sign-off notes.
+The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
+devices are silent in transient. Every unmet figure is listed in `signoff/pending`, and `doc/crossings.md`
+has each block's figures at the crossings of the specification's ranges. `doc/datasheet.md` has the same
+figures for the user, with the energy per bit beside the baseline's.
 
-Bench times on 2026-12-24, one thread each with the 8 cores shared: the channel bench 7 to 9 minutes a
-corner, the startup bench 83 to 100 s, the loop bench about 45 s and the tap bench 119 to 135 s in
-`signoff sim` runs, and the offset command 57 to 156 CPU-s a sample (90 to 101 s on average by condition)
-in the sign-off run. The whole of `.ci/run` on a clean clone with an empty HOME took 39 minutes 42 s: the
-rows of `link.toml` 30 minutes, its planted fault 8 minutes, and `rx_core.toml` about a minute.
+Bench times in that run, one thread each with the 8 cores shared: the channel bench 7 to 9 minutes a
+corner, the offset command 50 to 132 CPU-s a sample (73 to 88 s on average by condition), the model
+command 107 to 230 CPU-s a sample (135 to 153 s on average by corner, against 40 s in the plan), the
+agreement command 10 to 12 CPU-minutes a corner, and the flow bench about 2 minutes. The startup bench takes
+83 to 100 s and the loop bench about 45 s in `signoff sim` runs. The whole of `.ci/run` on a clean clone took 107 minutes 40 s: the rows of `link.toml` 85 minutes, its three
+planted faults 22 minutes, and `rx_core.toml` about a minute.
 
 ## Sign-off
 
@@ -79,6 +88,16 @@ Icarus Verilog (`iverilog`, `vvp`) and the flow bench OpenROAD, Yosys and OpenRO
 these two commands do all the set-up that the project needs beyond the tools of the machine image
 (ngspice, KLayout, Magic, netgen, signoff and the IHP SG13G2 PDK under `$PDK_ROOT`). The layout script
 needs the Python package gdstk, which `requirements.txt` lists.
+
+Four planted faults, each a patch in `tests/faults/` that the sign-off applies to a copy, show that the
+checks catch a designer's slip. In the last run every one was caught:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| select_inverted | clkgen drives the mux select from clk instead of its complement | row errors_typ, 29 bit errors |
+| hold_width_slip | a decimal point slips in one data hold unit's width in the sampler's schematic | row model_agreement, 90 to 147 % |
+| update_bypassed | the trim pins are driven straight from lane_ctrl's shift register | row logic_bench, 117780 failures |
+| hold_unit_open | the second data hold unit of each sampler is left unwired in the layout | LVS of rx_core (`rx_core.toml`) |
 
 ## Operation
 
@@ -177,4 +196,4 @@ flip-flops, for the energy comparison in the datasheet.
 | doc/ | the datasheet and its plots, the design review table, the layout, logic and flow guides, the crossings table and the notes on design failures |
 
 The sizing tables, `benches/channel_stimulus.inc`, `benches/rx_slice_stimulus.inc`, `benches/offset_state.ic`,
-`doc/crossings.md` and `doc/rx_core.png` are generated files, committed with their generators.
+`doc/crossings.md`, `doc/rx_core.png` and `doc/plots/*.png` (by `tools/datasheet_plots.py` from the sign-off run) are generated files, committed with their generators.

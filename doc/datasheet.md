@@ -59,7 +59,55 @@ benches run it.
 
 ## Results
 
-RESULTS
+Every figure below comes from one `signoff run signoff/link.toml` in `.ci/run` on a clean clone on
+2026-12-24, which ended in SIGNOFF PASS. "Extracted" means the channel with rx_core extracted from its layout and the driver, lines,
+clkgen, trim divider and reference pair from their schematics. "Schematic" means the blocks' schematics
+alone, and "model" means `linkchan/model.py` fed by block simulations of schematics at the same corner.
+
+| Figure | Limit | typ | slow_cold | slow_hot | fast_hot | From |
+|---|---|---|---|---|---|---|
+| Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted |
+| Errors at 1.0 V (stretch, bits) | 0 | 0 | | | | channel bench, extracted |
+| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.6 | 6.2 | 5.1 | channel bench, extracted |
+| Smallest held differential vd (mV) | | 126.7 | 135.0 | 70.9 | 142.0 | channel bench, extracted |
+| Sampled swing v(h1) - v(h0), smallest (mV) | | 306 | 241 | 175 | 290 | channel bench, extracted |
+| Channel power on PRBS7 data (uW) | 600 at typ | 390 | 324 | 309 | 497 | channel bench, extracted |
+| Reference pair power, for the bus (uW) | | 1216 | 756 | 662 | 2218 | channel bench, schematic pair |
+| Eye margin, smallest of 40 samples (mV) | 30 | 94.3 | 132.8 | 45.5 | 98.6 | model command |
+| Error rate, worst of 40 samples (log10, bound) | | -1047 | -4225 | -470 | -507 | model command |
+| Noise sigma, .noise estimate, mean of 40 samples (mV) | | 1.49 | 0.99 | 1.53 | 2.36 | model command |
+| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.1 | 1.3 | 6.4 | agreement command, extracted |
+| Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
+| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 41.9 | 3.1 | 0 | startup bench, schematic |
+
+| Offset of the worse sense amplifier, 40 samples (mV) | Limit | Range | From |
+|---|---|---|---|
+| Untrimmed, 1.2 V, 27 C (reported) | | 1.4 to 17.9 | offset command, schematic |
+| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 2.62 | offset command, schematic |
+| Trimmed, 1.08 V, -40 C | 12 | 0.38 to 4.31 | offset command, schematic |
+| Trimmed, 1.08 V, 105 C | 12 | 0.62 to 7.69 | offset command, schematic |
+
+| Logic (lane_ctrl) | Limit | Result | From |
+|---|---|---|---|
+| Failures of the self-checking and reset testbenches | 0 | 0 | logic command, Icarus |
+| Worst setup slack, slow and fast corners, 5% derate (ns) | 0 | 0.191 (slow) | flow command, routed |
+| Worst hold slack, slow and fast corners, 5% derate (ns) | 0 | 0.108 (fast) | flow command, routed |
+| Routing, DRC and antenna violations | 0 | 0 | flow command, routed |
+| Cells, cell area | | 450 cells, 7936 um2 | flow command, routed |
+
+The error rate is an upper bound from the model's Gaussian noise on the frame's bits at the worse sense
+amplifier. At fast_hot the noise estimate is 2.36 mV, over the 1.5 mV that the plan budgets, because the
+sense amplifier integrates for only 26 ps there. The eye margin holds it at seven sigma.
+
+### Energy per bit
+
+At typ the channel draws 390 uW on PRBS7 data, 487 fJ a bit, and its share of the reference pair over a
+bus of 64 lanes adds 19 uW (24 fJ a bit). In the same run, `benches/baseline.sp` drives the same line
+and pattern with a full-swing sg13g2_buf_8 into two sg13g2_dfrbp_1 flip-flops, one for each clock edge, and
+receives it without error with 195 uW, 244 fJ a bit. On this short shielded line the plain kit buffer
+takes about half the channel's energy. Of the channel's power, clkgen takes 174 uW and the receiver core
+77 uW, so the receiver's clocking, and not the line swing, decides the comparison. The
+specification's 0.75 pJ a bit holds.
 
 ## Curves
 
