@@ -18,8 +18,8 @@ class ModelError(ValueError):
 class Parameters:
     """Block figures of one die at one corner, in volts.
 
-    swing is v(h1) - v(h0) as sampled. ones and zeros are the data line at the instant its sampler
-    opens, one value a bit of the frame. anchor_vd is the held vd of a data line at the level anchor,
+    swing is v(h1) - v(h0) as sampled. ones and zeros are the data hold node as it has tracked the
+    line when its sampler starts to open, one value a bit of the frame. anchor_vd is the held vd of a data line at the level anchor,
     with the references as the pair and the bus leave them, and gain is the held vd's change per volt of
     the line. offsets are the trimmed offsets of both sense amplifiers at the corner, the input at which
     each decision flips. noise is the sigma of sampler and comparator noise referred to vd.
@@ -51,7 +51,7 @@ class Parameters:
 
 
 def sampled_differential(level, p):
-    """Held vd = v(hd) - hm for a data line at `level` when its sampler opens."""
+    """Held vd = v(hd) - hm once the share switch has opened, for a hold node tracked to `level`."""
     return p.anchor_vd + p.gain * (np.asarray(level, float) - p.anchor)
 
 
