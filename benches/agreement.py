@@ -48,9 +48,7 @@ def run_channel(folder, header, netlist, vdd):
     text = (folder / "channel.log").read_text()
     if result.returncode or "channel_done = 1" not in text:
         raise SystemExit(f"the channel run failed (exit {result.returncode}); see {folder / 'channel.log'}")
-    waves = read_wrdata(folder / "channel.txt", required=["v(dout)", "v(rx)", "v(vdrv)", "v(vref)", "i(vref)"]
-                        + list(channel_post.BLOCKS.values())
-                        + [name for names in channel_post.PHASES.values() for name in names])
+    waves = read_wrdata(folder / "channel.txt", required=channel_post.REQUIRED)
     return channel_post.figures(waves, vdd)
 
 

@@ -25,8 +25,7 @@ def figures(waves, vdd):
         errors += (measure.value_at(time, output, when) > vdd / 2) != bit
 
     # power over the 64 PRBS7 bits only
-    start = pattern.launch_ns(indices[0]) * 1e-9
-    stop = pattern.launch_ns(indices[0] + pattern.PRBS_BITS) * 1e-9
+    start, stop = (edge * 1e-9 for edge in pattern.prbs_window_ns())
     supply = waves["v(vdrv)"]
     blocks = {name: measure.average_power(time, waves[current], supply, start, stop)
               for name, current in BLOCKS.items()}

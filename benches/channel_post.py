@@ -13,6 +13,8 @@ PHASES = {
     2: ("v(xcore.hd2)", "v(xcore.h12)", "v(xcore.h02)", "v(shr2)", "v(ev2)"),
 }
 BLOCKS = {"driver": "i(vdrv)", "clkgen": "i(vclk)", "core": "i(vcore)", "mux": "i(vmux)"}
+REQUIRED = (["v(dout)", "v(rx)", "v(vdrv)", "v(vref)", "i(vref)"] + list(BLOCKS.values())
+            + [name for names in PHASES.values() for name in names])
 
 
 def figures(waves, vdd):
@@ -24,8 +26,7 @@ def figures(waves, vdd):
     read_margin = measure.read_margin(time, waves["v(dout)"], samples, vdd / 2)
 
     # power over the 64 PRBS7 bits only
-    start = pattern.launch_ns(indices[0]) * 1e-9
-    stop = pattern.launch_ns(indices[0] + pattern.PRBS_BITS) * 1e-9
+    start, stop = (edge * 1e-9 for edge in pattern.prbs_window_ns())
     supply = waves["v(vdrv)"]
     blocks = {name: measure.average_power(time, waves[current], supply, start, stop)
               for name, current in BLOCKS.items()}
@@ -77,8 +78,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"reading {folder / 'channel.txt'}", file=sys.stderr)
-    waves = read_wrdata(folder / "channel.txt", required=["v(dout)", "v(rx)", "v(vdrv)", "v(vref)", "i(vref)"]
-                        + list(BLOCKS.values()) + [name for names in PHASES.values() for name in names])
+    waves = read_wrdata(folder / "channel.txt", required=REQUIRED)
     for name, value in figures(waves, vdd).items():
         print(f"{name} = {value:.6g}")
 

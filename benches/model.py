@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from linkchan import measure, model, noise, pattern  # noqa: E402
-from linkchan.ngspice import Session, SpiceError  # noqa: E402
+from linkchan.ngspice import Session  # noqa: E402
 import offset  # noqa: E402
 
 LEVELS = """
@@ -98,6 +98,7 @@ def levels(session, header, netlist, vdd, temp):
     # Read hd as trk starts to fall, before the switch's own charge lands on it.
     opens = {half: measure.crossings(time_s, session.vector(f"v(trk{half})"), 0.9 * vdd, "fall")
              for half in (1, 2)}
+    hold = {half: session.vector(f"v(hd{half})") for half in (1, 2)}
     held = []
     for index in pattern.frame_range():
         edge = pattern.capture_ns(index) * 1e-9
@@ -106,7 +107,7 @@ def levels(session, header, netlist, vdd, temp):
         if not len(after):
             raise measure.MeasureError(f"sampler {half} does not open within {OPEN_WITHIN_NS} ns of the edge "
                                        f"at {edge * 1e9:.2f} ns")
-        held.append(measure.value_at(time_s, session.vector(f"v(hd{half})"), after[0]))
+        held.append(measure.value_at(time_s, hold[half], after[0]))
     bits = pattern.frame()
     ones = tuple(level for level, bit in zip(held, bits) if bit)
     zeros = tuple(level for level, bit in zip(held, bits) if not bit)
@@ -148,18 +149,10 @@ def gain(slice_, one_level, zero_level):
 
 def trim_and_offset(session, header, netlist, vdd, temp, read_after_ns):
     """Production trim at 1.2 V and 27 C, then the trimmed offsets at the run's condition."""
-    print(f"trimming at {offset.TRIM_VDD} V, {offset.TRIM_TEMP} C", flush=True)
-    at_trim = offset.Slice(session, header, netlist, offset.TRIM_VDD, offset.TRIM_TEMP,
-                           offset.STATE.read_text(), read_after_ns)
-    codes = at_trim.trim()
-    print(f"  codes {codes[0]} and {codes[1]}", flush=True)
-    if (vdd, temp) == (offset.TRIM_VDD, offset.TRIM_TEMP):
-        here = at_trim
-        here.set("tm", 0)
-    else:
-        here = offset.Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns)
+    _, codes, here = offset.trim_then_slice(session, header, netlist, vdd, temp, offset.STATE.read_text(),
+                                            read_after_ns)
     after = here.offsets(codes, [0.0, 0.0])
-    print(f"  trimmed offsets {after[0] * 1e3:+.2f} and {after[1] * 1e3:+.2f} mV at {vdd} V, {temp} C", flush=True)
+    print(f"  trimmed offsets {after[0] * 1e3:+.2f} and {after[1] * 1e3:+.2f} mV", flush=True)
     return codes, after, here
 
 
@@ -195,15 +188,8 @@ def main():
         ones, zeros, anchor, anchor_vd, swing = vd_parameters(session, header, netlist, vdd, temp)
         vd_cpu = time.process_time() - started
 
-        try:
-            codes, after, here = trim_and_offset(session, header, netlist, vdd, temp, offset.READ_AFTER_NS)
-        except SpiceError as error:
-            # ngspice now and then runs past a pause; the same die is run again with other pause times
-            if "the transient stopped at" not in str(error):
-                raise
-            print(f"  {error}; running again with the readings {offset.RETRY_SHIFT_NS * 1e3:.0f} ps later", flush=True)
-            codes, after, here = trim_and_offset(session, header, netlist, vdd, temp,
-                                                 offset.READ_AFTER_NS + offset.RETRY_SHIFT_NS)
+        codes, after, here = offset.with_retry(
+            lambda read_after_ns: trim_and_offset(session, header, netlist, vdd, temp, read_after_ns))
         slope = gain(here, float(np.mean(ones)), float(np.mean(zeros)))
         offset_cpu = time.process_time() - started - vd_cpu
         print(f"  sampler gain {slope:.4f}", flush=True)

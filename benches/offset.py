@@ -273,16 +273,15 @@ class Slice:
         return self.run([trim.bracket_search(guess) for guess in guesses], self.data)
 
 
-def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
-    """Trim both sense amplifiers at the trim condition, then find their offsets before and after trim
-    at the run's condition."""
+def trim_then_slice(session, header, netlist, vdd, temp, state, read_after_ns):
+    """Trim both sense amplifiers at the trim condition, and return the trim slice, the codes and the
+    slice at the run's condition, which is the trim slice itself at the trim condition."""
     print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
     at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, state, read_after_ns)
     print(f"  tap settled in {at_trim.settle_periods} periods, "
           f"{at_trim.unsettled * 1e3:.3f} mV from steady state", flush=True)
     codes = at_trim.trim()
     print(f"  codes {codes[0]} and {codes[1]}", flush=True)
-    periods = at_trim.periods
 
     print(f"measuring offset at {vdd} V, {temp} C", flush=True)
     if vdd == TRIM_VDD and temp == TRIM_TEMP:
@@ -290,6 +289,14 @@ def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
         here.set("tm", 0)
     else:
         here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns)
+    return at_trim, codes, here
+
+
+def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
+    """Trim both sense amplifiers at the trim condition, then find their offsets before and after trim
+    at the run's condition."""
+    at_trim, codes, here = trim_then_slice(session, header, netlist, vdd, temp, state, read_after_ns)
+    periods = at_trim.periods
     # start the untrimmed search where the trim code puts the offset
     before = here.offsets([trim.Code(0, 0), trim.Code(0, 0)], [-code.signed() * LSB_GUESS for code in codes])
     after = here.offsets(codes, [0.0, 0.0])
@@ -297,7 +304,19 @@ def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
     for amplifier in (0, 1):
         print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
               f"{after[amplifier] * 1e3:+.2f} mV trimmed", flush=True)
-    return at_trim, codes, before, after, periods, here
+    return at_trim, codes, before, after, periods
+
+
+def with_retry(run):
+    """Call run(read_after_ns). ngspice now and then runs past a pause, and then the same die is run
+    again with its readings RETRY_SHIFT_NS later."""
+    try:
+        return run(READ_AFTER_NS)
+    except SpiceError as error:
+        if "the transient stopped at" not in str(error):
+            raise
+        print(f"  {error}; running again with the readings {RETRY_SHIFT_NS * 1e3:.0f} ps later", flush=True)
+        return run(READ_AFTER_NS + RETRY_SHIFT_NS)
 
 
 def main():
@@ -318,16 +337,8 @@ def main():
     started = time.process_time()
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
-        try:
-            at_trim, codes, before, after, periods, _ = trim_and_measure(session, header, netlist, vdd, temp, state,
-                                                             READ_AFTER_NS)
-        except SpiceError as error:
-            # ngspice now and then runs past a pause; the same die is run again with other pause times
-            if "the transient stopped at" not in str(error):
-                raise
-            print(f"  {error}; running again with the readings {RETRY_SHIFT_NS * 1e3:.0f} ps later", flush=True)
-            at_trim, codes, before, after, periods, _ = trim_and_measure(session, header, netlist, vdd, temp, state,
-                                                             READ_AFTER_NS + RETRY_SHIFT_NS)
+        at_trim, codes, before, after, periods = with_retry(
+            lambda read_after_ns: trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns))
     for amplifier in (0, 1):
         print(f"untrimmed{amplifier + 1}_mv = {before[amplifier] * 1e3:.4g}")
         print(f"trimmed{amplifier + 1}_mv = {after[amplifier] * 1e3:.4g}")

@@ -58,6 +58,13 @@ def clock_high(edge):
     return edge % 2 == 0
 
 
+def prbs_window_ns():
+    """Launch of the frame's first PRBS7 bit and of the bit after its last, the span that power is
+    averaged over."""
+    first = PREAMBLE_BITS
+    return launch_ns(first), launch_ns(first + PRBS_BITS)
+
+
 def frame_range():
     start = PREAMBLE_BITS
     return range(start, start + PRBS_BITS + 2 * RUN_BITS)

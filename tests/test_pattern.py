@@ -1,3 +1,5 @@
+import pytest
+
 from linkchan import pattern
 
 
@@ -31,3 +33,10 @@ def test_timing_orders_launch_before_capture():
     for index in (0, 5, 100):
         assert abs(pattern.capture_ns(index) - pattern.launch_ns(index) - (pattern.BIT_NS - pattern.LAUNCH_NS)) < 1e-9
     assert pattern.stream()[pattern.frame_range().start:pattern.frame_range().stop] == pattern.frame()
+
+
+def test_prbs_window_spans_the_64_prbs_bits():
+    start, stop = pattern.prbs_window_ns()
+    assert start == pytest.approx(21.35)
+    assert stop == pytest.approx(101.35)
+    assert stop - start == pytest.approx(pattern.PRBS_BITS * pattern.BIT_NS)
