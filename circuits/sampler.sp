@@ -23,7 +23,9 @@ XMS h1 shr h0 vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u 
 XMSD hd shr hd vss sg13_lv_nmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * Hold units of 64 fF are 15 times the channel capacitance of an input device (4.3 fF), which
-* keeps the evaluation drift of a full one within 5% of the swing. chd is two units.
+* keeps the evaluation drift of a full one within 5% of the swing. With overlap and fringe an input
+* gate is 5.3 fF in evaluation (gmid_pmos L=0.35, 3.9 fF/um at |vgs|=1.2), so each hold node
+* carries 12 times the gate capacitance on it. chd is two units.
 XCD1 hd vss cap_cmim w=6.47u l=6.47u ; 64 fF
 XCD2 hd vss cap_cmim w=6.47u l=6.47u
 XC1 h1 vss cap_cmim w=6.47u l=6.47u

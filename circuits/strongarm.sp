@@ -12,7 +12,7 @@ XMT tail evb vdd vdd sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3
 * L=0.35 keeps the length mismatch (2 nm) under 1% of the current; the 3.4/0.13 um devices of the
 * first cut gave 5.5 mV of offset on their own. The devices have no kickback copies, because a copy's
 * channel charge adds to the evaluation drift about as much as it cancels the overlap kick.
-XMD1 xp hd tail vdd sg13_lv_pmos w=1.35u l=0.35u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; gmid_pmos L=0.35 cgg 2.9 fF/um at |vgs|=1.2, mismatch 3.3 mV
+XMD1 xp hd tail vdd sg13_lv_pmos w=1.35u l=0.35u as=0.459p ad=0.459p ps=3.38u pd=3.38u ; gmid_pmos L=0.35 cgg 3.9 fF/um at |vgs|=1.2, mismatch 3.3 mV
 XMD2 xp hd tail vdd sg13_lv_pmos w=1.35u l=0.35u as=0.459p ad=0.459p ps=3.38u pd=3.38u
 XMR1 xn h1 tail vdd sg13_lv_pmos w=1.35u l=0.35u as=0.459p ad=0.459p ps=3.38u pd=3.38u
 XMR0 xn h0 tail vdd sg13_lv_pmos w=1.35u l=0.35u as=0.459p ad=0.459p ps=3.38u pd=3.38u

@@ -18,10 +18,11 @@ XNN3 cn3 b3 sb vdd vss sg13g2_nand2_1
 * With the control low its channel forms once the output rises past a threshold, which adds
 * about 0.07 fF for the upper half of the evaluation. With the control high it never forms. A
 * unit with its channel on the output node moved the offset by 2.4 mV, above the 2 mV LSB,
-* and its junctions loaded the output node by 3.6 fF at every code.
+* and its junctions loaded the output node by 3.6 fF at every code. The units used here still
+* load each output node with about 2.9 fF of overlap at every code.
 
 * binary units on xp
-XMP0_0 cp0 xp cp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gmid_nmos L=0.13 cgg 0.48 fF/um, trim_caps testbench LSB 1.87 mV
+XMP0_0 cp0 xp cp0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u ; gmid_nmos L=0.13 cgg 1.27 fF/um off and 1.74 at vgs=0.8, trim_caps testbench LSB 1.87 mV
 XMP1_0 cp1 xp cp1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP1_1 cp1 xp cp1 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP2_0 cp2 xp cp2 vss sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.051p ps=0.98u pd=0.98u

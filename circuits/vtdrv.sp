@@ -2,7 +2,7 @@
 .subckt vtdrv in out vdd vss mult=1
 
 * input buffer
-XM1 dn in vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u m={mult} ; inverter_delay typ wn=1.2 at 20 fF
+XM1 dn in vss vss sg13_lv_nmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u m={mult} ; inverter_delay typ wn=1.2, dn carries about 25 fF (XM10 22 fF by gmid_nmos L=0.13, 3 fF wire)
 XM2 dn in vdd vdd sg13_lv_pmos w=3u l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u m={mult} ; wp = 2 wn
 
 * The pull-up gate is a NAND of the data, the sensor and the armed flag. Once the edge has been cut,
@@ -45,7 +45,7 @@ XM16 discharge pg vss vss sg13_lv_nmos w=0.15u l=1u as=0.051p ad=0.051p ps=0.98u
 * own, so the keeper holds the line near the level where the edge is cut. The diode on the keeper
 * gate turns the keeper into a mirror once it conducts, which keeps the gain of the holding loop
 * low enough for 60 degrees of margin on the bare data line (about 1 pF sets the dominant pole).
-* The keeper sensor node carries about 6 fF against the 25 fF of fb, so it is back at its hold
+* The keeper sensor node carries about 3 fF against 16 to 21 fF on fb, so it is back at its hold
 * point within the bit after an edge.
 * keeper control
 XM17 keep in kstack1 vss sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u m={mult} ; edge nand / 12

@@ -130,13 +130,22 @@ def device_terms(devices, net):
     return found
 
 
-# Operating-point capacitances of a PSP device that load each of its terminals
+# Operating-point capacitances of a PSP device that load each of its terminals. PSP's cgg, cdd and css
+# are the intrinsic parts alone, so the overlap and fringe (cgdol, cgsol) are added on both sides.
 TERMINAL_CAPS = {"g": ("cgg", "cgdol", "cgsol"), "d": ("cdd", "cgdol", "cjd"), "s": ("css", "cgsol", "cjs")}
 
 
 def device_capacitance(terms, readings):
     """Sum of the operating-point capacitances (F) of the devices on a net. readings maps a device name
     to its values ({"cgg": ..., "cjd": ...} for a MOS, {"c": ...} for a capacitor)."""
+    # refuse a gate tied to its own drain or source, whose overlap loads nothing but would count twice
+    sides = defaultdict(set)
+    for device, terminal in terms:
+        sides[device.name].add(terminal)
+    for name, found in sides.items():
+        if "g" in found and found & {"d", "s"}:
+            raise NetlistError(f"{name} has its gate and its drain or source on one net")
+
     total = 0.0
     for device, terminal in terms:
         if device.name not in readings:

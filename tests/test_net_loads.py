@@ -22,6 +22,11 @@ XMP y a vdd
 .ends inv
 """
 
+DIODE = """.subckt top bias vdd
+XMD bias bias vdd vdd sg13_lv_pmos w=0.4u l=0.25u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+.ends top
+"""
+
 
 def test_wiring_counts_a_coupling_on_both_nets():
     totals = net_loads.wiring(EXTRACTED)
@@ -82,3 +87,10 @@ def test_device_capacitance_refuses_a_device_without_operating_point():
     devices = net_loads.flatten(net_loads.subcircuits(HIERARCHY), "top")
     with pytest.raises(net_loads.NetlistError):
         net_loads.device_capacitance(net_loads.device_terms(devices, "in"), {"xinv_xmn": {"cgg": 1e-15}})
+
+
+def test_device_capacitance_refuses_a_gate_tied_to_its_drain():
+    devices = net_loads.flatten(net_loads.subcircuits(DIODE), "top")
+    readings = {"xmd": {"cgg": 1e-15, "cgdol": 0.1e-15, "cgsol": 0.2e-15, "cdd": 0.3e-15, "cjd": 0.4e-15}}
+    with pytest.raises(net_loads.NetlistError):
+        net_loads.device_capacitance(net_loads.device_terms(devices, "bias"), readings)

@@ -28,16 +28,33 @@ def spiceinit():
     return "".join(f"osdi '{osdi / name}'\n" for name in ("psp103.osdi", "r3_cmc.osdi"))
 
 
+class SweepError(RuntimeError):
+    """ngspice or the kit is missing, a run failed, or its output cannot be read."""
+
+
 def run_deck(text, outputs):
+    # check the kit first, since a missing model file is easy to miss in ngspice's log
+    osdi = PDK / "libs.tech" / "ngspice" / "osdi"
+    for path in [MODELS / "cornerMOSlv.lib", osdi / "psp103.osdi", osdi / "r3_cmc.osdi"]:
+        if not path.is_file():
+            raise SweepError(f"missing kit file {path}")
+
     with tempfile.TemporaryDirectory(prefix="sweep_") as folder:
         folder = Path(folder)
         (folder / ".spiceinit").write_text(spiceinit())
         (folder / "deck.sp").write_text(text)
-        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
-                                capture_output=True, text=True, timeout=600)
+        try:
+            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder,
+                                    capture_output=True, text=True, timeout=600)
+        except FileNotFoundError as error:
+            raise SweepError(f"ngspice not found: {error}") from error
         if result.returncode != 0 or "rror" in result.stdout + result.stderr:
-            sys.exit(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
-        files = {name: (folder / name).read_text() for name in outputs}
+            raise SweepError(f"ngspice failed:\n{result.stdout[-2000:]}\n{result.stderr[-2000:]}")
+        files = {}
+        for name in outputs:
+            if not (folder / name).is_file():
+                raise SweepError(f"ngspice wrote no {name}")
+            files[name] = (folder / name).read_text()
         files["stdout"] = result.stdout
         return files
 
@@ -48,15 +65,43 @@ def junctions(width_um):
 
 
 def parse_wrdata(text, columns):
+    """Rows of [scale, vector 1, ..., vector columns] from wrdata output."""
     rows = []
     for line in text.splitlines():
         fields = line.split()
         if not fields:
             continue
-        values = [float(field) for field in fields]
+
         # wrdata repeats the scale before every vector
-        rows.append([values[0]] + values[1::2][:columns])
+        if len(fields) != 2 * columns:
+            raise SweepError(f"wrdata line has {len(fields)} fields, not {2 * columns}: {line!r}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError as error:
+            raise SweepError(f"wrdata line is not numeric: {line!r}") from error
+        rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise SweepError("wrdata output is empty")
     return rows
+
+
+def read_table(path):
+    """Rows of a generated table as dicts of floats."""
+    lines = Path(path).read_text().splitlines(keepends=True)
+    if not lines or lines[0] != HEADER:
+        raise SweepError(f"{path} does not start with the generator's header")
+    rows = list(csv.DictReader(lines[1:]))
+    if not rows:
+        raise SweepError(f"{path} has no rows")
+    table = []
+    for number, row in enumerate(rows, start=3):
+        if None in row or None in row.values():
+            raise SweepError(f"{path} line {number} has the wrong number of fields")
+        try:
+            table.append({name: float(text) for name, text in row.items()})
+        except ValueError as error:
+            raise SweepError(f"{path} line {number}: {error}") from error
+    return table
 
 
 def gmid_table(kind):
@@ -69,7 +114,7 @@ def gmid_table(kind):
         lines.append(f"XM{index} d{index} g 0 0 sg13_lv_{kind} w={WIDTH_UM}u l={length}u {junctions(WIDTH_UM)}")
         device = f"@n.xm{index}.nsg13_lv_{kind}"
         saves += [f"i(vs{index})", f"{device}[gm]", f"{device}[gds]", f"{device}[cgg]",
-                  f"{device}[vth]", f"{device}[fug]"]
+                  f"{device}[cgsol]", f"{device}[cgdol]", f"{device}[vth]", f"{device}[fug]"]
     lines += [".control", "set num_threads=1", "save " + " ".join(saves),
               f"dc vg 0 {1.2 * sign} {0.02 * sign}", "wrdata sweep.txt " + " ".join(saves),
               ".endc", ".end"]
@@ -78,8 +123,11 @@ def gmid_table(kind):
     for row in data:
         vgs = abs(row[0])
         for index, length in enumerate(LENGTHS_UM):
-            current, gm, gds, cgg, vth, fug = row[1 + 6 * index: 7 + 6 * index]
+            current, gm, gds, cgg, cgsol, cgdol, vth, fug = row[1 + 8 * index: 9 + 8 * index]
             current = abs(current)
+
+            # PSP's cgg is the intrinsic part alone, so the overlap and fringe charge is added
+            cgg = abs(cgg) + abs(cgsol) + abs(cgdol)
             if current < 1e-12 * WIDTH_UM or vgs < 0.1:
                 continue
             table.append({
@@ -87,7 +135,7 @@ def gmid_table(kind):
                 "id_ua_per_um": f"{current / WIDTH_UM * 1e6:.4g}",
                 "gm_id_per_v": f"{abs(gm) / current:.4g}",
                 "gm_gds": f"{abs(gm) / max(abs(gds), 1e-15):.4g}",
-                "cgg_ff_per_um": f"{abs(cgg) / WIDTH_UM * 1e15:.4g}",
+                "cgg_ff_per_um": f"{cgg / WIDTH_UM * 1e15:.4g}",
                 "ft_ghz": f"{abs(fug) / 1e9:.4g}",
             })
     return table
@@ -167,6 +215,13 @@ def write(name, table):
 
 
 def main():
+    try:
+        sweep()
+    except SweepError as error:
+        sys.exit(f"sweep_devices: error: {error}")
+
+
+def sweep():
     TABLES.mkdir(exist_ok=True)
     for kind in ("nmos", "pmos"):
         print(f"sweeping gm/ID of sg13_lv_{kind}")

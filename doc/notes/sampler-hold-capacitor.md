@@ -13,6 +13,8 @@ reference devices, so vd shrinks by about the ratio of the channel capacitance (
 
 ## Fix
 The hold units are 64 fF (6.47 um square), 15 times the channel capacitance of an input device, and hd
-is two units. The switches were widened to 1.35 um to keep the tracking time constant. The receiver
-slice testbench gives a drift of 4.76% at typ, 4.85% at slow_cold, 4.92% at slow_hot and 4.66% at
-fast_hot.
+is two units. With its overlap and fringe an input gate is 5.3 fF in evaluation (gmid_pmos, L = 0.35 um,
+3.9 fF/um at |vgs| = 1.2 V), so each hold node carries 12 times the gate capacitance on it, above the
+10 times that the design requires. The switches were widened to 1.35 um to keep the tracking time
+constant. The receiver slice testbench gives a drift of 4.76% at typ, 4.85% at slow_cold, 4.92% at
+slow_hot and 4.66% at fast_hot.

@@ -14,6 +14,7 @@ output nodes now carry only about 7 fF. A unit whose channel forms for the whole
 Each unit is a minimum NMOS with its gate on the output node and its source and drain on a control line
 driven by a NAND of the bit and the sign. With the control low the channel forms only once the output
 node rises past a threshold, so the unit adds its capacitance in the upper half of the evaluation; with
-the control high it never forms. The output node sees only the gate overlap of an unused unit. The
-trim_caps testbench gives at typ an LSB of 1.77 mV over the range of +26.7 and -26.6 mV, with a
-largest step of 2.02 mV.
+the control high it never forms. The output node sees only the gate overlap of an unused unit, about
+0.19 fF (gmid_nmos, L = 0.13 um, 1.27 fF/um with the channel off), which puts about 2.9 fF on each
+output node at every code. The trim_caps testbench gives at typ an LSB of 1.77 mV over the range of
++26.7 and -26.6 mV, with a largest step of 2.02 mV.
