@@ -2,21 +2,30 @@
 
 PYTHON ?= python3
 LAYOUT := build/layout/rx_core.gds
+PACKAGES := build/packages.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables stimulus layout rules snapshot sim flow plots test check signoff crossings offset-state clean
+.PHONY: all build packages tables stimulus layout rules snapshot sim flow plots test check signoff crossings offset-state clean
 
 all: build
 
-build: tables stimulus layout
+build: packages tables stimulus layout
 
-tables:
+# Python packages of requirements.txt, installed once a build folder
+packages: $(PACKAGES)
+
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p $(dir $@)
+	touch $@
+
+tables: packages
 	$(PYTHON) tools/sweep_devices.py
 
-stimulus:
+stimulus: packages
 	$(PYTHON) tools/make_stimulus.py
 
-layout:
+layout: packages
 	$(PYTHON) layout/rx_core.py $(LAYOUT)
 
 rules: layout
@@ -25,7 +34,7 @@ rules: layout
 snapshot: layout
 	klayout -zz -rd gds=$(LAYOUT) -rd png=doc/rx_core.png -r layout/snapshot.py
 
-sim: stimulus
+sim: stimulus layout
 	signoff sim signoff/link.toml channel --corner typ
 
 # lane_ctrl through the stock OpenROAD flow, timed at the slow and fast corners
@@ -36,7 +45,7 @@ flow:
 plots:
 	$(PYTHON) tools/datasheet_plots.py --run build/signoff/link --out doc/plots
 
-test: stimulus
+test: stimulus layout
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from linkchan import model  # noqa: E402
+from linkchan import model, timing  # noqa: E402
 from linkchan.ngspice import Session, kit_osdi  # noqa: E402
 from linkchan.waves import read_wrdata  # noqa: E402
 import channel_post  # noqa: E402
@@ -20,7 +20,7 @@ import offset  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "channel.sp"
 # the drawn core comes from the run's netlist, extracted
-OWN_INCLUDES = ("circuits/rx_core.sp",)
+OWN_INCLUDES = ("circuits/rx_core.sp", "circuits/rx_reg.sp")
 
 
 def channel_deck(header, netlist):
@@ -49,7 +49,7 @@ def run_channel(folder, header, netlist, vdd):
     if result.returncode or "channel_done = 1" not in text:
         raise SystemExit(f"the channel run failed (exit {result.returncode}); see {folder / 'channel.log'}")
     waves = read_wrdata(folder / "channel.txt", required=channel_post.REQUIRED)
-    return channel_post.figures(waves, vdd)
+    return channel_post.figures(waves, vdd, timing.kit_constraints(os.environ["SIGNOFF_PROCESS"], channel_post.FLOP_CELL))
 
 
 def main():

@@ -32,7 +32,7 @@ Xclk clk tm trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 se
 
 * core under test, its output loaded by a kit buffer
 Xcore rx r1 r0 tap trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel
-+ code code code code code code code code code code q1 q2 dout vdd vdd 0 rx_core
++ code code code code code code code code code code q1 q2 q1 q2 dout vdd vdd 0 rx_core
 Xload dout_load dout vdd 0 sg13g2_buf_1
 .ic v(q1)=0 v(q2)=0
 

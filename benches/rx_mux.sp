@@ -1,4 +1,4 @@
-* rx_mux testbench
+* rx_mux testbench, behind the decision registers
 
 * supplies, the mux on its own
 Vdd vdd 0 {vdd}
@@ -33,19 +33,23 @@ Vq2 q2_src 0 PWL(0n 0 8.475n 0 8.525n {vdd} 10.975n {vdd} 11.025n 0 15.975n 0 16
 Xq1buf q1 q1_src vdd 0 sg13g2_buf_1
 Xq2buf q2 q2_src vdd 0 sg13g2_buf_1
 
-Xmux q1 q2 sel dout vmux 0 rx_mux
-Xload dout_load dout vdd 0 sg13g2_buf_1
+Xreg q1 q2 clk f1 f2 vdd 0 rx_reg
+Xmux f1 f2 sel dout vmux 0 rx_mux
+Cwdout dout 0 5f
+Xclk_b clk_b clk vdd 0 sg13g2_inv_1
+Xtake_rise taken_rise clk dout vdd vdd 0 sg13g2_dfrbpq_1
+Xtake_fall taken_fall clk_b dout vdd vdd 0 sg13g2_dfrbpq_1
 
 .save v(vdd) v(clk) v(sel) v(q1) v(q2) v(dout) i(Vmux)
 .control
 set num_threads=1
-tran 5p 62.25n
+tran 5p 66.25n
 let vsup = v(vdd)[0]
 let half = vsup/2
 
 * list the bits, bit k sampled at the clk edge near 0.5 ns + k 1.25 ns, rising for even k
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 1 1 0 0 0 0 1 0 1 0
-let latency = 1.875*1.25e-9
+let latency = 3.85*1.25e-9
 let first = 2
 let count = 48
 
@@ -66,7 +70,7 @@ while k < count
     let errors = errors + 1
   end
   if bits[k] ne bits[k-1]
-    let from = edge + 1.25e-9 - 0.1e-9
+    let from = edge + 3*1.25e-9 - 0.1e-9
     unlet change
     meas tran change when v(dout)=$&half cross=1 td=$&from
     let delay = change - edge

@@ -2,10 +2,11 @@ Receiver slice at 800 Mb/s with a supply for each block
 .include $ROOT/benches/rx_slice_stimulus.inc
 .param one=0.33 mid=0.15 small=0.005
 
-* supplies: clock generator, sense amplifiers with their trim arrays, mux, divider, bench
+* supplies: clock generator, sense amplifiers with their trim arrays, mux, registers, divider, bench
 Vclkgen vclkgen 0 {vdd}
 Vsa vsa 0 {vdd}
 Vmux vmux 0 {vdd}
+Vreg vreg 0 {vdd}
 Vdiv vdiv 0 {vdd}
 Vbench vbench 0 {vdd}
 
@@ -33,8 +34,14 @@ Xt1 xp1 xn1 code code code code code vsa 0 trim_caps
 Xs2 rx r1 r0 tap trk2_line trk2_tap trk2 shr2 hd2 h12 h02 0 sampler
 Xa2 hd2 h12 h02 ev2 xp2 xn2 q2 vsa 0 strongarm
 Xt2 xp2 xn2 code code code code code vsa 0 trim_caps
-Xm q1 q2 sel dout vmux 0 rx_mux
-Xload dout_load dout vbench 0 sg13g2_buf_1
+Xreg q1 q2 clk f1 f2 vreg 0 rx_reg
+Xm f1 f2 sel dout vmux 0 rx_mux
+
+* take dout into the datapath on clk and its inverse
+Cwdout dout 0 5f
+Xclk_b clk_b clk vbench 0 sg13g2_inv_1
+Xtake_rise taken_rise clk dout vbench vbench 0 sg13g2_dfrbpq_1
+Xtake_fall taken_fall clk_b dout vbench vbench 0 sg13g2_dfrbpq_1
 
 * A weak shunt on every node helps the operating point of the floating hold nodes.
 .option rshunt=1e12
@@ -43,11 +50,13 @@ Xload dout_load dout vbench 0 sg13g2_buf_1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(vclkgen) v(dout) v(rx) v(clk) v(q1) v(q2) v(sel) i(vclkgen) i(vsa) i(vmux) i(vdiv)
+save v(vclkgen) v(dout) v(rx) v(clk) v(q1) v(q2) v(sel) i(vclkgen) i(vsa) i(vmux) i(vreg) i(vdiv)
++ v(taken_rise) v(taken_fall)
 + v(hd1) v(h11) v(h01) v(shr1) v(ev1) v(trk1) v(trk1_line) v(xa1.outd) v(xa1.outr)
 + v(hd2) v(h12) v(h02) v(shr2) v(ev2) v(trk2) v(trk2_line) v(xa2.outd) v(xa2.outr)
 tran 10p 118.75n
-wrdata rx_slice.txt v(vclkgen) v(dout) v(rx) v(clk) v(q1) v(q2) v(sel) i(vclkgen) i(vsa) i(vmux) i(vdiv) v(hd1) v(h11) v(h01) v(shr1) v(ev1) v(trk1) v(trk1_line) v(xa1.outd) v(xa1.outr) v(hd2) v(h12) v(h02) v(shr2) v(ev2) v(trk2) v(trk2_line) v(xa2.outd) v(xa2.outr)
+wrdata rx_slice.txt v(vclkgen) v(dout) v(rx) v(clk) v(q1) v(q2) v(sel) i(vclkgen) i(vsa) i(vmux) i(vreg) i(vdiv)
++ v(taken_rise) v(taken_fall) v(hd1) v(h11) v(h01) v(shr1) v(ev1) v(trk1) v(trk1_line) v(xa1.outd) v(xa1.outr) v(hd2) v(h12) v(h02) v(shr2) v(ev2) v(trk2) v(trk2_line) v(xa2.outd) v(xa2.outr)
 echo "slice_done = 1"
 .endc
 .end

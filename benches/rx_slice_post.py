@@ -15,7 +15,8 @@ HALVES = {
     1: ("v(hd1)", "v(h11)", "v(h01)", "v(shr1)", "v(ev1)", "v(trk1)", "v(trk1_line)", "v(xa1.outd)", "v(xa1.outr)"),
     2: ("v(hd2)", "v(h12)", "v(h02)", "v(shr2)", "v(ev2)", "v(trk2)", "v(trk2_line)", "v(xa2.outd)", "v(xa2.outr)"),
 }
-SUPPLIES = {"clkgen_uw": "i(vclkgen)", "sa_uw": "i(vsa)", "mux_uw": "i(vmux)", "div_uw": "i(vdiv)"}
+SUPPLIES = {"clkgen_uw": "i(vclkgen)", "sa_uw": "i(vsa)", "mux_uw": "i(vmux)", "register_uw": "i(vreg)",
+            "div_uw": "i(vdiv)"}
 
 
 def figures(waves, vdd):
@@ -24,11 +25,10 @@ def figures(waves, vdd):
     first = pattern.PREAMBLE_BITS
     prbs = range(first, first + pattern.PRBS_BITS)
     small = [index for index, symbol in enumerate(symbols) if symbol in ("+", "-")]
-    read = [pattern.read_ns(index) * 1e-9 for index in prbs]
-    errors, _ = measure.count_errors(time, waves["v(dout)"], [symbols[index] for index in prbs], read, vdd / 2)
-    read = [pattern.read_ns(index) * 1e-9 for index in small]
-    small_errors, _ = measure.count_errors(time, waves["v(dout)"], [int(symbols[index] == "+") for index in small],
-                                           read, vdd / 2)
+    taken = waves["v(taken_rise)"], waves["v(taken_fall)"]
+    errors, _ = measure.datapath_errors(time, *taken, [symbols[index] for index in prbs], list(prbs), vdd / 2)
+    small_errors, _ = measure.datapath_errors(time, *taken, [int(symbols[index] == "+") for index in small], small,
+                                              vdd / 2)
     result = {"errors": errors, "errors_5mv": small_errors}
 
     # supply power over the PRBS bits
@@ -75,7 +75,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     print(f"reading {folder / 'rx_slice.txt'}", file=sys.stderr)
     names = [name for names in HALVES.values() for name in names]
-    waves = read_wrdata(folder / "rx_slice.txt", required=["v(dout)", "v(vclkgen)"] + list(SUPPLIES.values()) + names)
+    waves = read_wrdata(folder / "rx_slice.txt",
+                        required=["v(dout)", "v(vclkgen)", "v(taken_rise)", "v(taken_fall)"] + list(SUPPLIES.values()) + names)
     for name, value in figures(waves, vdd).items():
         print(f"{name} = {value:.6g}")
 

@@ -2,7 +2,7 @@
 .subckt clkgen clk tm trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel vdd vss
 
 * invert clock, drive select
-Xclk_b_n clk_b clk vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; inverter_delay wn=1.2 into 12 fF
+Xclk_b_n clk_b clk vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u ; inverter_delay wn=1.2 into 13 fF
 Xclk_b_p clk_b clk vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 Xsel_n sel clk_b vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u ; inverter_delay wn=0.3 into the mux select
 Xsel_p sel clk_b vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -90,7 +90,7 @@ Xshr1_b_p1 shr1_b d1_2 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p p
 Xshr1_b_p2 shr1_b d1_5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 Xshr1_b_n1 shr1_b d1_2 shr1_b_m vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u ; two in series as wn=0.3
 Xshr1_b_n2 shr1_b_m d1_5 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-Xshr1_n shr1 shr1_b vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; inverter_delay wn=0.9 into both share gates, 10 fF
+Xshr1_n shr1 shr1_b vss vss sg13_lv_nmos w=0.9u l=0.13u as=0.306p ad=0.306p ps=2.48u pd=2.48u ; inverter_delay wn=0.9 into both share gates and wire, about 12 fF (9.4 fF of gates by gmid_nmos L=0.13)
 Xshr1_p shr1 shr1_b vdd vdd sg13_lv_pmos w=1.8u l=0.13u as=0.612p ad=0.612p ps=4.28u pd=4.28u
 
 * evaluate 1 until shortly after the next rising clk edge

@@ -361,31 +361,23 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=Fa
 # Output mux
 
 MUX_GROUPS = [
-    ((0.3, 0.13, ["vdd", "sel_b"], ["sel"]), (0.15, 0.13, ["vss", "sel_b"], ["sel"])),
-    ((0.3, 0.13, ["vdd", "sel_late"], ["sel_b"]), (0.15, 0.13, ["vss", "sel_late"], ["sel_b"])),
-    ((0.3, 0.13, ["vdd", "pass1_b", "vdd"], ["sel", "sel_late"]),
-     (0.3, 0.13, ["vss", "pass1_b_mid", "pass1_b"], ["sel", "sel_late"])),
-    ((0.6, 0.13, ["vdd", "pass1"], ["pass1_b"]), (0.3, 0.13, ["vss", "pass1"], ["pass1_b"])),
-    ((0.6, 0.13, ["vdd", "pass2_mid", "pass2"], ["sel", "sel_late"]),
-     (0.15, 0.13, ["vss", "pass2", "vss"], ["sel", "sel_late"])),
-    ((0.6, 0.13, ["vdd", "pass2_b"], ["pass2"]), (0.3, 0.13, ["vss", "pass2_b"], ["pass2"])),
-    ((0.9, 0.13, ["vdd", "q1_high", "hold", "q2_high", "vdd"], ["q1", "pass1_b", "pass2_b", "q2"]),
-     (0.3, 0.13, ["vss", "q1_low", "hold", "q2_low", "vss"], ["q1", "pass1", "pass2", "q2"])),
+    ((0.6, 0.13, ["vdd", "sel_b"], ["sel"]), (0.3, 0.13, ["vss", "sel_b"], ["sel"])),
+    ((0.9, 0.13, ["vdd", "f1_high", "hold", "f2_high", "vdd"], ["f1", "sel_b", "sel", "f2"]), None),
+    (None, (0.3, 0.13, ["vss", "f1_low", "hold", "f2_low", "vss"], ["f1", "sel", "sel_b", "f2"])),
     ((0.6, 0.13, ["vdd", "dout"], ["hold"]), (0.3, 0.13, ["vss", "dout"], ["hold"])),
     ((0.15, 0.5, ["vdd", "hold"], ["dout"]), (0.15, 1.0, ["vss", "hold"], ["dout"])),
 ]
-# Nets whose pins and columns do not overlap share a track, which keeps the block low and its columns short.
-# pass1_b and pass2_b, on the PMOS gates over pass1 and pass2, keep their tracks two above those.
-MUX_MIDDLE = [("sel", "q1", "q2", "dout"), ("sel_b", "sel_late", "hold"), "pass1_b", "pass2_b", "pass1", "pass2"]
-MUX_OUTER = [("sel_b", "sel_late", "pass1_b", "pass1", "pass2", "pass2_b", "hold"), "dout"]
+# The tristate stacks are split into a PMOS group and an NMOS group, because sel and sel_b reach the
+# gates of one column in opposite order in the two rows.
+MUX_MIDDLE = [("sel_b", "hold"), ("f1", "dout"), "f2", "sel"]
+MUX_OUTER = [("sel_b", "hold"), "dout"]
 # Columns between the groups, or over a drain or a gate of their own net
-MUX_COLUMNS = {"sel": 0.8, "sel_b": 1.32, "sel_late": 3.0, "pass1_b": 4.75, "pass1": 5.87, "pass2": 7.7,
-               "pass2_b": 8.92, "q1": 9.525, "q2": 11.055, "hold": 11.66, "dout": 12.87}
+MUX_COLUMNS = {"sel": 0.7, "sel_b": 1.26, "f1": 2.215, "f2": 3.745, "hold": 7.0, "dout": 7.95}
 
 
 def rx_mux():
     return logic_block("rx_mux", MUX_GROUPS, MUX_MIDDLE, MUX_OUTER, MUX_COLUMNS,
-                       {"q1": "top", "q2": "top", "sel": "bottom", "dout": "bottom"}, gap=0.4)
+                       {"f1": "top", "f2": "top", "sel": "bottom", "dout": "bottom"}, gap=0.4)
 
 
 # Sampler
@@ -799,15 +791,10 @@ def rx_core(sampler, strongarm, trim, mux):
             top.stack(x, y, 1, 3)
             top.vwire(3, x, y, origins["strongarm"][1] + strongarm.bottoms[net], end=0.145)
 
-        # decision down the inner edge to the mux, on Metal4 over the trim array
+        # decision out of the core on Metal4, registered outside it
         x, y = pin(half, "strongarm", "q")
-        mx, my = mux_pin(f"q{half}")
-        turn = my + 0.5 * half
         top.via(3, x, y, horizontal=(False, False))
-        top.vwire(4, x, turn, y, end=0.145)
-        top.hwire(4, turn, x, mx, end=0.145)
-        top.via(3, mx, turn, horizontal=(True, False))
-        top.vwire(3, mx, my, turn, end=0.145)
+        top.box(METAL[4], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
         top.label(4, f"q{half}", x, y)
 
         # ports of the half
@@ -841,7 +828,7 @@ def rx_core(sampler, strongarm, trim, mux):
         top.label(2, net, centre, y)
 
     # mux ports, and its supplies: vss to the core's bus, vdd_mux a port of its own
-    for net in ("sel", "dout"):
+    for net in ("sel", "dout", "f1", "f2"):
         x, y = mux_pin(net)
         top.label(3, net, x, y)
     for net, y in buses.items():

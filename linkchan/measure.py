@@ -3,6 +3,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from linkchan import pattern
+
 
 class MeasureError(RuntimeError):
     """A measurement that cannot be made on the waveforms given."""
@@ -44,24 +46,23 @@ def count_errors(time, dout, bits, sample_times, threshold):
     return errors, len(bits)
 
 
-def read_margin(time, dout, sample_times, threshold):
-    """Smallest time between a read point and a dout edge, either way.
+def datapath_errors(time, taken_rise, taken_fall, bits, indices, threshold):
+    """Compare the bits that the datapath's two flip-flops took from dout with the bits sent.
 
-    Every edge of dout inside the span of the read points, widened by the largest gap between
-    them, counts, so an edge that comes just after the last read is seen too.
+    Bit `index` is taken at pattern.datapath_ns(index), by the flip-flop on clk where clk rises there
+    and by the one on its inverse where it falls, and each output is read a bit time after its edge.
     """
-    if len(sample_times) < 2:
-        raise MeasureError("at least two read points are needed")
-    reads = np.sort(np.asarray(sample_times, dtype=float))
-    gap = float(np.max(np.diff(reads)))
-    start, stop = reads[0] - gap, reads[-1] + gap
-    if not (time[0] <= start and stop <= time[-1]):
-        raise MeasureError("read points and their neighbourhood are outside the waveform")
-    edges = np.concatenate([crossings(time, dout, threshold, "rise"), crossings(time, dout, threshold, "fall")])
-    edges = edges[(edges >= start) & (edges <= stop)]
-    if edges.size == 0:
-        raise MeasureError("dout has no edge around the read points")
-    return float(np.min(np.abs(edges[:, None] - reads[None, :])))
+    if len(bits) != len(indices):
+        raise MeasureError("one frame index per bit is needed")
+    errors = compared = 0
+    for parity, output in ((0, taken_rise), (1, taken_fall)):
+        chosen = [(bit, index) for bit, index in zip(bits, indices)
+                  if pattern.edge_number(pattern.datapath_ns(index)) % 2 == parity]
+        reads = [(pattern.datapath_ns(index) + pattern.BIT_NS) * 1e-9 for _, index in chosen]
+        found, count = count_errors(time, output, [bit for bit, _ in chosen], reads, threshold)
+        errors += found
+        compared += count
+    return errors, compared
 
 
 def average_power(time, current, voltage, start, stop):

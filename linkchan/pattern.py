@@ -6,9 +6,10 @@ PREAMBLE_BITS = 16
 TRAILER_BITS = 4
 PRBS_BITS = 64
 RUN_BITS = 32
-# dout holds a bit from 2.58 to 2.99 ns after the edge that closed its sampler at every corner of
-# the extracted core, because the mux's select-to-dout delay runs from 0.5 to 1.05 ns.
-READ_NS = 2.78
+# Each decision is registered two edges after the edge that closed its sampler, the mux passes it
+# on the next edge, and the datapath takes dout on the one after that.
+REGISTER_EDGES = 2
+DATAPATH_EDGES = 4
 
 
 def prbs7(count, seed=0x7F):
@@ -48,9 +49,19 @@ def capture_ns(index):
     return (index + 2) * BIT_NS
 
 
-def read_ns(index):
-    """The time at which dout is read for bit `index`, a fixed latency after its capture edge."""
-    return capture_ns(index) + READ_NS
+def register_ns(index):
+    """The clk edge at which the decision on bit `index` is registered."""
+    return capture_ns(index) + REGISTER_EDGES * BIT_NS
+
+
+def datapath_ns(index):
+    """The clk edge at which a flip-flop of the datapath takes bit `index` from dout, on clk where
+    clk rises there and on its inverse where it falls."""
+    return capture_ns(index) + DATAPATH_EDGES * BIT_NS
+
+
+def edge_number(ns):
+    return round(ns / BIT_NS)
 
 
 def clock_high(edge):

@@ -39,37 +39,6 @@ def test_error_count_needs_samples_inside_wave():
         measure.count_errors(time, time, [], [], 0.5)
 
 
-def test_read_margin_known_answer():
-    bits = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0]
-    time = np.linspace(0, 10e-9, 10001)
-    dout = np.append(np.repeat(np.array(bits, float) * 1.2, 1000), 0.0)
-    # edges sit on whole nanoseconds, so a read 0.3 ns into each bit is 0.3 ns from the nearest
-    reads = [(k + 0.3) * 1e-9 for k in range(1, 9)]
-    assert measure.read_margin(time, dout, reads, 0.6) == pytest.approx(0.3e-9, abs=2e-12)
-    reads = [(k + 0.8) * 1e-9 for k in range(1, 9)]
-    assert measure.read_margin(time, dout, reads, 0.6) == pytest.approx(0.2e-9, abs=2e-12)
-
-
-def test_read_margin_picks_worst_in_either_order():
-    bits = [1, 0, 1, 0, 1, 0]
-    time = np.linspace(0, 6e-9, 6001)
-    dout = np.append(np.repeat(np.array(bits, float) * 1.2, 1000), 0.0)
-    reads = [1.5e-9, 2.9e-9, 3.5e-9]
-    assert measure.read_margin(time, dout, reads, 0.6) == pytest.approx(0.1e-9, abs=2e-12)
-    assert measure.read_margin(time, dout, reads[::-1], 0.6) == pytest.approx(0.1e-9, abs=2e-12)
-
-
-def test_read_margin_needs_edges_and_reads():
-    time = np.linspace(0, 6e-9, 6001)
-    flat = np.full_like(time, 1.2)
-    with pytest.raises(measure.MeasureError):
-        measure.read_margin(time, flat, [2e-9, 3e-9], 0.6)
-    with pytest.raises(measure.MeasureError):
-        measure.read_margin(time, flat, [2e-9], 0.6)
-    with pytest.raises(measure.MeasureError):
-        measure.read_margin(time, flat, [5e-9, 7e-9], 0.6)
-
-
 def test_average_power_known_answer():
     time = np.linspace(0, 10e-9, 1001)
     voltage = np.full_like(time, 1.2)
