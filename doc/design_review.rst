@@ -190,3 +190,72 @@ run are in the README's results table.
        without more holding current than FC-5 allows.
      - ``channel`` bench prints ``one_spread_mv`` and ``one_spread_pct`` at every corner; ``vtdrv`` bench
        prints ``one_deviation_pct``
+
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read from its netlists, from channel runs at slow_hot with the sampler,
+sense-amplifier, latch and mux nodes saved and at ff, 1.32 V, -40 C, from a start-up run with the
+reference pair cut to 16 drivers, from CPU profiles of the offset, model and channel benches, and from a
+fresh clone used as a new user would. The third revision of the plan was read by one fresh reviewer, whose
+case R3-1 is entered here with its run. The figures of each run are in the README's results table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering test or run
+   * - RV-1
+     - dout could not be registered by clk. The channel counted errors at an instant 2.78 ns after the
+       sampling edge that no clock edge gives. At slow_hot dout took each bit 2.40 to 2.55 ns after the
+       source edge and held it until 3.65 to 3.80 ns, while clk crossed at 2.59 ns, so a flip-flop there
+       had 42 ps of setup against the 0.19 to 0.21 ns that the kit's flip-flop needs. At ff, 1.32 V, -40 C
+       the read margin was 0.171 ns and the bit left at 2.951 ns.
+     - blocking
+     - Each decision is registered in a kit flip-flop (sg13g2_dfrbpq_1, ``rx_reg``) one full period after
+       its own sampling edge, sense amplifier 1's through a kit inverter. The mux selects each register
+       half a period after it was updated. Its inputs are then stable around every select edge, so it was
+       redrawn as two tristate drivers on sel and sel_b with the keeper, two stages from sel to dout in
+       place of seven. The channel bench takes dout with two kit flip-flops on clk and on its inverse and
+       counts all 128 bits through them.
+     - ``channel`` bench: rows ``errors`` and ``errors_typ`` through both datapath flip-flops, and the
+       project's rows ``register_setup``, ``register_hold``, ``datapath_setup`` and ``datapath_hold``
+       (at least 100 ps against the kit's Liberty) at every corner; ``make crossings`` runs the channel
+       at ff, 1.32 V, -40 C (``doc/crossings.md``)
+   * - R3-1
+     - The kit has only rising-edge flip-flops, so one capturing flip-flop sees 64 of the 128 bits, all of
+       one sense amplifier, and a lane with the other stuck passes. A register updated on the mux's own
+       select edge leaves dout at the bit two places back for clock-to-Q less the select delay.
+     - blocking
+     - As RV-1: a register per sense amplifier, selected half a period after its update, and a datapath
+       flip-flop on each clock phase. The registers' setup at the slow corners is about 0.3 ns, not the
+       1.1 ns of the plan's estimate, because the decisions reach q 1.7 to 2.0 ns after their sampling edge
+       there (evaluation ends 1.67 ns after it).
+     - ``tests/test_channel_post.py`` (one datapath flip-flop stuck gives an error on every one of its
+       half's ones); ``output`` bench (rows ``output_errors`` and ``output_glitches``), which the planted
+       fault select_inverted fails
+   * - RV-4
+     - The gm/ID tables gave cgg = 0.61 fF/um at L = 0.13 um, a third of the 1.69 fF/um of a gate-charge
+       transient, because PSP's cgg leaves out the overlap and fringe parts.
+     - serious
+     - The sweep takes cgg + cgsol + cgdol, which matches the small-signal gate current of an AC run. Every
+       comment that cited a short-L cgg was rechecked (note "Sizing tables: gate capacitance without overlap"). Every
+       hold capacitor is still at least 12 times the gate on its node, and no size changed.
+     - ``tests/test_sweep_devices.py`` holds the table at L = 0.13 um (NMOS) and 0.35 um (PMOS) to a
+       gate-charge transient within 10%
+   * - RV-6
+     - On a fresh clone ``make sim`` stopped at once: the layout was not built, and gdstk was installed only
+       by ``.ci/run``.
+     - serious
+     - ``make sim`` installs the Python packages of ``requirements.txt`` and builds the layout and the
+       stimulus before the channel run, and ``make test`` does the same before the tests.
+     - the README's set-up, two commands on a fresh clone with an empty HOME
+   * - RV-7
+     - The read point was set from four corners that leave out ff, 1.32 V, -40 C, where timing is fastest.
+     - serious
+     - ``make crossings`` runs the channel there on the extracted core with the registered output.
+     - ``doc/crossings.md``: errors and the margins of every register and datapath flip-flop at fast_cold

@@ -27,7 +27,7 @@ BENCHES = [
                                         ("resolve_margin_ps", "above 0")]),
     ("trim_caps", "trim_caps", [("lsb_mv", "at most 2"), ("range_pos_mv", ""), ("range_neg_mv", "")]),
     ("trim_div", "trim_div", [("tap_error_mv", "within 1"), ("tau_ns", ""), ("current_ua", "under 2")]),
-    ("rx_mux, rx_reg", "rx_mux", [("errors", "0"), ("glitches", "0"), ("margin_ps", "")]),
+    ("rx_mux, rx_reg", "output", [("errors", "0"), ("glitches", "0"), ("margin_ps", "")]),
     ("lane, extracted core", "channel", [("errors", "0"), ("register_setup_ps", "at least 100"),
                                          ("register_hold_ps", "at least 100"), ("take_setup_ps", "at least 100"),
                                          ("take_hold_ps", "at least 100"), ("clk_to_dout_min_ns", ""),
