@@ -40,6 +40,9 @@ Xclk_b clk_b clk vdd 0 sg13g2_inv_1
 Xtake_rise taken_rise clk dout vdd vdd 0 sg13g2_dfrbpq_1
 Xtake_fall taken_fall clk_b dout vdd vdd 0 sg13g2_dfrbpq_1
 
+* A weak shunt on every node helps the operating point of the latches at the slow corner.
+.option rshunt=1e10
+
 .save v(vdd) v(clk) v(sel) v(q1) v(q2) v(dout) i(Vmux)
 .control
 set num_threads=1
