@@ -18,8 +18,9 @@ one column and run mostly straight down:
   the gate tracks of the StrongARM's input devices.
 - xp and xn each run on one Metal3 column from the input devices through the device row of the StrongARM
   to the gate of its trim units.
-- q leaves the latch at the inner end of the device row and runs down the inner edge of the half on
-  Metal4, over the trim array, to the mux.
+- q leaves the latch at the inner end of the device row on a Metal4 pad, where it is a pin of the core.
+  The decision registers (rx_reg, kit flip-flops) are not drawn yet and sit outside the core, and their
+  outputs f1 and f2 enter the mux from the top.
 
 The phases (trk, trk_line, trk_tap, shr, ev) and the trim codes are labelled at the outer edge of each
 half. rx, r1, r0 and tap cross the middle on Metal2 between the two samplers. The supplies run on Metal4
@@ -31,7 +32,7 @@ straps at the outer edges and on two Metal4 buses under the mux, which has a sup
 | sampler | four hold units in a 2 x 2 array with hd on the diagonal (hd, h0 in the lower row, h1, hd in the upper one) on two Metal5 plates. The switches sit in one row between the two rows of units, the hold tracks below the switches and the phase and input tracks above them. Each unit lands at its inner corner. |
 | strongarm | the four input devices as eight fingers in two rows (hd, h1, h0, hd over h1, hd, hd, h0), a common-centroid quad that is point-symmetric, so xp and xn see the same diffusion and the same wiring. A dummy tied to vdd ends each row. The hold nodes run on gate tracks between the rows, the drains on tracks outside them. The other devices form one PMOS row over one NMOS row, mirror-ordered about the tail, with the ev inverter at the outer end and the latch at the inner end. setd reaches the latch on Metal4 over the row. |
 | trim_caps | the kit gates in one row, with the xp units in one row over the NANDs that drive them and the xn units in the mirror row over the other side. Each row of units shares one gate line (xp or xn), contacted at the inner end under the StrongARM's column, and the units of a bit sit in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3. |
-| rx_mux | PMOS row over NMOS row with gate tracks between them, like a standard cell with routing channels |
+| rx_mux | PMOS row over NMOS row with gate tracks between them, like a standard cell with routing channels. The tristate stacks of f1 and f2 form a PMOS group and a separate NMOS group, because sel and sel_b reach the gates of one column in opposite order in the two rows. |
 
 ## Sizes of the drawing
 
@@ -58,7 +59,7 @@ net (to the substrate, to the supplies and to other nets). It compares this wiri
 of the schematic's devices on the same net, taken from the operating point of the schematic core at typ
 (both halves tracking, sense amplifiers in reset), and with the junction areas of both netlists. The
 device column leaves out the hold units (127.7 fF on hd, 63.8 fF on h1 and h0). Half 2 gives the same
-figures on its own nets, and q2 is listed beside q1 because the two take different paths to the mux.
+figures on its own nets. q1 and q2 end at the latch, since the registers are outside the core.
 
 | Net (half 1) | Devices, schematic (fF) | Wiring, extracted (fF) | Junction area, schematic / layout (um2) |
 |---|---|---|---|
@@ -69,8 +70,8 @@ figures on its own nets, and q2 is listed beside q1 because the two take differe
 | xn | 6.23 | 6.38 | 1.462 / 1.259 |
 | outd | 4.52 | 4.52 | 0.646 / 0.646 |
 | outr | 4.52 | 4.47 | 0.646 / 0.646 |
-| q1 | 3.66 | 5.93 | 0.306 / 0.216 |
-| q2 | 3.59 | 5.55 | 0.306 / 0.216 |
+| q1 | 1.69 | 3.19 | 0.306 / 0.216 |
+| q2 | 1.69 | 3.19 | 0.306 / 0.216 |
 | tail | 6.27 | 6.85 | 2.686 / 1.501 |
 | evb | 8.97 | 6.24 | 0.612 / 0.612 |
 
@@ -114,10 +115,9 @@ but rx_core is a schematic in both runs.
 
 These runs had 16 reference drivers and read dout 2.4 ns after the sampling edge. At 1.0 V every bit of
 the extracted run was right but reached dout after that read point (see the note "rx_core layout: dout
-late at 1.0 V"). The bench now reads dout 2.78 ns after the edge, the middle of the window that every
-corner shares on the extracted core (note "Channel: dout read point at the slow corners"), and the
-extracted run at 1.0 V with the final reference pair has no error, with 0.31 ns of read margin. The
-drift row is held at the corners only.
+late at 1.0 V"). These runs also predate the registered output and the redrawn mux. The bench now takes
+dout with two kit flip-flops on clk and its inverse (note "Output: dout that no clock edge could take"),
+and the README gives the figures of the present core. The drift row is held at the corners only.
 
 ## Commands
 
