@@ -26,81 +26,107 @@ Xown2 r0 r1 r0 r0 0 0 owntrk2 ownshr2 hd2 h12 h02 0 sampler
 
 .control
 set num_threads=1
-save v(r1) v(r0) v(vdd) v(trk1) v(trk2)
+save v(r1) v(r0) v(vdd)
+
+* Take reltol 1e-3 in place of the project's 1e-4. It saves about 45 % of the CPU time and moves r1
+* by about 1 mV at slow_cold, alike in both runs, against a window of 13 mV.
+option reltol=1e-3
+
+* Levels are read at the edges of the clock source, 0.6 ns + n x 1.25 ns, just before the bank that
+* opens at each edge starts to. The falling gates of the bus switches kick r1 by about 50 mV within
+* 60 ps, so a reading at the opening itself moves with the time steps.
+
+* start-up run: edges 80 to 168 follow the end of the ramp
 tran 50p 212n
-
-* Settled levels at full supply with the samplers tracking: an operating point once the ramp has
-* been simulated, with the supply set to its final value. The clock source is low at dc, so bank 2
-* of every receiver tracks and nothing is shared.
 meas tran supply find v(vdd) at=200n
-alter vdd dc = $&supply
-op
-setplot tran1
-let static_one = op1.r1
-let static_zero = op1.r0
-
-* The bank that opens at a rising clock edge is bank 2, at a falling edge bank 1. Each level is
-* read 20 ps before its bank starts to open.
-let mark = 0.9*supply
-
-* loaded levels at the last eight sampling edges
-let final = 0
-let final_zero = 0
-let error_one = 0
-let error_zero = 0
-let low = 10
-let high = -10
-let count = 161
+let ramp_one = vector(89)
+let ramp_zero = vector(89)
+let count = 80
 while count < 169
-  let edge = 0.625n + count*1.25n
-  if count - 2*floor(count/2) > 0.5
-    meas tran opening when v(trk1)=mark fall=1 td=$&edge
-  else
-    meas tran opening when v(trk2)=mark fall=1 td=$&edge
-  end
-  let when = opening - 20p
-  meas tran sampled find v(r1) at=$&when
-  meas tran sampled_zero find v(r0) at=$&when
-  let final = final + sampled/8
-  let final_zero = final_zero + sampled_zero/8
-  let error_one = max(error_one, abs(sampled - static_one))
-  let error_zero = max(error_zero, abs(sampled_zero - static_zero))
-  let low = min(low, sampled)
-  let high = max(high, sampled)
+  let when = 0.6n + count*1.25n
+  meas tran level find v(r1) at=$&when
+  meas tran level_zero find v(r0) at=$&when
+  let ramp_one[count - 80] = level
+  let ramp_zero[count - 80] = level_zero
   let count = count + 1
 end
 
-* last sampling edge after the ramp at which r1 is still more than 5 % away
+* Steady run: the same deck at full supply from its operating point, where the clock is low and
+* only bank 2 tracks, so the bus starts at time zero on the idle pair. Edges 40 to 63 are read.
+alter @vdd[pwl] = [ 0 $&supply 80n $&supply ]
+tran 50p 80n
+meas tran static_one find v(r1) at=0
+meas tran static_zero find v(r0) at=0
+let steady_one = vector(24)
+let count = 40
+while count < 64
+  let when = 0.6n + count*1.25n
+  meas tran level find v(r1) at=$&when
+  let steady_one[count - 40] = level
+  let count = count + 1
+end
+
+* Each run ends in three windows of eight edges (10 ns, four periods). The mean of the steady
+* run's last window is the target, and each run's drift is the larger change between successive
+* window means, so a run that is turning round is not taken as settled.
+let ramp_one = tran1.ramp_one
+let ramp_zero = tran1.ramp_zero
+let first = mean(ramp_one[65,72])
+let second = mean(ramp_one[73,80])
+let loaded = mean(ramp_one[81,88])
+let ramp_drift = max(abs(second - first), abs(loaded - second))/10n
+let first = mean(steady_one[0,7])
+let second = mean(steady_one[8,15])
+let target = mean(steady_one[16,23])
+let steady_drift = max(abs(second - first), abs(target - second))/10n
+
+* A run counts as settled when its drift, kept up for the 100 ns that the row allows, would cross
+* less than a tenth of the 5 % window.
+let window = 0.05*target
+let drift_limit = 0.1*window/100n
+
+* last edge after the ramp at which r1 is more than 5 % from the target, or the first edge after
+* the run when either run is still moving
 let settle = 0
 let count = 80
 while count < 169
-  let edge = 0.625n + count*1.25n
-  if count - 2*floor(count/2) > 0.5
-    meas tran opening when v(trk1)=mark fall=1 td=$&edge
-  else
-    meas tran opening when v(trk2)=mark fall=1 td=$&edge
-  end
-  let when = opening - 20p
-  meas tran sampled find v(r1) at=$&when
-  if abs(sampled - final) > 0.05*final
-    let settle = edge - 100n
+  let level = ramp_one[count - 80]
+  if abs(level - target) > window
+    let settle = 0.6n + count*1.25n - 100n
   end
   let count = count + 1
 end
+if ramp_drift > drift_limit
+  let settle = 0.6n + 169*1.25n - 100n
+end
+if steady_drift > drift_limit
+  let settle = 0.6n + 169*1.25n - 100n
+end
+
+* levels over the start-up run's last eight edges
+let final_zero = mean(ramp_zero[81,88])
+let error_one = vecmax(abs(ramp_one[81,88] - static_one))
+let error_zero = vecmax(abs(ramp_zero[81,88] - static_zero))
 
 let settle_ns = settle*1e9
+let target_mv = target*1000
 let static_mv = static_one*1000
-let loaded_mv = final*1000
+let loaded_mv = loaded*1000
 let loaded_zero_mv = final_zero*1000
 let r1_error_mv = error_one*1000
 let r0_error_mv = error_zero*1000
-let r1_ripple_mv = (high - low)*1000
+let drift_mv_ns = ramp_drift*1e-6
+let steady_drift_mv_ns = steady_drift*1e-6
+let drift_limit_mv_ns = drift_limit*1e-6
 echo settle_ns = $&settle_ns
+echo target_mv = $&target_mv
 echo static_mv = $&static_mv
 echo loaded_mv = $&loaded_mv
 echo loaded_zero_mv = $&loaded_zero_mv
 echo r1_error_mv = $&r1_error_mv
 echo r0_error_mv = $&r0_error_mv
-echo r1_ripple_mv = $&r1_ripple_mv
+echo drift_mv_ns = $&drift_mv_ns
+echo steady_drift_mv_ns = $&steady_drift_mv_ns
+echo drift_limit_mv_ns = $&drift_limit_mv_ns
 .endc
 .end

@@ -16,3 +16,9 @@ with 48 drivers"). The startup bench then took 83 to 100 s a corner, one thread 
 9 minutes. Run alone at typ, the startup bench took 98 s with the default solver and 112 s with KLU, so KLU
 was not taken. What remains is mostly the clocked bus load, which alone took about 56 s before, and the
 212 ns that the row needs to see the pair settle within 100 ns of the end of the ramp.
+
+The deck now adds an 80 ns steady run at full supply, which the row's judgement needs (note "Reference
+start-up: a settling check that could not fail"), and takes both runs at reltol 1e-3 instead of 1e-4. It
+took 60 to 93 CPU-s a corner (typ 93, slow_cold 83, slow_hot 60, fast_hot 75), against 81 to 101 s for the
+old deck in the same session (`signoff sim signoff/link.toml startup`, two runs at a time on a machine
+shared with other simulations, 2026-12-25). At reltol 1e-4, with a 100 ns steady run, the two runs took 158 s at slow_cold.
