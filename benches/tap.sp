@@ -1,4 +1,4 @@
-Reference ripple against the trim tap, lane in trim mode with the reference pair and bus load
+Trim tap against the sampled midpoint, lane in trim mode with the reference pair and bus load
 .include $ROOT/circuits/rx_core.sp
 .include $ROOT/circuits/receiver.sp
 .include $ROOT/circuits/lane.sp
@@ -28,13 +28,16 @@ Xref r1 r0 vref 0 refpair
 Xbus r1 r0 clk btrk1 btrk2 bshr1 bshr2 vbench 0 busload
 .option rshunt=1e10
 
+* The tap starts from the idle references of the operating point and settles with the divider's
+* time constant, 30 to 80 ns here at the corners and up to about 220 ns at the crossings (trim_div
+* testbench). tap_post.py fits that approach from 60 ns on and needs two time constants of it.
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(r1) v(r0) v(xlane.xrx.trk1) v(xlane.xrx.trk2)
-tran 20p 50n
-wrdata tap.txt v(r1) v(r0) v(xlane.xrx.trk1) v(xlane.xrx.trk2)
+save v(r1) v(r0) v(xlane.xrx.tap) v(xlane.xrx.trk1) v(xlane.xrx.trk2) v(xlane.xrx.trk1_tap) v(xlane.xrx.trk2_tap) v(xlane.xrx.shr1) v(xlane.xrx.shr2) v(xlane.xrx.ev1) v(xlane.xrx.ev2) v(xlane.xrx.xcore.hd1) v(xlane.xrx.xcore.h11) v(xlane.xrx.xcore.h01) v(xlane.xrx.xcore.hd2) v(xlane.xrx.xcore.h12) v(xlane.xrx.xcore.h02)
+tran 20p 600n
+wrdata tap.txt v(r1) v(r0) v(xlane.xrx.tap) v(xlane.xrx.trk1) v(xlane.xrx.trk2) v(xlane.xrx.trk1_tap) v(xlane.xrx.trk2_tap) v(xlane.xrx.shr1) v(xlane.xrx.shr2) v(xlane.xrx.ev1) v(xlane.xrx.ev2) v(xlane.xrx.xcore.hd1) v(xlane.xrx.xcore.h11) v(xlane.xrx.xcore.h01) v(xlane.xrx.xcore.hd2) v(xlane.xrx.xcore.h12) v(xlane.xrx.xcore.h02)
 echo "tap_done = 1"
 .endc
 .end
