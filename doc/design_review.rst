@@ -89,10 +89,13 @@ run that covers it. A finding whose run is not built yet is also listed in ``sig
        instant. Ripple from the bus load moves one against the other, and the lean offset slice, with steady
        references, cannot see it.
      - serious
-     - Simulate the tap against the sampled hm once at each trim condition with the reference pair, lines
-       and bus load, and add that difference to the trim step of the offset and model runs.
-     - ``tap`` bench prints ``tap_ripple_error_mv`` at every corner, and the ``offset`` command prints
-       ``tap_error_mv`` for every sample
+     - The held v(hd) - hm of the lane in trim mode, under the reference pair, lines and bus load, is
+       simulated over 600 ns in the tap bench. At 1.2 V and 27 C it differs from the offset slice's
+       tap_error_mv by +0.58 mV (tt), -0.26 mV (ss) and +0.28 mV (ff). It is not added to the trim step
+       of the offset and model commands, because the last sign-off's worst trimmed offsets stay within
+       3.2 mV (budget 4) and 8.3 mV (budget 9) with it (see RV-3).
+     - ``tap`` bench (outside CI) prints ``held_less_hm_mv``, ``tap_less_middle_mv`` and
+       ``tap_ripple_error_mv``; the ``offset`` command prints ``tap_error_mv`` for every sample
    * - R2-3
      - Shifting a new trim code through the same register as tm drops tm, so the data hold capacitors return
        to the line and pull the tap down when tm comes back, for about 44 cycles.
@@ -238,6 +241,27 @@ case R3-1 is entered here with its run. The figures of each run are in the READM
      - ``tests/test_channel_post.py`` (one datapath flip-flop stuck gives an error on every one of its
        half's ones); ``output`` bench (rows ``output_errors`` and ``output_glitches``), which the planted
        fault select_inverted fails
+   * - RV-2
+     - The start-up bench could not fail. settle_ns was judged against r1 at the run's own last eight
+       sampling edges, so with the reference pair cut to 16 drivers the row was met at slow_cold with
+       93.1 ns while r1 was 18 mV at 100 ns and still rising 0.7 mV/ns at the end.
+     - serious
+     - r1 is judged against the mean of a second run at full supply that starts from the operating point
+       with the bus running, every clock edge from settle_ns on must stay within 5% of it, and a run whose
+       r1 still drifts by more than a tenth of that window per 100 ns reports settle_ns past its end
+       (note "Reference start-up: a settling check that could not fail").
+     - row ``ref_startup`` at every corner; the planted fault refpair_16_drivers (16 drivers) misses it at
+       slow_cold and slow_hot
+   * - RV-3
+     - The tap bench did not simulate the tap or hm, and its 50 ns run could not show a tap whose time
+       constant is 50 ns at typ. R2-2's correction of the trim step was never carried out.
+     - moderate
+     - The tap bench runs the lane in trim mode for 600 ns (6.7 to 18 time constants) and fits the tap's
+       exponential approach. It reports held v(hd) - hm, which the sense amplifier sees, since v(tap)
+       itself jumps by 30 to 50 mV at each switch event. R2-2 is decided on its figures (note "Trim tap
+       against the sampled midpoint under the bus load").
+     - ``tap`` bench at the trim condition in each process corner and at the four corners, run outside
+       CI; ``tests/test_tap_post.py``
    * - RV-4
      - The gm/ID tables gave cgg = 0.61 fF/um at L = 0.13 um, a third of the 1.69 fF/um of a gate-charge
        transient, because PSP's cgg leaves out the overlap and fringe parts.
