@@ -4,7 +4,7 @@ PYTHON ?= python3
 LAYOUT := build/layout/rx_core.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build tables stimulus layout rules snapshot sim flow plots test check signoff crossings offset-state clean
+.PHONY: all build tables stimulus layout rules snapshot sim flow plots test check signoff crossings clean
 
 all: build
 
@@ -48,10 +48,6 @@ signoff: build
 	@cat signoff/pending
 
 check: build test rules signoff
-
-# steady state of the offset slice in trim mode, after a change of the receiver
-offset-state:
-	OFFSET_STATE_OUT=$(CURDIR)/benches/offset_state.ic signoff sim signoff/link.toml offset --corner typ --schematic --samples 0 --out build/offset_state
 
 # block benches at the crossings of the ranges, outside CI
 crossings:

@@ -64,8 +64,9 @@ def main():
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
         ones, zeros, anchor, anchor_vd, swing = model_bench.vd_parameters(session, header, netlist, vdd, temp)
-        here = offset.Slice(session, header, netlist, vdd, temp)
-        slope = model_bench.gain(here, float(np.mean(ones)), float(np.mean(zeros)))
+        slope = offset.with_retry(lambda read_after_ns: model_bench.gain(
+            offset.Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns),
+            float(np.mean(ones)), float(np.mean(zeros))))
     # offset and noise play no part in vd
     parameters = model.Parameters(swing=swing, anchor=anchor, anchor_vd=anchor_vd, gain=slope, ones=ones,
                                   zeros=zeros, offsets=(0.0,), noise=1e-3)

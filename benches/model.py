@@ -74,12 +74,21 @@ Cq2 q2 0 3f
 LEVELS_STOP_NS = pattern.capture_ns(pattern.frame_range()[-1]) + 0.75
 # a sampler opens within this time of its clk edge at every corner
 OPEN_WITHIN_NS = 0.6
+# The frame ends in a run of zeros, whose levels repeat with their half once the line rests at ground.
+# The levels run stops after the first CUT_ZEROS of them, and every later zero takes the level of the
+# zero two bits before it, if the last two pairs already repeat within REPEAT_V. Otherwise it runs on,
+# two bits at a time.
+CUT_ZEROS = 8
+REPEAT_V = 20e-6
 # From its operating point the reference pair reaches its loaded level within three periods at
 # slow_hot (0.8 mV from the tenth), so the decisions of the next two are read.
 REFERENCE_PERIODS = 5
 READ_PERIODS = 2
-# periods at each input level of the gain measurement, the last of which is read
-GAIN_PERIODS = 3
+# Reading points run through at each input level of the gain measurement: both halves have decided on
+# their second sample of that level by the fifth, wherever the slice was paused. A half's first sample
+# shares within 2.4 ns of the change, its second after 3.6 ns (typ).
+GAIN_READS = 5
+SECOND_SAMPLE_NS = 3.0
 
 
 def deck(title, header, netlist, vdd, temp, body, includes=()):
@@ -88,19 +97,13 @@ def deck(title, header, netlist, vdd, temp, body, includes=()):
                      + [f".include {ROOT / name}" for name in includes] + [body, ".end"])
 
 
-def levels(session, header, netlist, vdd, temp):
-    """The data line as its sampler has tracked it, v(hd) where the sampler starts to open, for each bit
-    of the frame, split into ones and zeros."""
-    session.load(deck("driver and line levels", header, netlist, vdd, temp, LEVELS,
-                      ["benches/channel_stimulus.inc"]))
-    session.command(f"tran 20p {LEVELS_STOP_NS:.4f}n")
-    time_s = session.vector("time")
+def held_levels(time_s, trk, hold, indices, vdd):
+    """v(hd) where its sampler starts to open (trk below 90 % of the supply) after the capture edge of
+    each bit index, from the waveforms of both halves (dictionaries by half)."""
     # Read hd as trk starts to fall, before the switch's own charge lands on it.
-    opens = {half: measure.crossings(time_s, session.vector(f"v(trk{half})"), 0.9 * vdd, "fall")
-             for half in (1, 2)}
-    hold = {half: session.vector(f"v(hd{half})") for half in (1, 2)}
+    opens = {half: measure.crossings(time_s, trk[half], 0.9 * vdd, "fall") for half in (1, 2)}
     held = []
-    for index in pattern.frame_range():
+    for index in indices:
         edge = pattern.capture_ns(index) * 1e-9
         half = 2 if pattern.clock_high(index + 2) else 1
         after = opens[half][(opens[half] > edge) & (opens[half] < edge + OPEN_WITHIN_NS * 1e-9)]
@@ -108,6 +111,47 @@ def levels(session, header, netlist, vdd, temp):
             raise measure.MeasureError(f"sampler {half} does not open within {OPEN_WITHIN_NS} ns of the edge "
                                        f"at {edge * 1e9:.2f} ns")
         held.append(measure.value_at(time_s, hold[half], after[0]))
+    return held
+
+
+def completed_run(levels, length, repeat=REPEAT_V):
+    """A run of equal bits continued to `length` from its first levels, each later bit at the level of
+    the bit two before it, or None while the last two pairs differ by more than `repeat`."""
+    levels = [float(level) for level in levels]
+    if len(levels) >= length:
+        return levels[:length]
+    if len(levels) < 4 or not all(np.isfinite(levels)):
+        raise measure.MeasureError(f"{len(levels)} levels cannot show a repeating run")
+    if abs(levels[-1] - levels[-3]) > repeat or abs(levels[-2] - levels[-4]) > repeat:
+        return None
+    while len(levels) < length:
+        levels.append(levels[-2])
+    return levels
+
+
+def levels(session, header, netlist, vdd, temp):
+    """The data line as its sampler has tracked it, v(hd) where the sampler starts to open, for each bit
+    of the frame, split into ones and zeros."""
+    session.load(deck("driver and line levels", header, netlist, vdd, temp, LEVELS,
+                      ["benches/channel_stimulus.inc"]))
+    frame = list(pattern.frame_range())
+    run_start = frame[-pattern.RUN_BITS]
+    last = run_start + CUT_ZEROS - 1
+    stop = (pattern.capture_ns(last) + 0.75) * 1e-9
+    session.transient(20e-12, LEVELS_STOP_NS * 1e-9, stop)
+    while True:
+        time_s = session.vector("time")
+        trk = {half: session.vector(f"v(trk{half})") for half in (1, 2)}
+        hold = {half: session.vector(f"v(hd{half})") for half in (1, 2)}
+        held = held_levels(time_s, trk, hold, range(frame[0], last + 1), vdd)
+        run = completed_run(held[run_start - frame[0]:], pattern.RUN_BITS)
+        if run is not None:
+            break
+        last = min(last + 2, frame[-1])
+        session.resume((LEVELS_STOP_NS if last == frame[-1] else pattern.capture_ns(last) + 0.75) * 1e-9)
+    print(f"  levels run to {session.now('time') * 1e9:.2f} ns, {frame[-1] - last} zeros of the last run "
+          "taken from the two before them", flush=True)
+    held = held[:run_start - frame[0]] + run
     bits = pattern.frame()
     ones = tuple(level for level, bit in zip(held, bits) if bit)
     zeros = tuple(level for level, bit in zip(held, bits) if not bit)
@@ -133,13 +177,14 @@ def sampled_references(session, header, netlist, vdd, temp, level):
 
 
 def held_at(slice_, line):
-    """Mean held vd of both halves after GAIN_PERIODS periods with both data inputs at `line`."""
+    """Mean held vd of both halves with both data inputs at `line`, from each half's second sample after
+    the change: a hold node keeps part of its last input in its first one (10 % at slow_hot)."""
     for amplifier in (1, 2):
         slice_.session.command(f"alter vrx{amplifier} dc = {line}")
-    start = slice_.rise
-    for _ in range(GAIN_PERIODS):
-        slice_.period(lambda amplifier, decision: None)
-    return slice_.held_differential(start + (GAIN_PERIODS - 1) * offset.PERIOD_NS - offset.PERIOD_NS / 2)
+    start = slice_.session.now("time") * 1e9
+    for _ in range(GAIN_READS):
+        slice_.step()
+    return slice_.held_differential(start + SECOND_SAMPLE_NS)
 
 
 def gain(slice_, one_level, zero_level):
@@ -147,25 +192,35 @@ def gain(slice_, one_level, zero_level):
     return model.sampler_gain(one_level, zero_level, held_at(slice_, one_level), held_at(slice_, zero_level))
 
 
-def trim_and_offset(session, header, netlist, vdd, temp, read_after_ns):
-    """Production trim at 1.2 V and 27 C, then the trimmed offsets at the run's condition."""
-    _, codes, here = offset.trim_then_slice(session, header, netlist, vdd, temp, offset.STATE.read_text(),
-                                            read_after_ns)
-    after = here.offsets(codes, [0.0, 0.0])
+def trim_and_offset(session, header, netlist, vdd, temp, levels_of_line, read_after_ns, cpu):
+    """Production trim at 1.2 V and 27 C, then the trimmed offsets and the sampler's gain between the
+    line levels (one, zero) at the run's condition."""
+    _, codes, here = offset.trim_then_slice(session, header, netlist, vdd, temp, read_after_ns)
+    after = [result[0] for result in here.offsets([[lambda found, code=code: (code, 0.0)] for code in codes])]
     print(f"  trimmed offsets {after[0] * 1e3:+.2f} and {after[1] * 1e3:+.2f} mV", flush=True)
-    return codes, after, here
+    started = time.process_time()
+    slope = gain(here, *levels_of_line)
+    cpu["gain"] = time.process_time() - started
+    print(f"  sampler gain {slope:.4f} ({cpu['gain']:.1f} CPU-s)", flush=True)
+    return codes, after, slope
 
 
-def vd_parameters(session, header, netlist, vdd, temp):
-    """The model's figures for vd: line levels, sampled swing and held vd at the smallest one."""
+def vd_parameters(session, header, netlist, vdd, temp, cpu=None):
+    """The model's figures for vd: line levels, sampled swing and held vd at the smallest one. The CPU
+    seconds of both runs go into the dictionary cpu, if given."""
+    cpu = {} if cpu is None else cpu
+    started = time.process_time()
     print(f"driver and line levels at {vdd} V, {temp} C", flush=True)
     ones, zeros = levels(session, header, netlist, vdd, temp)
-    print(f"  ones {min(ones) * 1e3:.1f} to {max(ones) * 1e3:.1f} mV, zeros up to {max(zeros) * 1e3:.1f} mV",
-          flush=True)
+    cpu["levels"] = time.process_time() - started
+    print(f"  ones {min(ones) * 1e3:.1f} to {max(ones) * 1e3:.1f} mV, zeros up to {max(zeros) * 1e3:.1f} mV "
+          f"({cpu['levels']:.1f} CPU-s)", flush=True)
     print("sampled references with the bus", flush=True)
     anchor = min(ones)
     anchor_vd, swing = sampled_references(session, header, netlist, vdd, temp, anchor)
-    print(f"  swing {swing * 1e3:.1f} mV, vd {anchor_vd * 1e3:.1f} mV at {anchor * 1e3:.1f} mV", flush=True)
+    cpu["references"] = time.process_time() - started - cpu["levels"]
+    print(f"  swing {swing * 1e3:.1f} mV, vd {anchor_vd * 1e3:.1f} mV at {anchor * 1e3:.1f} mV "
+          f"({cpu['references']:.1f} CPU-s)", flush=True)
     return ones, zeros, anchor, anchor_vd, swing
 
 
@@ -179,23 +234,23 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    if not offset.STATE.is_file():
-        raise SystemExit(f"missing {offset.STATE}: make offset-state writes it")
     started = time.process_time()
 
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
-        ones, zeros, anchor, anchor_vd, swing = vd_parameters(session, header, netlist, vdd, temp)
+        cpu = {}
+        ones, zeros, anchor, anchor_vd, swing = vd_parameters(session, header, netlist, vdd, temp, cpu)
         vd_cpu = time.process_time() - started
 
-        codes, after, here = offset.with_retry(
-            lambda read_after_ns: trim_and_offset(session, header, netlist, vdd, temp, read_after_ns))
-        slope = gain(here, float(np.mean(ones)), float(np.mean(zeros)))
+        line = (float(np.mean(ones)), float(np.mean(zeros)))
+        codes, after, slope = offset.with_retry(
+            lambda read_after_ns: trim_and_offset(session, header, netlist, vdd, temp, line, read_after_ns, cpu))
         offset_cpu = time.process_time() - started - vd_cpu
-        print(f"  sampler gain {slope:.4f}", flush=True)
 
         print("noise, an estimate from .noise (devices are silent in transient)", flush=True)
+        noise_started = time.process_time()
         estimate = noise.estimate(session, header, netlist, vdd, temp, one_level=swing)
+        cpu["noise"] = time.process_time() - noise_started
 
     parameters = model.Parameters(swing=swing, anchor=anchor, anchor_vd=anchor_vd, gain=slope, ones=ones,
                                   zeros=zeros, offsets=tuple(after), noise=estimate.sigma)
@@ -215,6 +270,8 @@ def main():
     print(f"error_rate_log10 = {model.error_rate_log10(parameters):.4g}")
     print(f"vd_cpu_s = {vd_cpu:.3g}")
     print(f"offset_cpu_s = {offset_cpu:.3g}")
+    for name in ("levels", "references", "gain", "noise"):
+        print(f"{name}_cpu_s = {cpu[name]:.3g}")
     print(f"cpu_s = {time.process_time() - started:.3g}")
 
 

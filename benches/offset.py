@@ -27,17 +27,30 @@ STEP_PS = 20.0
 # Without a limit ngspice takes steps of half a nanosecond between edges and can step over a pause.
 MAX_STEP_PS = 50.0
 
-# The trim slice starts from the periodic steady state of the nominal die (offset_state.ic) and runs
-# whole periods until the tap's drift shows it within UNSETTLED_MV of its own steady state. The tap
-# decays with the divider's time constant (50 ns with both samplers at typ, trim_div testbench), and
-# no die may take longer than five of them.
-STATE = Path(__file__).with_name("offset_state.ic")
-STATE_PERIODS = 120
+# The tap settles with the divider's time constant (50 ns with both samplers at typ, trim_div testbench),
+# twenty periods, so the trim slice is not left to settle on its own. It runs from its operating point
+# until the fast parts have died out, the tap and the nodes that follow it are moved by where the tap's
+# drift, continued as one exponential of that time constant, would take them, and the slice starts again
+# from there. Each start is checked over its last two periods (the tap alternates by about 10 uV from one
+# period to the next) and moved on again while it is more than UNSETTLED_MV from its own steady state.
 TAP_TAU_NS = 50.0
-TAP_SETTLE_NS = 250.0
 UNSETTLED_MV = 0.1
-MIN_SETTLE_PERIODS = 4
-SETTLE_PERIODS = 2
+FIRST_PERIODS = 6
+CHECK_PERIODS = 3
+SETTLE_STARTS = 6
+# The time constant differs from 50 ns at other process corners (about 35 ns at fast_hot), so after the
+# first restart the factor from drift to distance is taken from the restarts themselves, within these
+# bounds (time constants of about 15 to 150 ns).
+FACTOR_BOUNDS = (6.0, 60.0)
+# The hold nodes that share the tap's charge, and so its slow settling. The internal nodes of their
+# capacitors follow them too, at the same voltage.
+TAP_FOLLOWERS = ("tap", "hd1", "hd2", "xdiv.hf", "xdiv.n1", "xdiv.n0")
+SAME_NODE_V = 1e-6
+# The fill hold node sits this far below the tap in trim mode (typ), and starts there, because the
+# operating point leaves it floating and its first connection would throw the tap far off.
+FILL_BELOW_TAP_V = 0.0126
+# the tm=0 slice: one period from its operating point, then one that gives the reading points
+WARM_PERIODS = 1
 
 # trim step of one code, trim_caps testbench at typ
 LSB_GUESS = 1.8e-3
@@ -81,7 +94,7 @@ Csel sel 0 3f
 
 * Start the hold nodes of the half that holds at time zero where tracking would have left them,
 * since the operating point leaves them floating.
-.ic v(hd1)=%(mid)g v(h11)=%(one)g v(h01)=0 v(hd2)=%(mid)g v(h12)=%(one)g v(h02)=0
+.ic v(hd1)=%(mid)g v(h11)=%(one)g v(h01)=0 v(hd2)=%(mid)g v(h12)=%(one)g v(h02)=0 v(xdiv.hf)=%(fill)g
 
 .save v(vdd) v(tap) v(q1) v(q2) v(ev1) v(ev2) v(trk1) v(trk2) v(shr1) v(shr2)
 + v(hd1) v(h11) v(h01) v(hd2) v(h12) v(h02)
@@ -90,19 +103,29 @@ Csel sel 0 3f
 PINS = ["s1", "b1_0", "b1_1", "b1_2", "b1_3", "s2", "b2_0", "b2_1", "b2_2", "b2_3"]
 
 
+class SettleError(SpiceError):
+    """The trim tap does not reach its steady state, or a state to start from is garbled."""
+
+
 def slice_text(midpoint):
     pins = "".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k\n" for pin in PINS)
     return SLICE % {"rise": FIRST_RISE_NS, "high": PERIOD_NS / 2 - 0.05, "period": PERIOD_NS, "one": ONE_V,
-                    "mid": midpoint, "ohms": SOURCE_OHMS, "pins": pins}
+                    "mid": midpoint, "fill": midpoint - FILL_BELOW_TAP_V, "ohms": SOURCE_OHMS, "pins": pins}
 
 
-def deck(header, netlist, vdd, temp, state=None, save=True):
+def ic_lines(state):
+    return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
+
+
+def deck(header, netlist, vdd, temp, state=None, save_all=False):
+    """The slice at a supply and temperature, started from the node voltages of `state` if given. With
+    save_all every node is kept, so that the state can be read back."""
     # later lines win, so the trim condition overrides the run's corner
     text = slice_text(ONE_V / 2)
-    if state is not None:
-        text = "\n".join(line for line in text.splitlines() if not line.startswith(".ic ")) + "\n" + state
-    if not save:
+    if save_all:
         text = text.split("\n.save")[0]
+    if state is not None:
+        text = "\n".join(line for line in text.splitlines() if not line.startswith(".ic ")) + "\n" + ic_lines(state)
     lines = ["* offset slice", f".include {header}", f".temp {temp}", f".param vdd={vdd}",
              ".option rshunt=1e10", f".include {STDCELLS}", f".include {netlist}", text, ".end"]
     return "\n".join(lines)
@@ -115,6 +138,45 @@ def distance_to_steady(step, period_ns=PERIOD_NS, tau_ns=TAP_TAU_NS):
     return abs(step) * ratio / (1 - ratio)
 
 
+def tap_followers(state, names=TAP_FOLLOWERS, same=SAME_NODE_V):
+    """The nodes of a state that follow the tap: the named hold nodes and every node at the voltage of one
+    of them."""
+    missing = [name for name in names if name not in state]
+    if missing:
+        raise SettleError(f"the slice has no node {', '.join(missing)}")
+    levels = [state[name] for name in names]
+    return sorted(node for node, value in state.items() if any(abs(value - level) <= same for level in levels))
+
+
+def settling_factor(tau_ns=TAP_TAU_NS):
+    """Distance to steady state per unit of change a period, for one exponential of time constant tau_ns."""
+    if not tau_ns > 0:
+        raise SettleError(f"no settling with a time constant of {tau_ns} ns")
+    ratio = math.exp(-PERIOD_NS / tau_ns)
+    return ratio / (1 - ratio)
+
+
+def measured_factor(shift, step_before, step_after, default, bounds=FACTOR_BOUNDS):
+    """The factor from change a period to distance that a shift of `shift` showed, which changed the
+    change a period from step_before to step_after (a secant step). The default is kept where the two
+    changes are too close to tell or the factor falls outside bounds."""
+    for value in (shift, step_before, step_after, default):
+        if not math.isfinite(value):
+            raise SettleError(f"no settling factor from {shift}, {step_before} and {step_after}")
+    if step_before == step_after:
+        return default
+    factor = shift / (step_before - step_after)
+    return factor if bounds[0] <= factor <= bounds[1] else default
+
+
+def moved_state(state, shift):
+    """The state with the tap and its followers moved by `shift` volts."""
+    if not math.isfinite(shift):
+        raise SettleError(f"no state moved by {shift} V")
+    followers = set(tap_followers(state))
+    return {node: value + shift if node in followers else value for node, value in state.items()}
+
+
 def state_nodes(names):
     """The circuit nodes among a plot's vectors: no branch currents, device-internal nodes or sources."""
     skip = {"time", "vdd", "clk_src"}
@@ -123,67 +185,116 @@ def state_nodes(names):
                   and not name.endswith("_src"))
 
 
-def write_state(header, netlist, path):
-    """Run the trim slice of the run's die at code 0 until its tap has settled and write every node's
-    voltage at the phase of time zero as .ic lines."""
-    session = Session(log=(Path(os.environ.get("SIGNOFF_DIR", ".")) / "ngspice.log").open("w"))
-    session.load(deck(header, netlist, TRIM_VDD, TRIM_TEMP, save=False))
-    session.command(f"alter vtm dc = {TRIM_VDD}")
-    session.command("op")
-    stop = STATE_PERIODS * PERIOD_NS
-    session.transient(STEP_PS * 1e-12, stop * 1e-9, stop * 1e-9)
-    nodes = state_nodes(session.names())
-    lines = ["* Periodic steady state of the offset slice in trim mode at code 0, 1.2 V and 27 C, nominal die.",
-             f"* Generated by benches/offset.py with OFFSET_STATE_OUT set, after {stop:g} ns; do not edit."]
-    lines += [f".ic v({node})={session.now(node):.7g}" for node in nodes]
-    path.write_text("\n".join(lines) + "\n")
-    print(f"wrote {len(nodes)} node voltages to {path}", flush=True)
+def reading_time(time_ns, ev, trk, edge_ns, vdd, read_after_ns=READ_AFTER_NS):
+    """Time after its clk edge at which an amplifier is read: its evaluation has ended (ev below a tenth
+    of the supply) and its samplers have not started to track again, so a new input set there is sampled
+    in full."""
+    ended = None
+    for now in np.arange(edge_ns + 0.05, edge_ns + PERIOD_NS / 2, 0.01):
+        if ended is None and np.interp(now, time_ns, ev) < vdd / 10:
+            ended = now
+        if ended is not None and np.interp(now, time_ns, trk) > vdd / 10:
+            read = ended + read_after_ns
+            if read > now - READ_BEFORE_NS:
+                raise SpiceError(f"no time to read between ev falling at {ended:.3f} ns and trk rising at "
+                                 f"{now:.3f} ns")
+            return read - edge_ns
+    raise SpiceError(f"ev or trk did not switch after the clk edge at {edge_ns:.3f} ns")
 
 
 class Slice:
-    """Both sense amplifiers of one receiver in a paused transient, one decision each a clock period."""
+    """Both sense amplifiers of one receiver in a paused transient, one decision each a clock period.
 
-    def __init__(self, session, header, netlist, vdd, temp, state=None, read_after_ns=READ_AFTER_NS):
+    In trim mode the slice starts from the settled state of its own die at its supply and temperature,
+    otherwise from its operating point."""
+
+    def __init__(self, session, header, netlist, vdd, temp, trim_mode=False, read_after_ns=READ_AFTER_NS):
         self.session = session
+        self.header, self.netlist = header, netlist
+        self.temp = temp
         self.read_after_ns = read_after_ns
         self.vdd = vdd
+        self.trim_mode = trim_mode
         self.midpoint = ONE_V / 2
         self.periods = 0
-        self.settle_periods = SETTLE_PERIODS
+        self.settle_periods = 0
+        self.starts = 0
         self.unsettled = float("nan")
         self.tap_error = float("nan")
-        session.load(deck(header, netlist, vdd, temp, state))
-        self.set("tm", int(state is not None))
-        session.command("op")
-        self.rise = FIRST_RISE_NS + PERIOD_NS * SETTLE_PERIODS
-        stop = (FIRST_RISE_NS + TAP_SETTLE_NS + 400 * PERIOD_NS) * 1e-9
-        if state is None:
-            session.transient(STEP_PS * 1e-12, stop, self.rise * 1e-9, MAX_STEP_PS * 1e-12)
-        else:
-            session.transient(STEP_PS * 1e-12, stop, FIRST_RISE_NS * 1e-9, MAX_STEP_PS * 1e-12)
+        if trim_mode:
             self.settle()
-        self.reads = [self.reading_point(1, self.rise), self.reading_point(2, self.rise + PERIOD_NS / 2)]
-        self.rise += PERIOD_NS
+            self.find_reads(self.rise - PERIOD_NS)
+            self.turn, self.last_read = 1, None
+        else:
+            self.start(None, 0)
+            self.rise = FIRST_RISE_NS + (WARM_PERIODS + 1) * PERIOD_NS
+            session.resume(self.rise * 1e-9)
+            self.find_reads(self.rise - PERIOD_NS)
+            # pause where amplifier 1 is read, so that its next decision samples what is set here
+            session.resume((self.rise + self.reads[0]) * 1e-9)
+            self.turn, self.last_read = 2, 1
+
+    def start(self, state, periods, capture=()):
+        """Load the slice from a state (or its operating point) and run whole periods, pausing at each
+        multiple of the period, where the state was taken. Returns the tap at each pause, time zero
+        included, and the states at the periods listed in capture."""
+        session = self.session
+        session.load(deck(self.header, self.netlist, self.vdd, self.temp, state, save_all=self.trim_mode))
+        self.starts += 1
+        self.set("tm", int(self.trim_mode))
+        stop = (FIRST_RISE_NS + 400 * PERIOD_NS) * 1e-9
+        first = PERIOD_NS if periods else FIRST_RISE_NS
+        session.transient(STEP_PS * 1e-12, stop, first * 1e-9, MAX_STEP_PS * 1e-12)
+        if not periods:
+            return [], {}
+        taps = [float(session.vector("v(tap)")[0]), session.now("v(tap)")]
+        states = {}
+        for period in range(1, periods + 1):
+            if period > 1:
+                session.resume(period * PERIOD_NS * 1e-9)
+                taps.append(session.now("v(tap)"))
+            if period in capture:
+                states[period] = {node: session.now(node) for node in state_nodes(session.names())}
+        self.settle_periods += periods
+        return taps, states
 
     def settle(self):
-        """Run whole periods until the tap's drift from one clk rise to the next, continued as a single
-        exponential of the divider's time constant, leaves it within UNSETTLED_MV of steady state."""
-        taps = [self.session.now("v(tap)")]
-        edge = FIRST_RISE_NS
+        """Bring the trim slice to its steady state: start from the operating point, and while the tap's
+        drift leaves it too far from steady state, start again with it and its followers moved on."""
+        state, periods = None, FIRST_PERIODS
+        factor = settling_factor()
+        last = None
         while True:
-            edge += PERIOD_NS
-            self.session.resume(edge * 1e-9)
-            taps.append(self.session.now("v(tap)"))
-            periods = len(taps) - 1
-            self.unsettled = distance_to_steady(taps[-1] - taps[-2])
-            if periods >= MIN_SETTLE_PERIODS and self.unsettled < UNSETTLED_MV * 1e-3:
+            taps, states = self.start(state, periods, capture=(periods,))
+            step = (taps[-1] - taps[-3]) / 2
+            self.unsettled = distance_to_steady(step)
+            print(f"  start {self.starts}: tap {taps[-1] * 1e3:.3f} mV after {periods} periods, "
+                  f"{self.unsettled * 1e3:.3f} mV from steady state", flush=True)
+            if self.unsettled < UNSETTLED_MV * 1e-3:
                 break
-            if periods * PERIOD_NS >= TAP_SETTLE_NS:
-                raise SpiceError(f"the tap is still {self.unsettled * 1e3:.3f} mV from steady state "
-                                 f"after {periods} periods")
-        self.settle_periods = periods
-        self.rise = edge
-        self.tap_error = self.held_differential(edge - 3 * PERIOD_NS)
+            if self.starts == SETTLE_STARTS:
+                raise SettleError(f"the tap is still {self.unsettled * 1e3:.3f} mV from steady state after "
+                                  f"{self.starts} starts")
+            if last is not None:
+                factor = measured_factor(last[1], last[0], step, factor)
+            shift = step * factor
+            state, periods = moved_state(states[periods], shift), CHECK_PERIODS
+            last = (step, shift)
+        self.rise = periods * PERIOD_NS + FIRST_RISE_NS
+        self.session.resume(self.rise * 1e-9)
+        self.tap_error = self.held_differential(self.rise - 3 * PERIOD_NS)
+
+    def find_reads(self, edge_ns):
+        """Reading points of both amplifiers from the period that starts at the clk edge edge_ns."""
+        time_ns = self.session.vector("time") * 1e9
+        self.reads = []
+        for amplifier, edge in ((1, edge_ns), (2, edge_ns + PERIOD_NS / 2)):
+            ev = self.session.vector(f"v(ev{amplifier})")
+            trk = self.session.vector(f"v(trk{amplifier})")
+            try:
+                self.reads.append(reading_time(time_ns, ev, trk, edge, self.vdd, self.read_after_ns))
+            except SpiceError as error:
+                raise SpiceError(f"amplifier {amplifier}: {error}") from None
 
     def held_differential(self, since_ns):
         """Mean held v(hd) - hm of both halves' decisions since a time, which in trim mode at code 0 is
@@ -199,26 +310,6 @@ class Slice:
             raise SpiceError(f"only {len(held)} trim-mode decisions after {since_ns:.2f} ns")
         return float(np.mean(held))
 
-    def reading_point(self, amplifier, edge_ns):
-        """Time after its clk edge at which an amplifier is read: its evaluation has ended and its
-        samplers have not started to track again, so a new input set there is sampled in full."""
-        session = self.session
-        session.resume((edge_ns + PERIOD_NS / 2) * 1e-9)
-        time = session.vector("time") * 1e9
-        ev = session.vector(f"v(ev{amplifier})")
-        trk = session.vector(f"v(trk{amplifier})")
-        ended = None
-        for now in np.arange(edge_ns + 0.05, edge_ns + PERIOD_NS / 2, 0.01):
-            if ended is None and np.interp(now, time, ev) < self.vdd / 10:
-                ended = now
-            if ended is not None and np.interp(now, time, trk) > self.vdd / 10:
-                read = ended + self.read_after_ns
-                if read > now - READ_BEFORE_NS:
-                    raise SpiceError(f"no time to read amplifier {amplifier} between ev falling at {ended:.3f} ns "
-                                     f"and trk rising at {now:.3f} ns")
-                return read - edge_ns
-        raise SpiceError(f"ev{amplifier} or trk{amplifier} did not switch after the clk edge at {edge_ns:.3f} ns")
-
     def set(self, name, level):
         self.session.command(f"alter v{name} dc = {level * self.vdd}")
 
@@ -230,58 +321,96 @@ class Slice:
     def data(self, amplifier, volts):
         self.session.command(f"alter vrx{amplifier} dc = {self.midpoint + volts}")
 
-    def period(self, take):
-        """One clock period: each amplifier's decision is read and handed to take(amplifier, decision)."""
-        for amplifier, edge in zip((1, 2), (self.rise, self.rise + PERIOD_NS / 2)):
-            self.session.resume((edge + self.reads[amplifier - 1]) * 1e-9)
-            take(amplifier, 1 if self.session.now(f"v(q{amplifier})") > self.vdd / 2 else 0)
-        self.rise += PERIOD_NS
-        self.periods += 1
+    def step(self):
+        """Run on to the next reading point and return the amplifier read there and its decision.
+        Amplifier 1 is read after the clk rise, amplifier 2 after the fall."""
+        amplifier = self.turn
+        offset = self.reads[0] if amplifier == 1 else PERIOD_NS / 2 + self.reads[1]
+        self.session.resume((self.rise + offset) * 1e-9)
+        decision = 1 if self.session.now(f"v(q{amplifier})") > self.vdd / 2 else 0
+        if amplifier == 2:
+            self.rise += PERIOD_NS
+            self.periods += 1
+        self.turn = 3 - amplifier
+        self.last_read = amplifier
+        return amplifier, decision
 
-    def run(self, searches, apply):
-        """Drive one search for each amplifier. Each request is applied when the amplifier's last
-        decision is read, so it is sampled and decided on within the next period. The first requests
-        are applied just after amplifier 2 has been read."""
-        results = [None, None]
-        for amplifier, search in zip((1, 2), searches):
-            apply(amplifier, next(search))
-        # Amplifier 1 already holds a sample of its old input when the first requests are applied.
-        skip = [True, False]
+    def run_periods(self, count):
+        for _ in range(2 * count):
+            self.step()
 
-        def take(amplifier, decision):
+    def run(self, programs, apply, primed=False):
+        """Drive each amplifier through its own list of searches, one after another. Each item of a
+        program is called with that amplifier's results so far and returns (setup, search). Each request
+        is applied where that amplifier's last decision was read, so its next decision samples it. Where
+        the first requests are applied, the other amplifier has already sampled its old input, and its
+        next decision is dropped, unless the slice holds the first requests already (primed). Returns each
+        amplifier's list of results."""
+        queues = [list(program) for program in programs]
+        results = [[] for _ in programs]
+        current = [None, None]
+
+        def begin(index):
+            current[index] = None
+            while queues[index]:
+                setup, search = queues[index].pop(0)(results[index])
+                setup()
+                try:
+                    apply(index + 1, next(search))
+                except StopIteration as stop:
+                    results[index].append(stop.value)
+                    continue
+                current[index] = search
+                return
+
+        for index in (0, 1):
+            begin(index)
+        stale = [not primed and self.last_read != index + 1 for index in (0, 1)]
+        while any(search is not None for search in current):
+            amplifier, decision = self.step()
             index = amplifier - 1
-            if skip[index]:
-                skip[index] = False
-                return
-            if results[index] is not None:
-                return
+            if stale[index]:
+                stale[index] = False
+                continue
+            if current[index] is None:
+                continue
             try:
-                apply(amplifier, searches[index].send(decision))
+                apply(amplifier, current[index].send(decision))
             except StopIteration as stop:
-                results[index] = stop.value
-
-        while any(result is None for result in results):
-            self.period(take)
+                results[index].append(stop.value)
+                begin(index)
         return results
 
     def trim(self):
-        return self.run([trim.trim_search(), trim.trim_search()], self.code)
+        """The production trim of both amplifiers, from code 0 in trim mode, where the slice has settled."""
+        program = [lambda _: (lambda: None, trim.trim_search())]
+        return [result[0] for result in self.run([program, program], self.code, primed=True)]
 
-    def offsets(self, codes, guesses):
-        for amplifier, code in zip((1, 2), codes):
-            self.code(amplifier, code)
-        return self.run([trim.bracket_search(guess) for guess in guesses], self.data)
+    def offsets(self, searches):
+        """Offset searches, one after another for each amplifier. searches[amplifier - 1] lists functions
+        that take the amplifier's offsets so far and return the code and the guess of its next search.
+        Returns each amplifier's offsets in that order."""
+        def item(amplifier, choose):
+            def start(found):
+                code, guess = choose(found)
+                return (lambda: self.code(amplifier, code)), trim.bracket_search(guess)
+            return start
+        return self.run([[item(amplifier, choose) for choose in chosen]
+                         for amplifier, chosen in zip((1, 2), searches)], self.data)
 
 
-def trim_then_slice(session, header, netlist, vdd, temp, state, read_after_ns):
+def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns):
     """Trim both sense amplifiers at the trim condition, and return the trim slice, the codes and the
     slice at the run's condition, which is the trim slice itself at the trim condition."""
+    started = time.process_time()
     print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
-    at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, state, read_after_ns)
-    print(f"  tap settled in {at_trim.settle_periods} periods, "
-          f"{at_trim.unsettled * 1e3:.3f} mV from steady state", flush=True)
+    at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, trim_mode=True, read_after_ns=read_after_ns)
+    at_trim.settle_cpu = time.process_time() - started
+    print(f"  tap settled in {at_trim.settle_periods} periods over {at_trim.starts} starts, "
+          f"{at_trim.unsettled * 1e3:.3f} mV from steady state ({at_trim.settle_cpu:.1f} CPU-s)", flush=True)
     codes = at_trim.trim()
-    print(f"  codes {codes[0]} and {codes[1]}", flush=True)
+    at_trim.trim_cpu = time.process_time() - started - at_trim.settle_cpu
+    print(f"  codes {codes[0]} and {codes[1]} ({at_trim.trim_cpu:.1f} CPU-s)", flush=True)
 
     print(f"measuring offset at {vdd} V, {temp} C", flush=True)
     if vdd == TRIM_VDD and temp == TRIM_TEMP:
@@ -292,19 +421,24 @@ def trim_then_slice(session, header, netlist, vdd, temp, state, read_after_ns):
     return at_trim, codes, here
 
 
-def trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns):
+def trim_and_measure(session, header, netlist, vdd, temp, read_after_ns):
     """Trim both sense amplifiers at the trim condition, then find their offsets before and after trim
     at the run's condition."""
-    at_trim, codes, here = trim_then_slice(session, header, netlist, vdd, temp, state, read_after_ns)
-    periods = at_trim.periods
-    # start the untrimmed search where the trim code puts the offset
-    before = here.offsets([trim.Code(0, 0), trim.Code(0, 0)], [-code.signed() * LSB_GUESS for code in codes])
-    after = here.offsets(codes, [0.0, 0.0])
+    at_trim, codes, here = trim_then_slice(session, header, netlist, vdd, temp, read_after_ns)
+    started = time.process_time()
+    periods = 0 if here is at_trim else at_trim.periods
+    # Start the untrimmed search where the trim code puts the offset. The trimmed search comes second,
+    # some periods after the change of trim mode or the start of the slice.
+    results = here.offsets([[lambda found, code=code: (trim.Code(0, 0), -code.signed() * LSB_GUESS),
+                             lambda found, code=code: (code, 0.0)] for code in codes])
+    before = [result[0] for result in results]
+    after = [result[1] for result in results]
     periods += here.periods
+    here.offset_cpu = time.process_time() - started
     for amplifier in (0, 1):
         print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
               f"{after[amplifier] * 1e3:+.2f} mV trimmed", flush=True)
-    return at_trim, codes, before, after, periods
+    return at_trim, codes, before, after, periods, here
 
 
 def with_retry(run):
@@ -324,21 +458,12 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    if os.environ.get("OFFSET_STATE_OUT"):
-        if (vdd, temp) != (TRIM_VDD, TRIM_TEMP):
-            print(f"no state written at {vdd} V, {temp} C: the state belongs to the trim condition")
-            return
-        write_state(header, netlist, Path(os.environ["OFFSET_STATE_OUT"]).resolve())
-        return
-    if not STATE.is_file():
-        raise SystemExit(f"missing {STATE}: make offset-state writes it")
-    state = STATE.read_text()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     started = time.process_time()
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
-        at_trim, codes, before, after, periods = with_retry(
-            lambda read_after_ns: trim_and_measure(session, header, netlist, vdd, temp, state, read_after_ns))
+        at_trim, codes, before, after, periods, here = with_retry(
+            lambda read_after_ns: trim_and_measure(session, header, netlist, vdd, temp, read_after_ns))
     for amplifier in (0, 1):
         print(f"untrimmed{amplifier + 1}_mv = {before[amplifier] * 1e3:.4g}")
         print(f"trimmed{amplifier + 1}_mv = {after[amplifier] * 1e3:.4g}")
@@ -349,6 +474,9 @@ def main():
     print(f"tap_unsettled_mv = {at_trim.unsettled * 1e3:.3g}")
     print(f"tap_error_mv = {at_trim.tap_error * 1e3:.4g}")
     print(f"periods = {periods}")
+    print(f"settle_cpu_s = {at_trim.settle_cpu:.3g}")
+    print(f"trim_cpu_s = {at_trim.trim_cpu:.3g}")
+    print(f"offset_cpu_s = {here.offset_cpu:.3g}")
     print(f"cpu_s = {time.process_time() - started:.3g}")
 
 

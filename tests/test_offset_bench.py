@@ -3,6 +3,7 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -10,6 +11,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 spec = importlib.util.spec_from_file_location("offset", ROOT / "benches" / "offset.py")
 offset = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(offset)
+
+from linkchan import trim  # noqa: E402
 
 
 def test_distance_is_exact_for_one_exponential():
@@ -31,9 +34,165 @@ def test_state_keeps_circuit_nodes_only():
     assert offset.state_nodes(names) == ["tap", "xdiv.hf", "xs1.xcd1.1"]
 
 
-def test_state_file_is_committed_and_complete():
-    text = offset.STATE.read_text()
-    assert text.startswith("* Periodic steady state")
-    lines = [line for line in text.splitlines() if line.startswith(".ic ")]
-    assert any(line.startswith(".ic v(tap)=") for line in lines)
-    assert len(lines) > 100
+def test_followers_are_the_named_hold_nodes_and_nodes_at_their_voltage():
+    state = {"tap": 0.1523, "hd1": 0.1302, "hd2": 0.1645, "xdiv.hf": 0.1397, "xdiv.n1": 0.1531,
+             "xdiv.n0": 0.1497, "xs1.xcd1.1": 0.1302, "xdiv.xc.1": 0.1523, "near": 0.1302 + 5e-6, "q1": 1.2}
+    assert offset.tap_followers(state) == ["hd1", "hd2", "tap", "xdiv.hf", "xdiv.n0", "xdiv.n1", "xdiv.xc.1",
+                                           "xs1.xcd1.1"]
+
+
+def test_followers_need_every_named_node():
+    with pytest.raises(offset.SettleError):
+        offset.tap_followers({"tap": 0.15, "hd1": 0.13, "hd2": 0.16, "xdiv.hf": 0.14, "xdiv.n1": 0.15})
+
+
+def test_settling_factor_turns_a_step_into_the_rest_of_the_exponential():
+    settled, start, tau, period = 0.1523, 0.1515, 50.0, 2.5
+    now = settled + (start - settled) * math.exp(-period / tau)
+    assert (now - start) * offset.settling_factor(tau) == pytest.approx(settled - now, rel=1e-9)
+    assert offset.settling_factor(35.0) < 0.75 * offset.settling_factor(50.0)
+    with pytest.raises(offset.SettleError):
+        offset.settling_factor(0.0)
+
+
+@pytest.mark.parametrize("distance", [0.5e-3, -0.8e-3])
+def test_measured_factor_is_a_secant_step(distance):
+    # a tap 35 ns from steady state, moved by a shift that overshoots, in either direction
+    factor = offset.settling_factor(35.0)
+    shift = -distance * 1.4
+    before, after = -distance / factor, -(distance + shift) / factor
+    found = offset.measured_factor(shift, before, after, offset.settling_factor())
+    assert found == pytest.approx(factor, rel=1e-9)
+    # the next shift from the measured factor lands on steady state
+    assert distance + shift + after * found == pytest.approx(0.0, abs=1e-12)
+
+
+def test_measured_factor_keeps_the_default_when_it_cannot_tell():
+    default = offset.settling_factor()
+    assert offset.measured_factor(1e-4, 3e-6, 3e-6, default) == default
+    assert offset.measured_factor(1e-4, 3e-6, 2.9e-6, default) == default
+    assert offset.measured_factor(-1e-4, 3e-6, 2e-6, default) == default
+    with pytest.raises(offset.SettleError):
+        offset.measured_factor(float("nan"), 3e-6, 2e-6, default)
+
+
+@pytest.mark.parametrize("shift", [2e-4, -5e-4])
+def test_moved_state_moves_the_followers_only(shift):
+    names = ["tap", "hd1", "hd2", "xdiv.hf", "xdiv.n1", "xdiv.n0"]
+    state = {name: 0.15 + 0.01 * index for index, name in enumerate(names)}
+    state.update({"q1": 1.2, "xdiv.xc.1": 0.15})
+    moved = offset.moved_state(state, shift)
+    for name in names + ["xdiv.xc.1"]:
+        assert moved[name] - state[name] == pytest.approx(shift, abs=1e-12)
+    assert moved["q1"] == 1.2
+
+
+def test_moved_state_refuses_a_garbled_shift():
+    state = {name: 0.15 for name in ("tap", "hd1", "hd2", "xdiv.hf", "xdiv.n1", "xdiv.n0")}
+    for shift in (float("nan"), float("inf")):
+        with pytest.raises(offset.SettleError):
+            offset.moved_state(state, shift)
+
+
+def test_state_deck_keeps_its_initial_conditions_with_every_node_saved():
+    state = {"tap": 0.1523, "xdiv.hf": 0.1397}
+    text = offset.deck("header.spice", "cells.spice", 1.2, 27, state, save_all=True)
+    assert ".ic v(tap)=0.1523" in text and ".ic v(xdiv.hf)=0.1397" in text
+    assert ".save" not in text and "v(hd1)=0.15" not in text
+    plain = offset.deck("header.spice", "cells.spice", 1.08, -40)
+    assert ".save v(vdd) v(tap)" in plain and ".ic v(hd1)=0.15" in plain
+    assert plain.index(".temp -40") > plain.index(".include header.spice")
+
+
+def test_reading_time_after_the_evaluation_ends():
+    time_ns = np.linspace(0.0, 2.5, 2501)
+    ev = np.where(time_ns < 0.30, 1.2, 0.0)
+    trk = np.where(time_ns > 0.60, 1.2, 0.0)
+    assert offset.reading_time(time_ns, ev, trk, 0.0, 1.2) == pytest.approx(0.35, abs=0.011)
+    # the same window a period later, read from its own edge
+    later = offset.reading_time(time_ns + 2.5, ev, trk, 2.5, 1.2)
+    assert later == pytest.approx(0.35, abs=0.011)
+    with pytest.raises(offset.SpiceError):
+        offset.reading_time(time_ns, ev, np.where(time_ns > 0.33, 1.2, 0.0), 0.0, 1.2)
+    with pytest.raises(offset.SpiceError):
+        offset.reading_time(time_ns, np.full_like(time_ns, 1.2), trk, 0.0, 1.2)
+
+
+class Comparators:
+    """A stand-in session for the slice: sense amplifier 1 samples its input at each clk fall, 2 just
+    after each rise, and each decides whether its input is above its offset raised by its trim code."""
+
+    LSB = 1.8e-3
+
+    def __init__(self, offsets, inputs=(0.0, 0.0)):
+        self.offsets = offsets
+        self.time = 0.0
+        self.history = {"vrx1": [(-1.0, offset.ONE_V / 2 + inputs[0])], "vrx2": [(-1.0, offset.ONE_V / 2 + inputs[1])]}
+        self.reads = []
+
+    def command(self, text):
+        words = text.split()
+        self.history.setdefault(words[1], [(-1.0, 0.0)]).append((self.time, float(words[-1])))
+
+    def resume(self, seconds):
+        self.time = seconds * 1e9
+
+    def level(self, name, when):
+        return [value for moment, value in self.history.get(name, [(-1.0, 0.0)]) if moment < when][-1]
+
+    def now(self, name):
+        amplifier = int(name[-2])
+        if amplifier == 1:
+            sampled = offset.FIRST_RISE_NS + offset.PERIOD_NS * (
+                math.floor((self.time - offset.FIRST_RISE_NS) / offset.PERIOD_NS) - 0.5)
+        else:
+            sampled = offset.FIRST_RISE_NS + offset.PERIOD_NS * math.floor(
+                (self.time - offset.FIRST_RISE_NS - offset.PERIOD_NS / 2) / offset.PERIOD_NS) + 0.23
+        code = self.level(f"vs{amplifier}", sampled) > 0.6, sum(
+            (self.level(f"vb{amplifier}_{bit}", sampled) > 0.6) << bit for bit in range(4))
+        shift = trim.Code(int(code[0]), code[1]).signed() * self.LSB
+        differential = self.level(f"vrx{amplifier}", sampled) - offset.ONE_V / 2
+        self.reads.append((amplifier, self.time))
+        return 1.2 if differential - shift > self.offsets[amplifier - 1] else 0.0
+
+
+def paused_slice(session, last_read):
+    """A slice paused where one amplifier was read (1 or 2), 10 periods into its run."""
+    slice_ = offset.Slice.__new__(offset.Slice)
+    slice_.session, slice_.vdd, slice_.midpoint = session, 1.2, offset.ONE_V / 2
+    slice_.reads, slice_.periods = [0.41, 0.43], 0
+    slice_.rise = offset.FIRST_RISE_NS + 10 * offset.PERIOD_NS
+    if last_read == 1:
+        slice_.turn, slice_.last_read = 2, 1
+        session.time = slice_.rise + 0.41
+    else:
+        slice_.turn, slice_.last_read = 1, 2
+        session.time = slice_.rise - offset.PERIOD_NS / 2 + 0.43
+    return slice_
+
+
+@pytest.mark.parametrize("last_read", [1, 2])
+@pytest.mark.parametrize("offsets", [(-7.59e-3, 12.28e-3), (4.16e-3, -4.91e-3)])
+def test_offset_searches_each_sample_their_own_requests(offsets, last_read):
+    # The inputs start far from both offsets, so a decision on the old input would mislead the search.
+    session = Comparators(offsets, inputs=(30e-3, -30e-3))
+    slice_ = paused_slice(session, last_read)
+    codes = [trim.Code(0, 2), trim.Code(1, 5)]
+    # the second search of each amplifier starts from the first one's result
+    results = slice_.offsets([[lambda found, code=code: (trim.Code(0, 0), -code.signed() * offset.LSB_GUESS),
+                               lambda found, code=code: (code, found[0] + code.signed() * offset.LSB_GUESS)]
+                              for code in codes])
+    for amplifier, (untrimmed, trimmed) in enumerate(results):
+        shift = codes[amplifier].signed() * Comparators.LSB
+        assert trimmed == pytest.approx(offsets[amplifier] + shift, abs=0.125e-3)
+        assert untrimmed == pytest.approx(offsets[amplifier], abs=0.125e-3)
+    # reads alternate between the amplifiers, a half period apart
+    assert [amplifier for amplifier, _ in session.reads[:4]] == ([2, 1, 2, 1] if last_read == 1 else [1, 2, 1, 2])
+
+
+def test_trim_of_a_primed_slice_uses_every_decision():
+    session = Comparators((7.3e-3, -5.2e-3))
+    slice_ = paused_slice(session, 2)
+    codes = slice_.trim()
+    assert [code.signed() for code in codes] == [-4, 2]
+    assert slice_.periods <= 6
