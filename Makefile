@@ -5,7 +5,7 @@ LAYOUT := build/layout/rx_core.gds
 PACKAGES := build/packages.stamp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build packages tables stimulus layout rules snapshot sim flow plots test check signoff crossings offset-state clean
+.PHONY: all build packages tables stimulus layout rules snapshot sim flow plots test check signoff crossings clean
 
 all: build
 
@@ -57,10 +57,6 @@ signoff: build
 	@cat signoff/pending
 
 check: build test rules signoff
-
-# steady state of the offset slice in trim mode, after a change of the receiver
-offset-state:
-	OFFSET_STATE_OUT=$(CURDIR)/benches/offset_state.ic signoff sim signoff/link.toml offset --corner typ --schematic --samples 0 --out build/offset_state
 
 # block benches at the crossings of the ranges, outside CI
 crossings:
