@@ -74,20 +74,20 @@ pending list, and such a run is not a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make sim` | regenerates the stimulus and runs the channel bench at the typical corner |
+| `make sim` | installs the Python packages of `requirements.txt`, draws rx_core, regenerates the stimulus and runs the channel bench at the typical corner |
+| `make test` | the same set-up, then the tests |
 | `make check` | regenerates the tables and stimulus, draws rx_core, runs the tests and the layout rule script, then `signoff run` on every configuration in `signoff/` (`link.toml` for the channel, `rx_core.toml` for the drawn core) |
 | `make layout` | draws rx_core into `build/layout/rx_core.gds` |
 | `make crossings` | runs each block's shortest bench at the crossings of the specification's ranges and writes `doc/crossings.md` (outside CI) |
-| `make offset-state` | rewrites `benches/offset_state.ic`, the offset slice's steady state, after a change of the receiver |
 | `make flow` | runs lane_ctrl through the stock OpenROAD flow and times it at the slow and fast corners (`doc/flow.md`) |
 | `make plots` | draws the datasheet's curves from the last `signoff run` of `link.toml` |
 
-`.ci/run` installs the Python packages of `requirements.txt` and calls `make check`. The logic bench needs
-Icarus Verilog (`iverilog`, `vvp`) and the flow bench OpenROAD, Yosys and OpenROAD-flow-scripts in
-`$FLOW_HOME`, all part of the machine image. On a fresh machine
-these two commands do all the set-up that the project needs beyond the tools of the machine image
-(ngspice, KLayout, Magic, netgen, signoff and the IHP SG13G2 PDK under `$PDK_ROOT`). The layout script
-needs the Python package gdstk, which `requirements.txt` lists.
+On a fresh clone, `make sim` runs the channel and `make test` runs the tests. Each first installs the
+Python packages of `requirements.txt` (once a build folder) and builds what it needs, so these two commands
+do all the set-up that the project needs beyond the tools of the machine image (ngspice, KLayout, Magic,
+netgen, signoff and the IHP SG13G2 PDK under `$PDK_ROOT`), also with an empty HOME. `.ci/run` calls
+`make check`. The logic bench needs Icarus Verilog (`iverilog`, `vvp`) and the flow bench OpenROAD, Yosys
+and OpenROAD-flow-scripts in `$FLOW_HOME`, all part of the machine image.
 
 Four planted faults, each a patch in `tests/faults/` that the sign-off applies to a copy, show that the
 checks catch a designer's slip. In the last run every one was caught:
@@ -195,5 +195,5 @@ flip-flops, for the energy comparison in the datasheet.
 | tests/ | pytest tests of every measurement and script, the logic testbenches (tests/logic) and the planted faults |
 | doc/ | the datasheet and its plots, the design review table, the layout, logic and flow guides, the crossings table and the notes on design failures |
 
-The sizing tables, `benches/channel_stimulus.inc`, `benches/rx_slice_stimulus.inc`, `benches/offset_state.ic`,
+The sizing tables, `benches/channel_stimulus.inc`, `benches/rx_slice_stimulus.inc`,
 `doc/crossings.md`, `doc/rx_core.png` and `doc/plots/*.png` (by `tools/datasheet_plots.py` from the sign-off run) are generated files, committed with their generators.
