@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 from linkchan import measure, model, noise, pattern  # noqa: E402
-from linkchan.ngspice import Session  # noqa: E402
+from linkchan.ngspice import Session, SpiceError  # noqa: E402
 import offset  # noqa: E402
 
 LEVELS = """
@@ -84,6 +84,9 @@ REPEAT_V = 20e-6
 # slow_hot (0.8 mV from the tenth), so the decisions of the next two are read.
 REFERENCE_PERIODS = 5
 READ_PERIODS = 2
+# A run whose first time points do not converge in ngspice's ten Newton iterations (seen under a
+# faulted sampler at slow_hot, after source stepping) is run once more with this many.
+NEWTON_RETRY = 100
 # Reading points run through at each input level of the gain measurement: both halves have decided on
 # their second sample of that level by the fifth, wherever the slice was paused. A half's first sample
 # shares within 2.4 ns of the change, its second after 3.6 ns (typ).
@@ -161,10 +164,20 @@ def levels(session, header, netlist, vdd, temp):
 def sampled_references(session, header, netlist, vdd, temp, level):
     """Held vd of a data line at `level`, and the sampled swing, with the references driven by the pair
     and loaded by the bus. Both are the mean of both halves' last decisions."""
-    session.load(deck("sampled references", header, netlist, vdd, temp, REFERENCES % {"level": level},
-                      ["circuits/refpair.sp", "benches/busload.inc"]))
     stop = 0.5 + REFERENCE_PERIODS * offset.PERIOD_NS
-    session.command(f"tran 20p {stop}n 0 50p")
+    for iterations in (None, NEWTON_RETRY):
+        body = REFERENCES % {"level": level}
+        if iterations:
+            body += f"\n.option itl4={iterations}\n"
+        session.load(deck("sampled references", header, netlist, vdd, temp, body,
+                          ["circuits/refpair.sp", "benches/busload.inc"]))
+        try:
+            session.command(f"tran 20p {stop}n 0 50p")
+            break
+        except SpiceError as error:
+            if iterations or "interrupted" not in str(error):
+                raise
+            print(f"  {error}; running again with {NEWTON_RETRY} Newton iterations a time point", flush=True)
     time_s = session.vector("time")
     decisions = []
     for half in (1, 2):

@@ -38,6 +38,8 @@ UNSETTLED_MV = 0.1
 FIRST_PERIODS = 6
 CHECK_PERIODS = 3
 SETTLE_STARTS = 6
+# A die whose starts do not converge runs on from its last start, for at most five time constants.
+TAP_SETTLE_NS = 250.0
 # The time constant differs from 50 ns at other process corners (about 35 ns at fast_hot), so after the
 # first restart the factor from drift to distance is taken from the restarts themselves, within these
 # bounds (time constants of about 15 to 150 ns).
@@ -273,8 +275,8 @@ class Slice:
             if self.unsettled < UNSETTLED_MV * 1e-3:
                 break
             if self.starts == SETTLE_STARTS:
-                raise SettleError(f"the tap is still {self.unsettled * 1e3:.3f} mV from steady state after "
-                                  f"{self.starts} starts")
+                periods = self.run_out(taps, periods)
+                break
             if last is not None:
                 factor = measured_factor(last[1], last[0], step, factor)
             shift = step * factor
@@ -283,6 +285,22 @@ class Slice:
         self.rise = periods * PERIOD_NS + FIRST_RISE_NS
         self.session.resume(self.rise * 1e-9)
         self.tap_error = self.held_differential(self.rise - 3 * PERIOD_NS)
+
+    def run_out(self, taps, periods):
+        """Run on, a period at a time, from the last start. On some dies the drift of each start is
+        no better than the one before, because the tap moves by a few microvolts from period to
+        period, and the tap is then left to settle as it would from the operating point."""
+        while self.unsettled >= UNSETTLED_MV * 1e-3:
+            if periods * PERIOD_NS >= TAP_SETTLE_NS:
+                raise SettleError(f"the tap is still {self.unsettled * 1e3:.3f} mV from steady state after "
+                                  f"{self.starts} starts and {periods} periods")
+            periods += 1
+            self.session.resume(periods * PERIOD_NS * 1e-9)
+            taps.append(self.session.now("v(tap)"))
+            self.unsettled = distance_to_steady((taps[-1] - taps[-3]) / 2)
+            self.settle_periods += 1
+        print(f"  ran on to {periods} periods, {self.unsettled * 1e3:.3f} mV from steady state", flush=True)
+        return periods
 
     def find_reads(self, edge_ns):
         """Reading points of both amplifiers from the period that starts at the clk edge edge_ns."""

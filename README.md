@@ -9,9 +9,9 @@ cycle at the one and zero levels. The technique follows B.-D. Yang and L.-S. Kim
 Voltage Swing On-Chip BUS", Sections II to IV.
 
 ```
- din --[vtdrv]--[line 5 mm]-- rx --+--[sampler 1]--[strongarm 1 + trim_caps 1]--q1--+
-                                   |                                                 +--[rx_mux]-- dout
- vdd --[vtdrv x48]-[line 5 mm]- r1 +--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--+
+ din --[vtdrv]--[line 5 mm]-- rx --+--[sampler 1]--[strongarm 1 + trim_caps 1]--q1--[reg 1]--f1--+
+                                   |                                                              +--[rx_mux]-- dout
+ vdd --[vtdrv x48]-[line 5 mm]- r1 +--[sampler 2]--[strongarm 2 + trim_caps 2]--q2--[reg 2]--f2--+
  vss --[vtdrv x8]-[line 5 mm]- r0 --+   tap <--[trim_div]        clk --[clkgen]--> phases
 ```
 
@@ -116,7 +116,9 @@ The receiver has two identical halves. Half 1 tracks while clk is high and decid
 the other way. When a half's sampling edge arrives, its NMOS switches open and hold the line (hd), r1 (h1)
 and r0 (h0) on cap_cmim capacitors. A share switch then joins h1 and h0, so both reference devices of the
 PMOS-input StrongARM see the exact midpoint. The sense amplifier evaluates, and its SR latch holds the
-decision for a full cycle. rx_mux passes q1 while clk is high and q2 while clk is low into its output latch.
+decision for a full cycle. Each decision is registered in a kit flip-flop (rx_reg) one full period after
+its own sampling edge, and rx_mux passes register 1 while clk is high and register 2 while clk is low,
+each half a period after it was updated, onto a kept node that drives dout.
 
 clkgen orders the phases of each half: the samplers open, the share switch closes and opens, and
 evaluation starts. Its testbench (`benches/clkgen.sp`) prints every edge and the smallest gap between
