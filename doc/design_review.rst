@@ -271,6 +271,18 @@ case R3-1 is entered here with its run. The figures of each run are in the READM
        hold capacitor is still at least 12 times the gate on its node, and no size changed.
      - ``tests/test_sweep_devices.py`` holds the table at L = 0.13 um (NMOS) and 0.35 um (PMOS) to a
        gate-charge transient within 10%
+   * - RV-5
+     - The last clean-clone ``.ci/run`` took 107.7 minutes (limit 120, aim 30): the rows 85 minutes, the
+       faults 22. One model sample took 278 CPU-s and one offset sample 181 on a loaded machine, and the
+       channel's 63-receiver bus load took 44% of its CPU.
+     - serious
+     - No run reads a stored state: each trim slice starts from its own die's operating point and is moved
+       along the tap's drift to its steady state (the committed ``offset_state.ic`` is gone). The offset
+       searches apply each input at the amplifier's own reading point, the model's levels run stops once
+       the last zeros repeat, and the crossed-select fault aims at the output bench. A bus load on copies of
+       the lane's own phases saved 7% at slow_hot and moved vd_min by 12%, so it was dropped. The run now
+       takes 79.5 minutes, over the 60 minutes, and stays listed (review-FC-7).
+     - the CI log: the time of each bench, recorded in the README
    * - RV-6
      - On a fresh clone ``make sim`` stopped at once: the layout was not built, and gdstk was installed only
        by ``.ci/run``.

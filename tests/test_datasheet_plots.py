@@ -31,7 +31,7 @@ def test_garbled_or_missing_values_fail(tmp_path):
 def test_block_power_needs_every_block(tmp_path):
     folder = tmp_path / "spec" / "channel" / "typ"
     folder.mkdir(parents=True)
-    (folder / "post.log").write_text("driver_uw = 100\nclkgen_uw = 150\ncore_uw = 50\nmux_uw = 10\n"
+    (folder / "post.log").write_text("driver_uw = 100\nclkgen_uw = 150\ncore_uw = 50\nmux_uw = 10\nregister_uw = 30\n"
                                      "ref_power_uw = 1200\n")
     assert plots.block_power(tmp_path, "typ")["clkgen_uw"] == 150
     (folder / "post.log").write_text("driver_uw = 100\nclkgen_uw = 150\n")

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ["typ", "slow_cold", "slow_hot", "fast_hot"]
-BLOCKS = ["driver_uw", "clkgen_uw", "core_uw", "mux_uw"]
+BLOCKS = ["driver_uw", "clkgen_uw", "core_uw", "mux_uw", "register_uw"]
 FIGURE = {"figsize": (5.0, 3.2), "dpi": 100}
 
 

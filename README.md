@@ -19,51 +19,71 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 
 | Row | Limit | typ | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
-| Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted core |
+| Errors on the 128-bit pattern at 800 Mb/s, through the datapath's two flip-flops (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted core |
 | Errors at 1.0 V (stretch, bits) | 0 | 0 | | | | channel bench, extracted core |
-| dout read margin (ns, for reading) | | 0.42 | 0.20 | 0.24 | 0.21 | channel bench, extracted core |
-| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.6 | 6.2 | 5.1 | channel bench, extracted core |
-| Channel power on PRBS7 data (uW) | 600 | 390 | 324 | 309 | 497 | channel bench, extracted core (the limit is at typ) |
-| Reference pair power (uW, reported) | | 1216 | 756 | 662 | 2218 | channel bench, schematic pair |
+| Setup margin of the decision registers (ps) | 100 | 1165 | 347 | 285 | 1542 | channel bench, extracted core |
+| Hold margin of the decision registers (ps) | 100 | 1100 | 1732 | 1802 | 787 | channel bench, extracted core |
+| Setup margin of the datapath flip-flops on clk and its inverse (ps) | 100 | 664 | 246 | 265 | 843 | channel bench, extracted core |
+| Hold margin of the datapath flip-flops on clk and its inverse (ps) | 100 | 378 | 649 | 624 | 257 | channel bench, extracted core |
+| clk edge to dout (ns, for reading) | | 0.34 to 0.43 | 0.58 to 0.74 | 0.55 to 0.71 | 0.24 to 0.31 | channel bench, extracted core |
+| Errors and glitches of the output stage alone | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | output bench, schematic |
+| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.5 | 6.2 | 5.1 | channel bench, extracted core |
+| Channel power on PRBS7 data (uW) | 600 | 401 | 332 | 318 | 512 | channel bench, extracted core (the limit is at typ) |
+| Reference pair power (uW, reported) | | 1216 | 755 | 662 | 2218 | channel bench, schematic pair |
 | Smallest held differential vd (mV, for reading) | | 127 | 135 | 71 | 142 | channel bench, extracted core |
-| Share residual at the start of evaluation (% of swing) | 5 | 0.40 | 0.38 | 0.61 | 0.42 | channel bench, extracted core |
-| One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 13.0 (unmet) | 13.5 (unmet) | 10.3 (unmet) | channel bench, schematic driver |
-| Sampled r1 over the frame (mV) | 5 | 2.0 | 7.2 (unmet) | 5.3 (unmet) | 2.0 | channel bench, schematic pair |
+| Share residual at the start of evaluation (% of swing) | 5 | 0.41 | 0.38 | 0.61 | 0.42 | channel bench, extracted core |
+| One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 12.9 (unmet) | 13.4 (unmet) | 10.3 (unmet) | channel bench, schematic driver |
+| Sampled r1 over the frame (mV) | 5 | 2.0 | 6.8 (unmet) | 5.6 (unmet) | 2.3 | channel bench, schematic pair |
 | Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
-| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 41.9 | 3.1 | 0 | startup bench, schematic |
+| Reference start-up after a 100 ns ramp, against a steady run at full supply (ns) | 100 | 0 | 46.9 | 3.1 | 0 | startup bench, schematic |
 | Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
-| Trim tap less the sampled midpoint, ripple part (mV) | 1 at typ (budget) | 0.53 | -0.76 | -3.13 | 1.19 | tap bench, schematic |
+| Trim tap: held v(hd) - hm in trim mode, lane under the bus (mV) | 1 at 1.2 V, 27 C (budget, with the hold part) | 0.30 | 0.65 | -1.85 | -4.95 | tap bench, schematic |
 | Held differential drift, core alone (%) | 10 | 4.58 | 4.37 | 4.50 | 4.93 | core bench, extracted core |
-| Untrimmed offset, 40 samples (mV, reported) | | mean -0.45, sigma 7.65, worst 17.9 | | | | offset command, schematic |
-| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.62 | | | | offset command, schematic |
-| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.56, sigma 6.37, worst 15.4; 105 C: mean -4.08, sigma 7.60, worst 21.3 | | | | offset command, schematic |
-| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.31 (-40 C), 7.69 (105 C) | | | | offset command, schematic |
-| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -0.98 to 0.48 | | | | offset command, schematic |
+| Untrimmed offset, 40 samples (mV, reported) | | mean -0.45, sigma 7.64, worst 17.9 | | | | offset command, schematic |
+| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.81 | | | | offset command, schematic |
+| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.59, sigma 6.32, worst 15.4; 105 C: mean -4.18, sigma 7.44, worst 21.3 | | | | offset command, schematic |
+| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.31 (-40 C), 8.69 (105 C) | | | | offset command, schematic |
+| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.24 to 1.44 (over) | | | | offset command, schematic |
 | Eye margin, smallest of 40 samples (mV) | 30 | 94.3 | 132.8 | 45.5 | 98.6 | model command (schematic blocks) |
-| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.1 | 1.3 | 6.4 | agreement command, extracted core |
+| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.0 | 6.4 | agreement command, extracted core |
 | Sampler and comparator noise, .noise estimate, mean of 40 samples (mV) | 1.5 (budget) | 1.49 | 0.99 | 1.53 (over) | 2.36 (over) | model command (schematic blocks) |
-| Error rate bound, worst of 40 samples (log10) | | -1047 | -4225 | -470 | -507 | model command (schematic blocks) |
+| Error rate bound, worst of 40 samples (log10) | | -1047 | -4448 | -470 | -507 | model command (schematic blocks) |
 | Logic testbench failures | 0 | 0 | | | | logic command, Icarus |
 | Routed logic: worst setup and hold slack with a 5% derate (ns), violations | 0 | setup 0.191 (slow), hold 0.108 (fast), 0 violations | | | | flow command, routed lane_ctrl |
 | Full-swing baseline power on PRBS7 data (uW, reported) | | 195 | | | | baseline deck, kit cells |
 
 Every figure in the table comes from one `signoff run signoff/link.toml` in `.ci/run` on a clean clone
-with an empty HOME on 2026-12-24, except the holding currents (vtdrv bench), the tap ripple and the core
-bench's drift, which come from `signoff sim` runs on the same day, since no row of the sign-off uses those
-benches. The channel ran with the receiver core extracted from its layout, and the driver, lines, clkgen,
-trim divider and reference pair from their schematics. At slow_hot the channel's operating point failed
-gmin and source stepping and was found by ngspice's transient operating point, which the sign-off notes.
-The model's noise is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient. Every unmet figure is listed in `signoff/pending`, and `doc/crossings.md`
-has each block's figures at the crossings of the specification's ranges. `doc/datasheet.md` has the same
-figures for the user, with the energy per bit beside the baseline's.
+with an empty HOME on 2026-12-25, except the holding currents (vtdrv bench) and the tap figures. The
+holding currents come from `signoff sim` runs on 2026-12-24 and the tap figures from `signoff sim` runs of
+the tap bench on 2026-12-25 (600 ns, nominal die), since no row of the sign-off uses those benches. The
+core bench's drift comes from `signoff run signoff/rx_core.toml` in the same `.ci/run`. The
+margin rows and the output stage's rows are the project's own, at least 100 ps and no error or glitch.
+Every margin is the time from a data transition to the rising clock edge at the flip-flop's pins, less the
+setup or hold time of sg13g2_dfrbpq_1 that the kit's Liberty gives at the measured transitions. The kit has
+Liberty at one condition for each process (typ 1.2 V 25 C, slow 1.08 V 125 C, fast 1.32 V -40 C), so the
+slow library stands in at slow_cold and the fast one at fast_hot. The channel ran with the receiver core
+extracted from its layout, the decision registers (kit cells) and the driver, lines, clkgen, trim divider
+and reference pair from their schematics. The model's noise is an estimate from .noise, because ngspice
+has no periodic noise analysis and its devices are silent in transient. Every unmet figure is listed in
+`signoff/pending`, and `doc/crossings.md` has each block's figures at the crossings of the specification's
+ranges. `doc/datasheet.md` has the same figures for the user, with the energy per bit beside the baseline's.
 
-Bench times in that run, one thread each with the 8 cores shared: the channel bench 7 to 9 minutes a
-corner, the offset command 50 to 132 CPU-s a sample (73 to 88 s on average by condition), the model
-command 107 to 230 CPU-s a sample (135 to 153 s on average by corner, against 40 s in the plan), the
-agreement command 10 to 12 CPU-minutes a corner, and the flow bench about 2 minutes. The startup bench takes
-83 to 100 s and the loop bench about 45 s in `signoff sim` runs. The whole of `.ci/run` on a clean clone took 107 minutes 40 s: the rows of `link.toml` 85 minutes, its three
-planted faults 22 minutes, and `rx_core.toml` about a minute.
+The whole of `.ci/run` on a clean clone took 79 minutes 32 s: the rows of `link.toml` 62.7 minutes, its
+four planted faults 16.0 minutes, and the build, the tests and `rx_core.toml` with its fault under a minute
+together. That is over the 60 minutes that the sign-off should take, and the item is listed in
+`signoff/pending`. Bench times in
+that run, one thread each with the 8 cores shared:
+
+| Bench | Runs | Each |
+|---|---|---|
+| channel | 4 corners and 1.0 V | 443 to 506 s |
+| agreement (model part and a whole channel run) | 4 corners | 382 to 464 CPU-s |
+| model | 40 samples at 4 corners | 78 to 157 CPU-s, 93 to 100 on average by corner |
+| offset | 40 samples at 3 conditions | 46 to 98 CPU-s, 63 to 68 on average by condition |
+| startup | 4 corners | 44 to 57 s |
+| output | 4 corners | 46 to 53 s |
+| loop | 4 corners | 6 to 43 s |
+| flow, baseline, logic | 1 each | 78, 17 and 3 s |
 
 ## Sign-off
 
@@ -89,15 +109,19 @@ netgen, signoff and the IHP SG13G2 PDK under `$PDK_ROOT`), also with an empty HO
 `make check`. The logic bench needs Icarus Verilog (`iverilog`, `vvp`) and the flow bench OpenROAD, Yosys
 and OpenROAD-flow-scripts in `$FLOW_HOME`, all part of the machine image.
 
-Four planted faults, each a patch in `tests/faults/` that the sign-off applies to a copy, show that the
+Five planted faults, each a patch in `tests/faults/` that the sign-off applies to a copy, show that the
 checks catch a designer's slip. In the last run every one was caught:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| select_inverted | clkgen drives the mux select from clk instead of its complement | row errors_typ, 29 bit errors |
-| hold_width_slip | a decimal point slips in one data hold unit's width in the sampler's schematic | row model_agreement, 90 to 147 % |
+| select_inverted | clkgen drives the mux select from clk instead of its complement | row output_errors, 21 bit errors at every corner |
+| refpair_16_drivers | the one reference is cut from 48 drivers to 16 | row ref_startup, 111.85 ns at slow_cold and slow_hot |
+| hold_width_slip | a decimal point slips in one data hold unit's width in the sampler's schematic | row model_agreement, 90.9 to 146.9 % |
 | update_bypassed | the trim pins are driven straight from lane_ctrl's shift register | row logic_bench, 117780 failures |
 | hold_unit_open | the second data hold unit of each sampler is left unwired in the layout | LVS of rx_core (`rx_core.toml`) |
+
+select_inverted also gives 29 errors in the channel bench at typ (a `signoff sim` run on a patched copy),
+but the sign-off aims it at the output bench, which takes about a minute.
 
 ## Operation
 
@@ -126,13 +150,23 @@ phases that must not overlap; the gaps at the crossings of the specification's r
 `doc/crossings.md`. When evaluation ends, the tail and both output nodes are reset, so every hold node
 returns to its sampled voltage before its switch closes again.
 
-### Latency
+### Registered output
 
-A bit launched after clk edge n is held at edge n + 1, decided while the other half samples, and passed
-to dout by rx_mux at edge n + 2. The mux's delay from its select to dout is 0.5 ns at fast_hot and 1.05 ns
-at slow_hot on the extracted core, so dout holds each bit from 2.58 to 2.99 ns after the source edge that
-closed the bit's sampler at every corner. The channel bench reads dout 2.78 ns after that edge and prints
-`read_margin_ns`, the smallest time from a read point to a dout edge.
+A bit launched after clk edge n is held at edge n + 1 and decided while the other half samples. Its
+decision is registered at edge n + 3, one full period after its sampling edge, and rx_mux passes it to
+dout after edge n + 4, 0.24 ns (fast_hot) to 0.74 ns (slow_cold) after the edge at the lane's clk pin on
+the extracted core. The datapath takes it on edge n + 5, with a flip-flop on clk where clk rises there and
+with one on the inverse of clk where it falls, so two flip-flops together take every bit, each of them
+every other bit. In the sign-off run these datapath flip-flops keep at least 246 ps of setup and 257 ps of
+hold beyond the kit's figures at every corner, and 238 ps of hold at ff, 1.32 V, -40 C
+(`doc/crossings.md`). The latency from the launching edge to the datapath's edge is five half-periods,
+6.25 ns.
+
+The decision registers are kit flip-flops (sg13g2_dfrbpq_1 in `circuits/rx_reg.sp`, sense amplifier 1's
+clocked through a kit inverter) and sit outside the drawn core for now, so rx_core has the decisions q1
+and q2 as outputs and the registered f1 and f2 as inputs. Their setup is the tighter margin at the slow
+corners (285 ps at slow_hot), because a decision reaches q 1.7 to 2.0 ns after its sampling edge there
+(note "Output: dout that no clock edge could take").
 
 ### Trim
 
@@ -153,13 +187,14 @@ lanes one at a time.
 | r1, r0 | in | the shared reference lines at the receiver end |
 | tm | in | trim mode, feeds the data samplers from the trim divider |
 | s1, b1[3:0], s2, b2[3:0] | in | trim codes of sense amplifiers 1 and 2 |
-| q1, q2 | out | decisions of the two sense amplifiers |
-| dout | out | received data |
+| q1, q2 | out | decisions of the two sense amplifiers, each held for one clock period |
+| dout | out | received data, one bit each half-period, for flip-flops on clk and on its inverse |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-These are the lane's pins. The drawn core rx_core has one more supply pin, vdd_mux, which feeds rx_mux
-alone so that the mux's switching current stays off the sense amplifiers' supply; the receiver ties it to
-vdd.
+These are the lane's pins. dout changes after each clk edge and is taken on the next one, on clk and on
+its inverse (see "Registered output"). The drawn core rx_core has two more inputs, f1 and f2, the
+registered decisions, and one more supply pin, vdd_mux, which feeds rx_mux alone so that the mux's
+switching current stays off the sense amplifiers' supply; the receiver ties it to vdd.
 
 ## Layout
 
@@ -186,7 +221,7 @@ flip-flops, for the energy comparison in the datasheet.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one SPICE subcircuit a block, and the levels rx_core, receiver, lane and refpair |
+| circuits/ | one SPICE subcircuit a block (rx_reg holds the kit flip-flops of the decision registers), and the levels rx_core, receiver, lane and refpair |
 | rtl/ | lane_ctrl in SystemVerilog |
 | flow/ | lane_ctrl's OpenROAD configuration, constraints, hook scripts and timing script |
 | benches/ | ngspice decks and their post scripts, and the offset, model, agreement, logic and flow command benches |

@@ -10,7 +10,7 @@ places one channel per wire and shares one reference pair among up to 64 channel
 
 | Block | Contents |
 |---|---|
-| lane | vtdrv (driver), the 5 mm line, and the receiver: rx_core (drawn), clkgen and trim_div |
+| lane | vtdrv (driver), the 5 mm line, and the receiver: rx_core (drawn), the decision registers rx_reg, clkgen and trim_div |
 | refpair | the one and zero reference drivers with their lines and the bleed on r1, one for the bus |
 | lane_ctrl | synthesisable logic: trim register with an update stage, frame generator and checker |
 
@@ -22,7 +22,7 @@ places one channel per wire and shares one reference pair among up to 64 channel
 | tm | in | trim mode, feeds the data samplers from the trim divider |
 | s1, b1[3:0], s2, b2[3:0] | in | trim codes of sense amplifiers 1 and 2 |
 | q1, q2 | out | decisions of the two sense amplifiers, each held for one clock period |
-| dout | out | received data |
+| dout | out | received data, one bit each half-period, taken by flip-flops on clk and on its inverse |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 refpair has the pins r1, r0, vdd and vss. The pins of lane_ctrl are listed in `doc/lane_ctrl.md`.
@@ -36,10 +36,31 @@ refpair has the pins r1, r0, vdd and vss. The pins of lane_ctrl are listed in `d
 | Data rate | 800 Mb/s per wire, two bits a period of the 400 MHz clock |
 | Line | 5 mm of shielded TopMetal2, 2 um wide (about 28 Ohm and 0.64 pF at typical) |
 | Lanes on one reference pair | up to 64 |
-| Latency | dout holds a bit from 2.58 to 2.99 ns after the clk edge that closed its sampler |
+| Latency | a bit launched after clk edge n is taken from dout on edge n + 5, 6.25 ns later |
 
 The sign-off corners are typ (tt, 1.2 V, 27 C), slow_cold (ss, 1.08 V, -40 C), slow_hot (ss, 1.08 V,
 105 C) and fast_hot (ff, 1.32 V, 105 C), each with the kit's matching resistor, capacitor and line corner.
+
+## Registering dout
+
+Each decision is registered in a kit flip-flop one full period after the edge that sampled it, and the mux
+passes each register half a period after it was updated. dout therefore changes once after every clk edge,
+and you take it on the next edge: a bit launched after clk edge n is passed after edge n + 4 and taken on
+edge n + 5, by a flip-flop on clk where clk rises there and by one on the inverse of clk where it falls.
+
+| Figure (channel bench, extracted core) | typ | slow_cold | slow_hot | fast_hot |
+|---|---|---|---|---|
+| clk edge to dout (ns) | 0.34 to 0.43 | 0.58 to 0.74 | 0.55 to 0.71 | 0.24 to 0.31 |
+| Setup margin of a datapath flip-flop on clk or its inverse (ps) | 664 | 246 | 265 | 843 |
+| Hold margin of a datapath flip-flop on clk or its inverse (ps) | 378 | 649 | 624 | 257 |
+| Setup margin of the decision registers (ps) | 1165 | 347 | 285 | 1542 |
+| Hold margin of the decision registers (ps) | 1100 | 1732 | 1802 | 787 |
+
+Each margin is what is left beyond the setup or hold time of sg13g2_dfrbpq_1 in the kit's Liberty of the
+corner's process, with the flip-flops clocked straight from the lane's clk pin (through one sg13g2_inv_1
+for the inverse). Where your flip-flops' clock lags the lane's clk pin, the lag comes off the hold margin,
+and where it leads, off the setup margin. At ff, 1.32 V, -40 C, the
+fastest end of the ranges, the hold margin is 238 ps (`doc/crossings.md`).
 
 ## Trim procedure
 
@@ -60,32 +81,32 @@ benches run it.
 ## Results
 
 Every figure below comes from one `signoff run signoff/link.toml` in `.ci/run` on a clean clone on
-2026-12-24, which ended in SIGNOFF PASS. "Extracted" means the channel with rx_core extracted from its layout and the driver, lines,
-clkgen, trim divider and reference pair from their schematics. "Schematic" means the blocks' schematics
+2026-12-25, which ended in SIGNOFF PASS. "Extracted" means the channel with rx_core extracted from its layout and the
+decision registers, driver, lines, clkgen, trim divider and reference pair from their schematics. "Schematic" means the blocks' schematics
 alone, and "model" means `linkchan/model.py` fed by block simulations of schematics at the same corner.
 
 | Figure | Limit | typ | slow_cold | slow_hot | fast_hot | From |
 |---|---|---|---|---|---|---|
 | Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted |
 | Errors at 1.0 V (stretch, bits) | 0 | 0 | | | | channel bench, extracted |
-| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.6 | 6.2 | 5.1 | channel bench, extracted |
-| Smallest held differential vd (mV) | | 126.7 | 135.0 | 70.9 | 142.0 | channel bench, extracted |
+| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.5 | 6.2 | 5.1 | channel bench, extracted |
+| Smallest held differential vd (mV) | | 126.8 | 134.8 | 71.1 | 141.9 | channel bench, extracted |
 | Sampled swing v(h1) - v(h0), smallest (mV) | | 306 | 241 | 175 | 290 | channel bench, extracted |
-| Channel power on PRBS7 data (uW) | 600 at typ | 390 | 324 | 309 | 497 | channel bench, extracted |
-| Reference pair power, for the bus (uW) | | 1216 | 756 | 662 | 2218 | channel bench, schematic pair |
+| Channel power on PRBS7 data (uW) | 600 at typ | 401 | 332 | 318 | 512 | channel bench, extracted |
+| Reference pair power, for the bus (uW) | | 1216 | 755 | 662 | 2218 | channel bench, schematic pair |
 | Eye margin, smallest of 40 samples (mV) | 30 | 94.3 | 132.8 | 45.5 | 98.6 | model command |
-| Error rate, worst of 40 samples (log10, bound) | | -1047 | -4225 | -470 | -507 | model command |
+| Error rate, worst of 40 samples (log10, bound) | | -1047 | -4448 | -470 | -507 | model command |
 | Noise sigma, .noise estimate, mean of 40 samples (mV) | | 1.49 | 0.99 | 1.53 | 2.36 | model command |
-| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.1 | 1.3 | 6.4 | agreement command, extracted |
+| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.0 | 6.4 | agreement command, extracted |
 | Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
-| Reference start-up after a 100 ns ramp (ns) | 100 | 0 | 41.9 | 3.1 | 0 | startup bench, schematic |
+| Reference start-up after a 100 ns ramp, against a steady run at full supply (ns) | 100 | 0 | 46.9 | 3.1 | 0 | startup bench, schematic |
 
 | Offset of the worse sense amplifier, 40 samples (mV) | Limit | Range | From |
 |---|---|---|---|
 | Untrimmed, 1.2 V, 27 C (reported) | | 1.4 to 17.9 | offset command, schematic |
-| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 2.62 | offset command, schematic |
+| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 2.81 | offset command, schematic |
 | Trimmed, 1.08 V, -40 C | 12 | 0.38 to 4.31 | offset command, schematic |
-| Trimmed, 1.08 V, 105 C | 12 | 0.62 to 7.69 | offset command, schematic |
+| Trimmed, 1.08 V, 105 C | 12 | 0.62 to 8.69 | offset command, schematic |
 
 | Logic (lane_ctrl) | Limit | Result | From |
 |---|---|---|---|
@@ -101,12 +122,13 @@ sense amplifier integrates for only 26 ps there. The eye margin holds it at seve
 
 ### Energy per bit
 
-At typ the channel draws 390 uW on PRBS7 data, 487 fJ a bit, and its share of the reference pair over a
+At typ the channel draws 401 uW on PRBS7 data, 502 fJ a bit, and its share of the reference pair over a
 bus of 64 lanes adds 19 uW (24 fJ a bit). In the same run, `benches/baseline.sp` drives the same line
 and pattern with a full-swing sg13g2_buf_8 into two sg13g2_dfrbp_1 flip-flops, one for each clock edge, and
 receives it without error with 195 uW, 244 fJ a bit. On this short shielded line the plain kit buffer
-takes about half the channel's energy. Of the channel's power, clkgen takes 174 uW and the receiver core
-77 uW, so the receiver's clocking, and not the line swing, decides the comparison. The
+takes about half the channel's energy. Of the channel's power, clkgen takes 173 uW, the driver 112 uW,
+the receiver core 76 uW, the decision registers 30 uW and the mux 10 uW, so the receiver's clocking, and
+not the line swing, decides the comparison. The
 specification's 0.75 pJ a bit holds.
 
 ## Curves
