@@ -26,3 +26,6 @@ both the channel and the rx_slice benches, and the channel bench prints read_mar
 time between a read point and a dout edge. It is 0.20 ns at slow_cold, 0.24 ns at slow_hot, 0.21 ns at
 fast_hot and 0.42 ns at typ. A faster mux, drawn like a standard cell with shared gates, would widen
 the shared window.
+
+The read point has since given way to the registered output, which the datapath takes on clk edges (note
+"Output: dout that no clock edge could take").
