@@ -295,3 +295,9 @@ case R3-1 is entered here with its run. The figures of each run are in the READM
      - serious
      - ``make crossings`` runs the channel there on the extracted core with the registered output.
      - ``doc/crossings.md``: errors and the margins of every register and datapath flip-flop at fast_cold
+   * - RV-8
+     - The logic guide paired q1 and q2 on one rising edge with LATENCY 1, though q1 settles up to 2.0 ns
+       after sampling.
+     - moderate
+     - Pairs come from dout through the datapath flip-flops, with LATENCY 3.
+     - ``doc/lane_ctrl.md``

@@ -31,7 +31,7 @@ active-low `rst_n`, so every output is low after reset.
 
 | Parameter | Default | Description |
 |---|---|---|
-| LATENCY | 1 | cycles from a pair on tx_bits to the same pair on rx_bits |
+| LATENCY | 1 | cycles from a pair on tx_bits to the same pair on rx_bits (3 for the receiver connected as in "Connecting the receiver") |
 | ERROR_BITS | 8 | width of error_count |
 
 ## Trim register
@@ -91,15 +91,12 @@ ceiling of 255, because a frame has 128 bits. A narrower ERROR_BITS saturates at
 
 ### Connecting the receiver
 
-Sense amplifier 1 decides the earlier bit of a pair (closed at the falling edge) while clk is low, and
-sense amplifier 2 decides the later bit (closed at the rising edge) while clk is high. Each latch holds its
-decision for a full cycle. A rising edge therefore finds q1 with the earlier bit of pair k, just decided,
-and q2 still with the later bit of pair k - 1. Register q1 once on the rising edge before
-rx_bits[0] and connect q2 to rx_bits[1] directly, so that one edge sees both bits of one pair. With a DDR
-stage that sends tx_bits[0] while clk is high and tx_bits[1] while clk is low in the cycle in which they
-appear, the pair then reaches rx_bits one cycle later, which is the default LATENCY of 1. Note that q2 is
-sampled just before the receiver replaces it, so its hold margin is the sense amplifier's delay from clk
-to q2.
+Take the pair from dout through the datapath's two flip-flops (README, "Registered output"). Connect the
+flip-flop on clk to rx_bits[1], and the flip-flop on the inverse of clk to rx_bits[0] through one more
+flip-flop on clk, so that one rising edge sees both bits of one pair. With a DDR stage that sends
+tx_bits[0] while clk is high and tx_bits[1] while clk is low in the cycle in which they appear, the pair
+reaches rx_bits three cycles later, so set LATENCY to 3. Do not pair q1 and q2 on one edge, because q1 can
+settle after the next rising edge (1.7 to 2.0 ns after its sampling edge at the slow corners).
 
 ## Verification
 
