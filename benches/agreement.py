@@ -65,7 +65,8 @@ def main():
         session = Session(log=log)
         ones, zeros, anchor, anchor_vd, swing = model_bench.vd_parameters(session, header, netlist, vdd, temp)
         slope = offset.with_retry(lambda read_after_ns: model_bench.gain(
-            offset.Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns),
+            offset.Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns,
+                         receiver="leaves"),
             float(np.mean(ones)), float(np.mean(zeros))))
     # offset and noise play no part in vd
     parameters = model.Parameters(swing=swing, anchor=anchor, anchor_vd=anchor_vd, gain=slope, ones=ones,

@@ -47,6 +47,7 @@ FACTOR_BOUNDS = (6.0, 60.0)
 # The hold nodes that share the tap's charge, and so its slow settling. The internal nodes of their
 # capacitors follow them too, at the same voltage.
 TAP_FOLLOWERS = ("tap", "hd1", "hd2", "xdiv.hf", "xdiv.n1", "xdiv.n0")
+HOLD_FOLLOWERS = ("hd1", "hd2")
 SAME_NODE_V = 1e-6
 # The fill hold node sits this far below the tap in trim mode (typ), and starts there, because the
 # operating point leaves it floating and its first connection would throw the tap far off.
@@ -54,12 +55,19 @@ FILL_BELOW_TAP_V = 0.0126
 # the tm=0 slice: one period from its operating point, then one that gives the reading points
 WARM_PERIODS = 1
 
-# trim step of one code, trim_caps testbench at typ
-LSB_GUESS = 1.8e-3
+# trim step of one code, offset slice on the drawn core at typ
+LSB_GUESS = 2.4e-3
+# At the trim condition the largest code must move the threshold by this many times an amplifier's
+# untrimmed offset at the run's condition, and the search for that threshold runs this far from the
+# midpoint.
+REACH_MARGIN = 1.25
+REACH_LIMIT_V = 0.1
 # Read each decision this long after ev has fallen, and at least this long before trk rises.
 READ_AFTER_NS = 0.05
 READ_BEFORE_NS = 0.03
 RETRY_SHIFT_NS = 0.005
+# The shared data input of the core is set this long after the other half's sampler has opened.
+WRITE_AFTER_NS = 0.02
 
 SLICE = """
 * supply and clock
@@ -67,23 +75,53 @@ Vdd vdd 0 {vdd}
 Vclk clk_src 0 pulse(0 {vdd} %(rise)gn 50p 50p %(high)gn %(period)gn)
 Xbc clk clk_src vdd 0 sg13g2_buf_8
 
-* references and data inputs through the source impedance
+* references through the source impedance
 Vr1 r1_src 0 %(one)g
 Rr1 r1_src r1 %(ohms)d
 Vr0 r0_src 0 0
 Rr0 r0_src r0 %(ohms)d
-Vrx1 rx1_src 0 %(mid)g
-Rrx1 rx1_src rx1 %(ohms)d
-Vrx2 rx2_src 0 %(mid)g
-Rrx2 rx2_src rx2 %(ohms)d
 
 * trim mode and code pins through a source resistance
 Vtm tm_src 0 0
 Rtm tm_src tm 10k
 %(pins)s
-* receiver slice without the mux, each sampler on its own data input
+* phases and trim divider
 Xclkgen clk tm trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel vdd 0 clkgen
 Xdiv r1 r0 tap tm trk1_tap trk2_tap vdd 0 trim_div
+%(receiver)s
+.save v(vdd) v(tap) v(q1) v(q2) v(ev1) v(ev2) v(trk1) v(trk2) v(trk1_line) v(trk2_line) v(shr1) v(shr2)
++ %(holds)s
+"""
+
+# The drawn core, as the receiver has it. Both samplers take the one data input, so each amplifier's
+# input is set once the other amplifier has sampled its own.
+CORE = """
+* data input through the source impedance
+Vrx rx_src 0 %(mid)g
+Rrx rx_src rx %(ohms)d
+
+* receiver core, with the registered decisions held low
+Xcore rx r1 r0 tap trk1 trk1_line trk1_tap shr1 ev1 trk2 trk2_line trk2_tap shr2 ev2 sel
++ s1 b1_0 b1_1 b1_2 b1_3 s2 b2_0 b2_1 b2_2 b2_3 q1 q2 0 0 dout vdd vdd 0 rx_core
+Cq1 q1 0 3f
+Cq2 q2 0 3f
+Cdout dout 0 3f
+
+* Start the hold nodes of the half that holds at time zero where tracking would have left them,
+* since the operating point leaves them floating.
+.ic v(xcore.hd1)=%(mid)g v(xcore.h11)=%(one)g v(xcore.h01)=0 v(xdiv.hf)=%(fill)g
+.ic v(xcore.hd2)=%(mid)g v(xcore.h12)=%(one)g v(xcore.h02)=0
+"""
+
+# The schematic leaves without the mux, each sampler on its own data input (the model's slice)
+LEAVES = """
+* data inputs through the source impedance
+Vrx1 rx1_src 0 %(mid)g
+Rrx1 rx1_src rx1 %(ohms)d
+Vrx2 rx2_src 0 %(mid)g
+Rrx2 rx2_src rx2 %(ohms)d
+
+* receiver slice without the mux
 Xs1 rx1 r1 r0 tap trk1_line trk1_tap trk1 shr1 hd1 h11 h01 0 sampler
 Xa1 hd1 h11 h01 ev1 xp1 xn1 q1 vdd 0 strongarm
 Xt1 xp1 xn1 s1 b1_0 b1_1 b1_2 b1_3 vdd 0 trim_caps
@@ -97,10 +135,11 @@ Csel sel 0 3f
 * Start the hold nodes of the half that holds at time zero where tracking would have left them,
 * since the operating point leaves them floating.
 .ic v(hd1)=%(mid)g v(h11)=%(one)g v(h01)=0 v(hd2)=%(mid)g v(h12)=%(one)g v(h02)=0 v(xdiv.hf)=%(fill)g
-
-.save v(vdd) v(tap) v(q1) v(q2) v(ev1) v(ev2) v(trk1) v(trk2) v(shr1) v(shr2)
-+ v(hd1) v(h11) v(h01) v(hd2) v(h12) v(h02)
 """
+
+# hold nodes of each receiver, by the prefix of their names
+PREFIX = {"core": "xcore.", "leaves": ""}
+HOLDS = ("hd", "h1", "h0")
 
 PINS = ["s1", "b1_0", "b1_1", "b1_2", "b1_3", "s2", "b2_0", "b2_1", "b2_2", "b2_3"]
 
@@ -109,21 +148,30 @@ class SettleError(SpiceError):
     """The trim tap does not reach its steady state, or a state to start from is garbled."""
 
 
-def slice_text(midpoint):
+def slice_text(midpoint, receiver="core"):
     pins = "".join(f"V{pin} {pin}_src 0 0\nR{pin} {pin}_src {pin} 10k\n" for pin in PINS)
-    return SLICE % {"rise": FIRST_RISE_NS, "high": PERIOD_NS / 2 - 0.05, "period": PERIOD_NS, "one": ONE_V,
-                    "mid": midpoint, "fill": midpoint - FILL_BELOW_TAP_V, "ohms": SOURCE_OHMS, "pins": pins}
+    values = {"rise": FIRST_RISE_NS, "high": PERIOD_NS / 2 - 0.05, "period": PERIOD_NS, "one": ONE_V,
+              "mid": midpoint, "fill": midpoint - FILL_BELOW_TAP_V, "ohms": SOURCE_OHMS, "pins": pins}
+    values["receiver"] = {"core": CORE, "leaves": LEAVES}[receiver] % values
+    values["holds"] = " ".join(f"v({PREFIX[receiver]}{name}{half})" for half in (1, 2) for name in HOLDS)
+    return SLICE % values
+
+
+def followers(receiver):
+    """The nodes named in TAP_FOLLOWERS, as the receiver names them."""
+    prefix = PREFIX[receiver]
+    return tuple(prefix + name if name in HOLD_FOLLOWERS else name for name in TAP_FOLLOWERS)
 
 
 def ic_lines(state):
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
 
 
-def deck(header, netlist, vdd, temp, state=None, save_all=False):
+def deck(header, netlist, vdd, temp, state=None, save_all=False, receiver="core"):
     """The slice at a supply and temperature, started from the node voltages of `state` if given. With
     save_all every node is kept, so that the state can be read back."""
     # later lines win, so the trim condition overrides the run's corner
-    text = slice_text(ONE_V / 2)
+    text = slice_text(ONE_V / 2, receiver)
     if save_all:
         text = text.split("\n.save")[0]
     if state is not None:
@@ -171,11 +219,11 @@ def measured_factor(shift, step_before, step_after, default, bounds=FACTOR_BOUND
     return factor if bounds[0] <= factor <= bounds[1] else default
 
 
-def moved_state(state, shift):
+def moved_state(state, shift, names=TAP_FOLLOWERS):
     """The state with the tap and its followers moved by `shift` volts."""
     if not math.isfinite(shift):
         raise SettleError(f"no state moved by {shift} V")
-    followers = set(tap_followers(state))
+    followers = set(tap_followers(state, names))
     return {node: value + shift if node in followers else value for node, value in state.items()}
 
 
@@ -204,14 +252,28 @@ def reading_time(time_ns, ev, trk, edge_ns, vdd, read_after_ns=READ_AFTER_NS):
     raise SpiceError(f"ev or trk did not switch after the clk edge at {edge_ns:.3f} ns")
 
 
+def opening_time(time_ns, trk, edge_ns, vdd):
+    """Time after a clk edge at which a sampler has opened: its phase has fallen below a tenth of the
+    supply within half a period."""
+    window = (time_ns > edge_ns) & (time_ns < edge_ns + PERIOD_NS / 2)
+    low = np.nonzero(window & (trk < vdd / 10))[0]
+    if not len(low) or not np.any(window[:low[0]] & (trk[:low[0]] > vdd * 0.9)):
+        raise SpiceError(f"no sampling edge within half a period of the clk edge at {edge_ns:.3f} ns")
+    return float(time_ns[low[0]]) - edge_ns
+
+
 class Slice:
     """Both sense amplifiers of one receiver in a paused transient, one decision each a clock period.
 
     In trim mode the slice starts from the settled state of its own die at its supply and temperature,
     otherwise from its operating point."""
 
-    def __init__(self, session, header, netlist, vdd, temp, trim_mode=False, read_after_ns=READ_AFTER_NS):
+    def __init__(self, session, header, netlist, vdd, temp, trim_mode=False, read_after_ns=READ_AFTER_NS,
+                 receiver="core"):
         self.session = session
+        self.receiver = receiver
+        self.prefix = PREFIX[receiver]
+        self.pending = {1: 0.0, 2: 0.0}
         self.header, self.netlist = header, netlist
         self.temp = temp
         self.read_after_ns = read_after_ns
@@ -241,7 +303,8 @@ class Slice:
         multiple of the period, where the state was taken. Returns the tap at each pause, time zero
         included, and the states at the periods listed in capture."""
         session = self.session
-        session.load(deck(self.header, self.netlist, self.vdd, self.temp, state, save_all=self.trim_mode))
+        session.load(deck(self.header, self.netlist, self.vdd, self.temp, state, save_all=self.trim_mode,
+                          receiver=self.receiver))
         self.starts += 1
         self.set("tm", int(self.trim_mode))
         stop = (FIRST_RISE_NS + 400 * PERIOD_NS) * 1e-9
@@ -280,7 +343,7 @@ class Slice:
             if last is not None:
                 factor = measured_factor(last[1], last[0], step, factor)
             shift = step * factor
-            state, periods = moved_state(states[periods], shift), CHECK_PERIODS
+            state, periods = moved_state(states[periods], shift, followers(self.receiver)), CHECK_PERIODS
             last = (step, shift)
         self.rise = periods * PERIOD_NS + FIRST_RISE_NS
         self.session.resume(self.rise * 1e-9)
@@ -313,6 +376,15 @@ class Slice:
                 self.reads.append(reading_time(time_ns, ev, trk, edge, self.vdd, self.read_after_ns))
             except SpiceError as error:
                 raise SpiceError(f"amplifier {amplifier}: {error}") from None
+        # The other half samples at the edge after which an amplifier is read.
+        self.writes = []
+        for amplifier, edge in ((1, edge_ns), (2, edge_ns + PERIOD_NS / 2)):
+            other = self.session.vector(f"v(trk{3 - amplifier})")
+            try:
+                opened = opening_time(time_ns, other, edge, self.vdd)
+            except SpiceError as error:
+                raise SpiceError(f"sampler {3 - amplifier}: {error}") from None
+            self.writes.append(max(self.reads[amplifier - 1], opened + WRITE_AFTER_NS))
 
     def held_differential(self, since_ns):
         """Mean held v(hd) - hm of both halves' decisions since a time, which in trim mode at code 0 is
@@ -321,7 +393,8 @@ class Slice:
         time = session.vector("time")
         held = []
         for half in (1, 2):
-            waves = [session.vector(f"v({name}{half})") for name in ("hd", "h1", "h0", "shr", "ev")]
+            waves = [session.vector(f"v({self.prefix}{name}{half})") for name in HOLDS]
+            waves += [session.vector(f"v({name}{half})") for name in ("shr", "ev")]
             held += [item.held for item in measure.evaluations(time, *waves, self.vdd)
                      if item.share_start >= since_ns * 1e-9]
         if len(held) < 2:
@@ -337,12 +410,27 @@ class Slice:
             self.set(f"b{amplifier}_{bit}", (code.magnitude >> bit) & 1)
 
     def data(self, amplifier, volts):
-        self.session.command(f"alter vrx{amplifier} dc = {self.midpoint + volts}")
+        """Set an amplifier's input differential for its next decision. On the core, whose samplers share
+        one input, it is only noted here and set by step()."""
+        self.pending[amplifier] = volts
+        if self.receiver != "core":
+            self.session.command(f"alter vrx{amplifier} dc = {self.midpoint + volts}")
+
+    def track(self, amplifier):
+        """Set the shared input to an amplifier's request once the other amplifier has sampled, where the
+        slice is paused at the reading point of the first, which tracks until its next sampling edge."""
+        if self.last_read == amplifier:
+            edge = self.rise if amplifier == 1 else self.rise - PERIOD_NS / 2
+            if self.writes[amplifier - 1] > self.reads[amplifier - 1]:
+                self.session.resume((edge + self.writes[amplifier - 1]) * 1e-9)
+        self.session.command(f"alter vrx dc = {self.midpoint + self.pending[amplifier]}")
 
     def step(self):
         """Run on to the next reading point and return the amplifier read there and its decision.
         Amplifier 1 is read after the clk rise, amplifier 2 after the fall."""
         amplifier = self.turn
+        if self.receiver == "core":
+            self.track(3 - amplifier)
         offset = self.reads[0] if amplifier == 1 else PERIOD_NS / 2 + self.reads[1]
         self.session.resume((self.rise + offset) * 1e-9)
         decision = 1 if self.session.now(f"v(q{amplifier})") > self.vdd / 2 else 0
@@ -410,53 +498,124 @@ class Slice:
         Returns each amplifier's offsets in that order."""
         def item(amplifier, choose):
             def start(found):
-                code, guess = choose(found)
-                return (lambda: self.code(amplifier, code)), trim.bracket_search(guess)
+                code, guess, *limit = choose(found)
+                bounds = {"low": -limit[0], "high": limit[0]} if limit else {}
+                return (lambda: self.code(amplifier, code)), trim.bracket_search(guess, **bounds)
             return start
         return self.run([[item(amplifier, choose) for choose in chosen]
                          for amplifier, chosen in zip((1, 2), searches)], self.data)
 
 
-def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns):
+def full_code(untrimmed, magnitude=trim.MAGNITUDE_MAX):
+    """The code of a magnitude that moves the threshold against an offset."""
+    return trim.Code(trim.RAISING_SIGN if untrimmed < 0 else 1 - trim.RAISING_SIGN, magnitude)
+
+
+def reach(untrimmed, zero, up, down):
+    """How far the largest code against an offset moves the threshold at the trim condition, from the
+    thresholds there at code 0 and at the largest code up and down."""
+    for value in (untrimmed, zero, up, down):
+        if not math.isfinite(value):
+            raise ValueError(f"no trim reach from thresholds {zero}, {up} and {down}")
+    return up - zero if full_code(untrimmed).signed() > 0 else zero - down
+
+
+def headroom(untrimmed, reached, margin=REACH_MARGIN):
+    """Reach of the trim against an offset less margin times the offset."""
+    return reached - margin * abs(untrimmed)
+
+
+def worst_headroom(untrimmed, reaches, margin=REACH_MARGIN):
+    """The smaller headroom of the amplifiers, from their untrimmed offsets and the trim's reach against
+    each."""
+    if len(untrimmed) != len(reaches) or not untrimmed:
+        raise ValueError("one reach for each untrimmed offset")
+    return min(headroom(offset, reached, margin) for offset, reached in zip(untrimmed, reaches))
+
+
+def thresholds_at_trim(slice_, codes):
+    """Thresholds of both amplifiers at code 0 and at the largest code up and down, on the trim slice
+    out of trim mode. Returns (zero, up, down) for each amplifier."""
+    slice_.set("tm", 0)
+    largest = trim.MAGNITUDE_MAX * LSB_GUESS
+
+    def zero(found, code):
+        return trim.Code(0, 0), -code.signed() * LSB_GUESS
+
+    def up(found):
+        return full_code(-1.0), found[0] + largest, REACH_LIMIT_V
+
+    def down(found):
+        return full_code(1.0), found[0] - largest, REACH_LIMIT_V
+
+    results = slice_.offsets([[lambda found, code=code: zero(found, code), up, down] for code in codes])
+    return [tuple(result) for result in results]
+
+
+def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, receiver="core", reach=False):
     """Trim both sense amplifiers at the trim condition, and return the trim slice, the codes and the
-    slice at the run's condition, which is the trim slice itself at the trim condition."""
+    slice at the run's condition, which is the trim slice itself at the trim condition. With reach, the
+    thresholds at code 0 and at the largest codes are first found on the trim slice at another condition
+    (its attribute thresholds)."""
     started = time.process_time()
     print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
-    at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, trim_mode=True, read_after_ns=read_after_ns)
+    at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, trim_mode=True, read_after_ns=read_after_ns,
+                    receiver=receiver)
     at_trim.settle_cpu = time.process_time() - started
     print(f"  tap settled in {at_trim.settle_periods} periods over {at_trim.starts} starts, "
           f"{at_trim.unsettled * 1e3:.3f} mV from steady state ({at_trim.settle_cpu:.1f} CPU-s)", flush=True)
     codes = at_trim.trim()
     at_trim.trim_cpu = time.process_time() - started - at_trim.settle_cpu
     print(f"  codes {codes[0]} and {codes[1]} ({at_trim.trim_cpu:.1f} CPU-s)", flush=True)
+    at_trim.thresholds = None
 
-    print(f"measuring offset at {vdd} V, {temp} C", flush=True)
     if vdd == TRIM_VDD and temp == TRIM_TEMP:
+        print(f"measuring offset at {vdd} V, {temp} C", flush=True)
         here = at_trim
         here.set("tm", 0)
-    else:
-        here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns)
+        return at_trim, codes, here
+    if reach:
+        at_trim.thresholds = thresholds_at_trim(at_trim, codes)
+        for amplifier, (zero, up, down) in enumerate(at_trim.thresholds, 1):
+            print(f"  sense amplifier {amplifier}: {zero * 1e3:+.2f} mV at code 0, {up * 1e3:+.2f} and "
+                  f"{down * 1e3:+.2f} mV at the largest codes", flush=True)
+    print(f"measuring offset at {vdd} V, {temp} C", flush=True)
+    here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns, receiver=receiver)
     return at_trim, codes, here
 
 
 def trim_and_measure(session, header, netlist, vdd, temp, read_after_ns):
     """Trim both sense amplifiers at the trim condition, then find their offsets before and after trim
-    at the run's condition."""
-    at_trim, codes, here = trim_then_slice(session, header, netlist, vdd, temp, read_after_ns)
+    at the run's condition, and the trim's reach against them at the trim condition."""
+    at_trim, codes, here = trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, reach=True)
     started = time.process_time()
     periods = 0 if here is at_trim else at_trim.periods
     # Start the untrimmed search where the trim code puts the offset. The trimmed search comes second,
-    # some periods after the change of trim mode or the start of the slice.
-    results = here.offsets([[lambda found, code=code: (trim.Code(0, 0), -code.signed() * LSB_GUESS),
-                             lambda found, code=code: (code, 0.0)] for code in codes])
+    # some periods after the change of trim mode or the start of the slice. At the trim condition the
+    # largest code against the untrimmed offset comes last.
+    def against(found):
+        code = full_code(found[0])
+        return code, found[0] + code.signed() * LSB_GUESS, REACH_LIMIT_V
+
+    def searches(code):
+        return [lambda found: (trim.Code(0, 0), -code.signed() * LSB_GUESS), lambda found: (code, 0.0)]
+
+    results = here.offsets([searches(code) + ([against] if here is at_trim else []) for code in codes])
     before = [result[0] for result in results]
     after = [result[1] for result in results]
+    if here is at_trim:
+        # the untrimmed threshold is the one at code 0, and only the largest code against it is known
+        thresholds = [(result[0], result[2], result[2]) for result in results]
+    else:
+        thresholds = at_trim.thresholds
+    reaches = [reach(untrimmed, *found) for untrimmed, found in zip(before, thresholds)]
     periods += here.periods
     here.offset_cpu = time.process_time() - started
     for amplifier in (0, 1):
         print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
-              f"{after[amplifier] * 1e3:+.2f} mV trimmed", flush=True)
-    return at_trim, codes, before, after, periods, here
+              f"{after[amplifier] * 1e3:+.2f} mV trimmed, reach {reaches[amplifier] * 1e3:.2f} mV against it",
+              flush=True)
+    return at_trim, codes, before, after, reaches, periods, here
 
 
 def with_retry(run):
@@ -480,14 +639,16 @@ def main():
     started = time.process_time()
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
-        at_trim, codes, before, after, periods, here = with_retry(
+        at_trim, codes, before, after, reaches, periods, here = with_retry(
             lambda read_after_ns: trim_and_measure(session, header, netlist, vdd, temp, read_after_ns))
     for amplifier in (0, 1):
         print(f"untrimmed{amplifier + 1}_mv = {before[amplifier] * 1e3:.4g}")
         print(f"trimmed{amplifier + 1}_mv = {after[amplifier] * 1e3:.4g}")
         print(f"code{amplifier + 1} = {codes[amplifier].signed()}")
+        print(f"trim_reach{amplifier + 1}_mv = {reaches[amplifier] * 1e3:.4g}")
     print(f"untrimmed_mv = {max(abs(value) for value in before) * 1e3:.4g}")
     print(f"trimmed_mv = {max(abs(value) for value in after) * 1e3:.4g}")
+    print(f"trim_headroom_mv = {worst_headroom(before, reaches) * 1e3:.4g}")
     print(f"tap_settle_periods = {at_trim.settle_periods}")
     print(f"tap_unsettled_mv = {at_trim.unsettled * 1e3:.3g}")
     print(f"tap_error_mv = {at_trim.tap_error * 1e3:.4g}")

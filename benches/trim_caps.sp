@@ -1,4 +1,4 @@
-* Trim transfer of one sense amplifier
+* Trim transfer of one sense amplifier of the drawn core
 Vdd vdd 0 {vdd}
 
 * references and data through the source impedance
@@ -26,13 +26,13 @@ Rb2 b2d b2 1k
 Eb3 b3d 0 vdd 0 0
 Rb3 b3d b3 1k
 
-* slice under test
-XS rx r1 r0 tap trk trk_tap trk shr hd h1 h0 0 sampler
+* sense amplifier 1 of the drawn core, half 2 idle and in reset
+XC rx r1 r0 tap trk trk trk_tap shr ev 0 0 0 0 0 sel
++ s b0 b1 b2 b3 0 0 0 0 0 q q2 0 0 dout vdd vdd 0 rx_core
 Vtap tap 0 0
 Vtrt trk_tap 0 0
-XSA hd h1 h0 ev xp xn q vdd 0 strongarm
-XT xp xn s b0 b1 b2 b3 vdd 0 trim_caps
-XL dout q 0 0 vdd 0 sg13g2_mux2_1
+Vsel sel 0 0
+XL qb q 0 0 vdd 0 sg13g2_mux2_1
 .ic v(q)=0
 
 .control

@@ -301,3 +301,9 @@ case R3-1 is entered here with its run. The figures of each run are in the READM
      - moderate
      - Pairs come from dout through the datapath flip-flops, with LATENCY 3.
      - ``doc/lane_ctrl.md``
+   * - RV-9
+     - On the drawn core the largest trim code moved the threshold 14 to 17 mV, against untrimmed offsets
+       up to 28 mV.
+     - blocking
+     - PMOS trim units, matched StrongARM couplings, offset rows on the extracted core.
+     - rows ``trim_headroom`` and ``trim_headroom_low_supply``

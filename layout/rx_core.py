@@ -274,7 +274,7 @@ def row_span(half, spans=(0, 0)):
     return 2 * outer + middle * (len(gates) - 1) + length * len(gates)
 
 
-def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=False):
+def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=False, wider=None):
     """PMOS devices in a row over NMOS devices, as in a standard cell but with routing channels: the
     gate tracks (middle, top to bottom) between the rows, and the drain tracks (outer) above the PMOS
     row and below the NMOS row. Each group is a PMOS and an NMOS row, either of which may be None,
@@ -323,7 +323,7 @@ def logic_block(name, groups, middle, outer, columns, ports, gap=0.6, centred=Fa
             rows.append(row)
         right = max(row.right for row in rows)
         sheet.groups.append((x, right))
-        x = right + gap
+        x = right + (wider or {}).get(len(sheet.groups) - 1, gap)
     width = x - gap + 0.6
 
     # well, implant and rails
@@ -482,9 +482,12 @@ def sampler():
 
 # Trim capacitors
 
-TRIM = {"unit": (0.15, 0.13), "pitch": 0.51, "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
-KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "Y": (0.97, 2.6), "width": 1.44},
-            "sg13g2_nand2_1": {"A": (1.435, 1.685), "B": (0.475, 1.685), "Y": (0.96, 2.6), "width": 1.92}}
+TRIM = {"unit": (0.15, 0.2), "pitch": 0.51, "order": [3, 2, 3, 1, 3, 2, 3, 0, 3, 2, 3, 1, 3, 2, 3]}
+# Via landings on the kit cells' pins, with the output under "out"
+KIT_PINS = {"sg13g2_inv_1": {"A": (0.47, 1.685), "out": (0.97, 2.6), "width": 1.44},
+            "sg13g2_and2_1": {"A": (0.44, 0.68), "B": (0.975, 1.65), "out": (2.025, 2.65), "width": 2.4}}
+# The PMOS units share one well with the kit cells' own, which ties it to vdd.
+KIT_WELL_BOTTOM = 1.75
 ROW_HEIGHT = 3.78
 # Trim code buses below the gates, from the row downwards
 TRIM_BUSES = ["s", "sb", "b0", "b1", "b2", "b3"]
@@ -526,10 +529,10 @@ def trim_caps(kit, contact=2.49):
     bits = sorted(set(TRIM["order"]))
     units = len(TRIM["order"])
 
-    # logic row: the NANDs of the xp side, the sign inverter, and the NANDs of the xn side mirrored
-    cells = [("sg13g2_nand2_1", "cp", bit, False) for bit in reversed(bits)]
+    # logic row: the ANDs of the xp side, the sign inverter, and the ANDs of the xn side mirrored
+    cells = [("sg13g2_and2_1", "cp", bit, False) for bit in reversed(bits)]
     cells += [("sg13g2_inv_1", "sb", None, False)]
-    cells += [("sg13g2_nand2_1", "cn", bit, True) for bit in bits]
+    cells += [("sg13g2_and2_1", "cn", bit, True) for bit in bits]
     x, pins = 0.0, {}
     for name, net, bit, mirror in cells:
         width = KIT_PINS[name]["width"]
@@ -537,7 +540,7 @@ def trim_caps(kit, contact=2.49):
             sheet.place(kit[name], x + width, 0.0, mirror=True, rotation=math.pi)
         else:
             sheet.place(kit[name], x, 0.0)
-        for pin in ("A", "B", "Y"):
+        for pin in ("A", "B", "out"):
             if pin in KIT_PINS[name]:
                 px, py = KIT_PINS[name][pin]
                 pins[net, bit, pin] = (snap(x + (width - px if mirror else px)), py)
@@ -547,7 +550,7 @@ def trim_caps(kit, contact=2.49):
 
     # buses below the row
     buses = {net: -0.6 - PITCH * index for index, net in enumerate(TRIM_BUSES)}
-    inputs = {("sb", None, "A"): "s", ("sb", None, "Y"): "sb"}
+    inputs = {("sb", None, "A"): "s", ("sb", None, "out"): "sb"}
     for bit in bits:
         inputs.update({("cp", bit, "A"): f"b{bit}", ("cp", bit, "B"): "s",
                        ("cn", bit, "A"): f"b{bit}", ("cn", bit, "B"): "sb"})
@@ -567,6 +570,7 @@ def trim_caps(kit, contact=2.49):
     # unit rows over the gates, xp on the left and xn on the right, with the control tracks between
     tracks = {bit: ROW_HEIGHT + 0.65 + PITCH * index for index, bit in enumerate(bits)}
     gate_y = max(tracks.values()) + 0.145 + 0.4 + 0.37
+    reach_x = (0.0, row_width)
     for net, control, side in (("xp", "cp", -1), ("xn", "cn", 1)):
         end = snap(centre + side * contact)
         left = snap(end + 0.6 - TRIM["unit"][0] / 2 if side > 0 else end - 0.6 - TRIM["unit"][0] / 2
@@ -577,11 +581,15 @@ def trim_caps(kit, contact=2.49):
             sheet.via(1, x, tracks[bit], horizontal=(False, True))
         for bit in bits:
             xs = [x for b, x in zip(TRIM["order"], centres) if b == bit]
-            px, py = pins[control, bit, "Y"]
+            px, py = pins[control, bit, "out"]
             pin_stack(sheet, px, py)
             sheet.via(2, px, tracks[bit], horizontal=(True, False))
             sheet.vwire(3, px, py, tracks[bit], end=0.145)
             sheet.hwire(2, tracks[bit], min(xs + [px]), max(xs + [px]), end=0.145)
+
+        # implant of the PMOS units
+        sheet.box(PSD, centres[0] - 0.45, gate_y - 0.67, centres[-1] + 0.45, gate_y + TRIM["unit"][1] + 0.67)
+        reach_x = (min(reach_x[0], centres[0] - 0.15), max(reach_x[1], centres[-1] + 0.15))
 
         # gate contact at the inner end, towards the centre
         low, high = sorted((end, centres[-1] if net == "xp" else centres[0]))
@@ -592,11 +600,15 @@ def trim_caps(kit, contact=2.49):
         sheet.box(METAL[1], end - 0.13, gate_y - 0.15, end + 0.13, gate_y + 0.28)
         sheet.label(1, net, end, middle)
 
+    # one well over the unit rows and the cells' own wells
+    sheet.box(NWELL, reach_x[0] - 0.31, KIT_WELL_BOTTOM, reach_x[1] + 0.31,
+              gate_y + TRIM["unit"][1] + 0.37 + 0.31)
+
     # supplies on the cells' own rails
     sheet.label(1, "vss", 0.5, 0.0)
     sheet.label(1, "vdd", 0.5, ROW_HEIGHT)
     sheet.size = (row_width, gate_y + 1.0)
-    sheet.unit_top = gate_y + 0.5
+    sheet.unit_top = gate_y + TRIM["unit"][1] + 0.37 + 0.31
     sheet.rails = {"vss": [(0.0, 0.0)], "vdd": [(0.0, ROW_HEIGHT)]}
     return sheet
 
@@ -631,14 +643,17 @@ STRONGARM_GROUPS = [
 # Gate tracks, top to bottom. setd crosses the whole block from its buffer to the latch, so it is routed
 # in two parts (setd at the buffer, setd_latch at the latch) joined over the block on Metal4. outd and
 # outr each have a spare track on one side and short nets on the other.
-STRONGARM_MIDDLE = ["setd_latch", ("q", "ev"), "outd", None, "evb", None, "outr", ("qb", "setr")]
+STRONGARM_MIDDLE = [("setr", "setd_latch"), ("q", "ev"), "outd", None, "evb", None, "outr", "qb"]
 STRONGARM_OUTER = [("outd", "tail", "outr"), ("xp", "xn"), ("evb", "setr", "q"), ("setd", "qb")]
 STRONGARM_PORTS = {"xp": "both", "xn": "both", "tail": "top", "ev": "bottom", "q": "bottom"}
 STRONGARM_GAP = 0.4
+# The gate of the latch beside outr's buffer and the ev gate beside outd's sit this far from the
+# buffers' gates, because the latch gate (setr) swings against outr in regeneration.
+STRONGARM_WIDER = {0: 1.4, 9: 1.4}
 # Metal3 columns, as offsets from the tail column. xp and xn run on through the input devices to the trim
 # arrays below, so each has one straight column.
-STRONGARM_COLUMNS = {"ev": -6.79, "evb": -6.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
-                     "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 6.84, "qb": 8.56, "setd_latch": 9.16}
+STRONGARM_COLUMNS = {"ev": -7.79, "evb": -7.33, "setd": -5.06, "xp": -2.49, "outd": -1.32, "tail": 0.0,
+                     "outr": 1.32, "xn": 2.49, "setr": 5.06, "q": 7.84, "qb": 9.56, "setd_latch": 10.16}
 # Hold-node columns into the input devices, hd between h1 and h0, and the tail columns between them and
 # the xp and xn columns
 STRONGARM_HOLD_COLUMNS = {"h1": -1.0, "hd": 0.0, "h0": 1.0}
@@ -647,7 +662,7 @@ STRONGARM_TAIL_COLUMNS = (-1.75, 1.75)
 
 def strongarm_rows(columns):
     return logic_block("strongarm_core", STRONGARM_GROUPS, STRONGARM_MIDDLE, STRONGARM_OUTER, columns,
-                       STRONGARM_PORTS, gap=STRONGARM_GAP, centred=True)
+                       STRONGARM_PORTS, gap=STRONGARM_GAP, centred=True, wider=STRONGARM_WIDER)
 
 
 def strongarm():
@@ -666,6 +681,10 @@ def strongarm():
         sheet.via(3, columns[net], bridge, horizontal=(False, True))
     sheet.vwire(3, columns["setd_latch"], bridge - 0.4, bridge + 0.4)
     sheet.hwire(4, bridge, columns["setd"], columns["setd_latch"], end=0.145)
+
+    # evb's gate track runs on past the last reset gate to the mirror of its column, so that outd and
+    # outr run beside the same length of it
+    sheet.hwire(2, core.tracks["gate"]["evb"], centre, 2 * centre - columns["evb"], end=0.145)
 
     # heights of the input quad from the bottom up
     width, length = STRONGARM_INPUT["w"] / STRONGARM_INPUT["fingers"], STRONGARM_INPUT["l"]
@@ -738,7 +757,7 @@ def strongarm():
 # Receiver core
 
 # Half 1 is drawn with its inner edge on the right, half 2 is its mirror image. Gaps in um.
-CORE = {"middle": 0.8, "sampler": 0.8, "trim": 0.45, "mux": 1.6, "straps": {"vss": -1.4, "vdd": -2.4},
+CORE = {"middle": 0.8, "sampler": 0.8, "trim": 0.3, "mux": 1.6, "straps": {"vss": -2.3, "vdd": -3.3},
         "buses": {"vss": 0.6, "vdd": 1.6}}
 PHASES = ["trk", "trk_line", "trk_tap", "shr"]
 SHARED = ["rx", "r1", "r0", "tap"]

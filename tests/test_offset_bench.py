@@ -100,8 +100,15 @@ def test_state_deck_keeps_its_initial_conditions_with_every_node_saved():
     assert ".ic v(tap)=0.1523" in text and ".ic v(xdiv.hf)=0.1397" in text
     assert ".save" not in text and "v(hd1)=0.15" not in text
     plain = offset.deck("header.spice", "cells.spice", 1.08, -40)
-    assert ".save v(vdd) v(tap)" in plain and ".ic v(hd1)=0.15" in plain
+    assert ".save v(vdd) v(tap)" in plain and ".ic v(xcore.hd1)=0.15" in plain and "v(xcore.h02)" in plain
     assert plain.index(".temp -40") > plain.index(".include header.spice")
+    leaves = offset.deck("header.spice", "cells.spice", 1.2, 27, receiver="leaves")
+    assert ".ic v(hd1)=0.15" in leaves and "Vrx2 " in leaves and "xcore" not in leaves
+
+
+def test_followers_take_the_hold_nodes_of_the_core():
+    assert offset.followers("core") == ("tap", "xcore.hd1", "xcore.hd2", "xdiv.hf", "xdiv.n1", "xdiv.n0")
+    assert offset.followers("leaves") == offset.TAP_FOLLOWERS
 
 
 def test_reading_time_after_the_evaluation_ends():
@@ -124,10 +131,12 @@ class Comparators:
 
     LSB = 1.8e-3
 
-    def __init__(self, offsets, inputs=(0.0, 0.0)):
+    def __init__(self, offsets, inputs=(0.0, 0.0), shared=False):
         self.offsets = offsets
         self.time = 0.0
-        self.history = {"vrx1": [(-1.0, offset.ONE_V / 2 + inputs[0])], "vrx2": [(-1.0, offset.ONE_V / 2 + inputs[1])]}
+        self.shared = shared
+        self.history = {name: [(-1.0, offset.ONE_V / 2 + level)]
+                        for name, level in (("vrx1", inputs[0]), ("vrx2", inputs[1]), ("vrx", inputs[0]))}
         self.reads = []
 
     def command(self, text):
@@ -151,23 +160,24 @@ class Comparators:
         code = self.level(f"vs{amplifier}", sampled) > 0.6, sum(
             (self.level(f"vb{amplifier}_{bit}", sampled) > 0.6) << bit for bit in range(4))
         shift = trim.Code(int(code[0]), code[1]).signed() * self.LSB
-        differential = self.level(f"vrx{amplifier}", sampled) - offset.ONE_V / 2
+        differential = self.level("vrx" if self.shared else f"vrx{amplifier}", sampled) - offset.ONE_V / 2
         self.reads.append((amplifier, self.time))
         return 1.2 if differential - shift > self.offsets[amplifier - 1] else 0.0
 
 
-def paused_slice(session, last_read):
+def paused_slice(session, last_read, receiver="leaves", reads=(0.41, 0.43), writes=(0.41, 0.43)):
     """A slice paused where one amplifier was read (1 or 2), 10 periods into its run."""
     slice_ = offset.Slice.__new__(offset.Slice)
     slice_.session, slice_.vdd, slice_.midpoint = session, 1.2, offset.ONE_V / 2
-    slice_.reads, slice_.periods = [0.41, 0.43], 0
+    slice_.receiver, slice_.prefix, slice_.pending = receiver, offset.PREFIX[receiver], {1: 0.0, 2: 0.0}
+    slice_.reads, slice_.writes, slice_.periods = list(reads), list(writes), 0
     slice_.rise = offset.FIRST_RISE_NS + 10 * offset.PERIOD_NS
     if last_read == 1:
         slice_.turn, slice_.last_read = 2, 1
-        session.time = slice_.rise + 0.41
+        session.time = slice_.rise + reads[0]
     else:
         slice_.turn, slice_.last_read = 1, 2
-        session.time = slice_.rise - offset.PERIOD_NS / 2 + 0.43
+        session.time = slice_.rise - offset.PERIOD_NS / 2 + reads[1]
     return slice_
 
 
@@ -196,3 +206,65 @@ def test_trim_of_a_primed_slice_uses_every_decision():
     codes = slice_.trim()
     assert [code.signed() for code in codes] == [-4, 2]
     assert slice_.periods <= 6
+
+
+def test_opening_time_after_the_clk_edge():
+    time_ns = np.linspace(0.0, 2.5, 2501)
+    trk = np.where((time_ns > 0.18) & (time_ns < 1.6), 0.0, 1.2)
+    assert offset.opening_time(time_ns, trk, 0.0, 1.2) == pytest.approx(0.18, abs=0.0011)
+    # the edge at 1.6 ns rises, so the next edge gives no opening within half a period
+    with pytest.raises(offset.SpiceError):
+        offset.opening_time(time_ns, trk, 1.25, 1.2)
+    with pytest.raises(offset.SpiceError):
+        offset.opening_time(time_ns, np.full_like(time_ns, 1.2), 0.0, 1.2)
+
+
+@pytest.mark.parametrize("untrimmed, expected", [(-12e-3, 33e-3), (8e-3, 35e-3), (-0.1e-3, 33e-3)])
+def test_reach_takes_the_largest_code_against_the_offset(untrimmed, expected):
+    # thresholds at the trim condition: 2 mV at code 0, 35 mV and -33 mV at the largest codes
+    assert offset.reach(untrimmed, 2e-3, 35e-3, -33e-3) == pytest.approx(expected, abs=1e-12)
+    assert offset.headroom(untrimmed, expected) == pytest.approx(expected - 1.25 * abs(untrimmed), abs=1e-12)
+    # the code against a negative offset raises the threshold
+    assert offset.full_code(untrimmed).signed() == (15 if untrimmed < 0 else -15)
+    with pytest.raises(ValueError):
+        offset.reach(untrimmed, 2e-3, float("nan"), -33e-3)
+
+
+def test_worst_headroom_is_the_smaller_in_either_order():
+    untrimmed, reaches = [-20e-3, 6e-3], [30e-3, 36e-3]
+    assert offset.worst_headroom(untrimmed, reaches) == pytest.approx(5e-3, abs=1e-12)
+    assert offset.worst_headroom(untrimmed[::-1], reaches[::-1]) == pytest.approx(5e-3, abs=1e-12)
+    with pytest.raises(ValueError):
+        offset.worst_headroom([-20e-3], [10e-3, 5e-3])
+
+
+@pytest.mark.parametrize("last_read", [1, 2])
+@pytest.mark.parametrize("early, caught", [(False, True), (True, False)])
+def test_shared_input_waits_for_the_other_sampler(last_read, early, caught):
+    # Amplifier 1 is read at 0.10 ns after the rise, before amplifier 2 samples at 0.23 ns, so its
+    # request must wait until 0.25 ns. Set at the reading point, it is what amplifier 2 samples.
+    offsets = (-7.59e-3, 12.28e-3)
+    session = Comparators(offsets, inputs=(30e-3, 30e-3), shared=True)
+    slice_ = paused_slice(session, last_read, "core", reads=(0.10, 0.43),
+                          writes=(0.10, 0.43) if early else (0.25, 0.43))
+    codes = [trim.Code(0, 0), trim.Code(0, 0)]
+    try:
+        results = slice_.offsets([[lambda found, code=code: (code, 0.0)] for code in codes])
+        right = all(abs(found[0] - value) <= 0.125e-3 for found, value in zip(results, offsets))
+    except ValueError:
+        right = False
+    assert right == caught
+
+
+@pytest.mark.parametrize("receiver", ["leaves", "core"])
+def test_thresholds_at_trim_take_both_largest_codes(receiver):
+    offsets = (-7.59e-3, 12.28e-3)
+    session = Comparators(offsets, shared=receiver == "core")
+    slice_ = paused_slice(session, 1, receiver)
+    found = offset.thresholds_at_trim(slice_, [trim.Code(0, 4), trim.Code(1, 7)])
+    span = 15 * Comparators.LSB
+    for (zero, up, down), value in zip(found, offsets):
+        assert zero == pytest.approx(value, abs=0.125e-3)
+        assert up == pytest.approx(value + span, abs=0.125e-3)
+        assert down == pytest.approx(value - span, abs=0.125e-3)
+    assert offset.reach(-20e-3, *found[0]) == pytest.approx(span, abs=0.25e-3)

@@ -76,6 +76,22 @@ def table(block, bench, wanted, values, corners):
     return lines + [""], missing
 
 
+def earlier_section(block, bench, path=None):
+    """The lines of a bench's section in the table as last written, or None."""
+    path = OUTPUT if path is None else path
+    if not path.is_file():
+        return None
+    heading = f"### {block} (`{bench}` bench)"
+    lines = path.read_text().splitlines()
+    if heading not in lines:
+        return None
+    start = lines.index(heading)
+    end = start + 1
+    while end < len(lines) and not lines[end].startswith("### "):
+        end += 1
+    return lines[start:end]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("-j", "--jobs", type=int, default=4)
@@ -85,9 +101,16 @@ def main():
     for block, bench, wanted, *only in BENCHES:
         corners = only[0] if only else CORNERS
         if options.benches and bench not in options.benches:
-            # take the last run of a bench that is not rerun, if there is one
+            # take the last run of a bench that is not rerun, or else its section as written before
             out = ROOT / "build" / "crossings" / bench
             if not out.is_dir():
+                kept = earlier_section(block, bench)
+                if kept is None:
+                    print(f"no run and no section of {bench}", file=sys.stderr)
+                    failures += 1
+                else:
+                    print(f"keeping the written section of {bench}", flush=True)
+                    sections += kept
                 continue
             print(f"reading the last run of {bench}", flush=True)
             values, status = {corner: figures(out / "spec" / bench / corner) for corner in corners}, 0

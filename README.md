@@ -170,9 +170,11 @@ corners (285 ps at slow_hot), because a decision reaches q 1.7 to 2.0 ns after i
 
 ### Trim
 
-Each sense amplifier has a 5-bit trim (sign s and bits b0 to b3) that switches binary-weighted MOS
-capacitors onto its output nodes, about 1.8 mV a code and +-27 mV over the 15 codes at typ (trim_caps
-testbench). The production procedure (`linkchan/trim.py`) runs at 1.2 V and 27 C with tm high, which feeds
+Each sense amplifier has a 5-bit trim (sign s and bits b0 to b3) that switches binary-weighted PMOS
+gate capacitors onto its output nodes. On the drawn core a code moves the threshold by about 3.0 mV at
+1.2 V and 27 C, and the largest code by about 44 mV either way (offset slice, nominal die). The trim is
+weaker at low supply (about 30 mV at 1.08 V, -40 C), but the procedure uses it only at 1.2 V and 27 C.
+The production procedure (`linkchan/trim.py`) runs at 1.2 V and 27 C with tm high, which feeds
 the data samplers from the tap of the rhigh divider between r1 and r0. It waits until the tap has settled
 (its time constant is about 50 ns at typ), sets the sign from the decision at code 0, finds b3 to b0 from
 the MSB down, keeping each bit that leaves the decision unflipped, and then tries the next code once. Trim
@@ -201,7 +203,8 @@ switching current stays off the sense amplifiers' supply; the receiver ties it t
 rx_core (both samplers, both sense amplifiers, both trim arrays and rx_mux) is drawn by
 `layout/rx_core.py` with gdstk and checked by the kit's KLayout DRC deck, by LVS with Magic and netgen, and
 by the project's own rule script for LU.b and the wide-metal spacing rules (`tools/layout_rules.py`). Every
-channel row runs on the extracted core. `doc/layout.md` gives the floorplan and the extracted loads.
+channel row and the offset rows run on the extracted core. `doc/layout.md` gives the floorplan and the
+extracted loads.
 
 ![rx_core](doc/rx_core.png)
 

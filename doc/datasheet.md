@@ -65,7 +65,9 @@ fastest end of the ranges, the hold margin is 238 ps (`doc/crossings.md`).
 ## Trim procedure
 
 Each sense amplifier has a 5-bit offset trim, a sign s and four binary-weighted capacitors b0 to b3 on
-its output nodes. You trim every lane once at 1.2 V and 27 C, one lane at a time:
+its output nodes. A code moves the threshold by about 3.0 mV at 1.2 V and 27 C, and the largest code by
+about 44 mV either way, which covers 1.25 times the untrimmed offsets at 1.2 V, 27 C and at 1.08 V, -40 C
+and 105 C. You trim every lane once at 1.2 V and 27 C, one lane at a time:
 
 1. Load tm high with code 0 through lane_ctrl, and wait until the trim tap has settled (its time constant
    is about 50 ns at typical, so allow 250 ns).

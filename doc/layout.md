@@ -30,8 +30,8 @@ straps at the outer edges and on two Metal4 buses under the mux, which has a sup
 | Block | Arrangement |
 |---|---|
 | sampler | four hold units in a 2 x 2 array with hd on the diagonal (hd, h0 in the lower row, h1, hd in the upper one) on two Metal5 plates. The switches sit in one row between the two rows of units, the hold tracks below the switches and the phase and input tracks above them. Each unit lands at its inner corner. |
-| strongarm | the four input devices as eight fingers in two rows (hd, h1, h0, hd over h1, hd, hd, h0), a common-centroid quad that is point-symmetric, so xp and xn see the same diffusion and the same wiring. A dummy tied to vdd ends each row. The hold nodes run on gate tracks between the rows, the drains on tracks outside them. The other devices form one PMOS row over one NMOS row, mirror-ordered about the tail, with the ev inverter at the outer end and the latch at the inner end. setd reaches the latch on Metal4 over the row. |
-| trim_caps | the kit gates in one row, with the xp units in one row over the NANDs that drive them and the xn units in the mirror row over the other side. Each row of units shares one gate line (xp or xn), contacted at the inner end under the StrongARM's column, and the units of a bit sit in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3. |
+| strongarm | the four input devices as eight fingers in two rows (hd, h1, h0, hd over h1, hd, hd, h0), a common-centroid quad that is point-symmetric, so xp and xn see the same diffusion and the same wiring. A dummy tied to vdd ends each row. The hold nodes run on gate tracks between the rows, the drains on tracks outside them. The other devices form one PMOS row over one NMOS row, mirror-ordered about the tail, with the ev inverter at the outer end and the latch at the inner end, each 1.4 um from the nearer output buffer. setd reaches the latch on Metal4 over the row, and setr runs on the top gate track beside it. evb's gate track runs on past the last reset gate to the mirror of its column, so outd and outr run beside the same length of it. |
+| trim_caps | the kit gates in one row (four sg13g2_and2_1 for each side and the sign inverter), with the xp units in one row over the ANDs that drive them and the xn units in the mirror row over the other side. The PMOS units sit in one NWell with the kit cells' own wells, which the cells' ties hold at vdd. Each row of units shares one gate line (xp or xn), contacted at the inner end under the StrongARM's column, and the units of a bit sit in the order 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3. |
 | rx_mux | PMOS row over NMOS row with gate tracks between them, like a standard cell with routing channels. The tristate stacks of f1 and f2 form a PMOS group and a separate NMOS group, because sel and sel_b reach the gates of one column in opposite order in the two rows. |
 
 ## Sizes of the drawing
@@ -47,7 +47,7 @@ width, so the netlists are unchanged.
 | share switch (XMS) and its dummy (XMSD) | 3/0.13 um | two fingers of 1.5/0.13 um |
 | sampling switches and open copies | 1.35/0.6 um | as drawn in the schematic |
 | hold units | 6.47 x 6.47 um | as drawn in the schematic |
-| trim units | 0.15/0.13 um | as drawn in the schematic |
+| trim units | PMOS 0.15/0.2 um | as drawn in the schematic |
 
 Note that the extracted netlist carries the drawn fingers, with their own junction areas, so the
 extracted core is simulated finger by finger.
@@ -59,21 +59,23 @@ net (to the substrate, to the supplies and to other nets). It compares this wiri
 of the schematic's devices on the same net, taken from the operating point of the schematic core at typ
 (both halves tracking, sense amplifiers in reset), and with the junction areas of both netlists. The
 device column leaves out the hold units (127.7 fF on hd, 63.8 fF on h1 and h0). Half 2 gives the same
-figures on its own nets. q1 and q2 end at the latch, since the registers are outside the core.
+figures on its own nets. q1 and q2 end at the latch, since the registers are outside the core. The
+couplings that decide the systematic offset are matched within 0.035 fF between the two sides: evb to
+outd and outr (0.930 and 0.915 fF) and each buffer's output to its own input (0.182 and 0.217 fF).
 
 | Net (half 1) | Devices, schematic (fF) | Wiring, extracted (fF) | Junction area, schematic / layout (um2) |
 |---|---|---|---|
-| hd | 21.16 | 11.42 | 3.876 / 4.892 |
-| h1 | 10.54 | 7.37 | 1.938 / 1.533 |
+| hd | 21.16 | 11.41 | 3.876 / 4.892 |
+| h1 | 10.54 | 7.36 | 1.938 / 1.533 |
 | h0 | 11.06 | 7.28 | 1.938 / 1.083 |
-| xp | 6.20 | 6.38 | 1.462 / 1.259 |
-| xn | 6.23 | 6.38 | 1.462 / 1.259 |
-| outd | 4.52 | 4.52 | 0.646 / 0.646 |
-| outr | 4.52 | 4.47 | 0.646 / 0.646 |
-| q1 | 1.69 | 3.19 | 0.306 / 0.216 |
-| q2 | 1.69 | 3.19 | 0.306 / 0.216 |
+| xp | 5.93 | 6.44 | 1.462 / 1.259 |
+| xn | 5.96 | 6.45 | 1.462 / 1.259 |
+| outd | 4.52 | 4.48 | 0.646 / 0.646 |
+| outr | 4.52 | 4.40 | 0.646 / 0.646 |
+| q1 | 1.69 | 3.07 | 0.306 / 0.216 |
+| q2 | 1.69 | 3.07 | 0.306 / 0.216 |
 | tail | 6.27 | 6.85 | 2.686 / 1.501 |
-| evb | 8.97 | 6.24 | 0.612 / 0.612 |
+| evb | 8.97 | 6.35 | 0.612 / 0.612 |
 
 The wiring of a hold node includes the hold units' own plate capacitance as Magic extracts it, about
 1.8 fF a unit (0.6 fF to the bottom plate and 1.1 fF to the substrate, measured on one unit alone), so
