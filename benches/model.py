@@ -208,7 +208,8 @@ def gain(slice_, one_level, zero_level):
 def trim_and_offset(session, header, netlist, vdd, temp, levels_of_line, read_after_ns, cpu):
     """Production trim at 1.2 V and 27 C, then the trimmed offsets and the sampler's gain between the
     line levels (one, zero) at the run's condition."""
-    _, codes, here = offset.trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, "leaves")
+    trimmed, here, _ = offset.trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, "leaves")
+    codes = trimmed.codes
     after = [result[0] for result in here.offsets([[lambda found, code=code: (code, 0.0)] for code in codes])]
     print(f"  trimmed offsets {after[0] * 1e3:+.2f} and {after[1] * 1e3:+.2f} mV", flush=True)
     started = time.process_time()

@@ -1,14 +1,18 @@
 #!/usr/bin/env python3
 """Sense-amplifier offset before and after trim"""
+import hashlib
+import json
 import math
 import os
 import sys
 import time
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from linkchan import measure, trim  # noqa: E402
 from linkchan.ngspice import Session, SpiceError  # noqa: E402
 
@@ -32,9 +36,12 @@ MAX_STEP_PS = 50.0
 # until the fast parts have died out, the tap and the nodes that follow it are moved by where the tap's
 # drift, continued as one exponential of that time constant, would take them, and the slice starts again
 # from there. Each start is checked over its last two periods (the tap alternates by about 10 uV from one
-# period to the next) and moved on again while it is more than UNSETTLED_MV from its own steady state.
+# period to the next) and moved on again while it is more than UNSETTLED_MV from its own steady state:
+# a tenth of a trim code (3 mV at typ), and a fifth of the tap's own error against the sampled midpoint
+# (budget-tap). Four dies of the offset command gave the same codes and offsets within 0.125 mV with
+# 0.1 mV (one to six starts) and with 0.3 mV (two).
 TAP_TAU_NS = 50.0
-UNSETTLED_MV = 0.1
+UNSETTLED_MV = 0.3
 FIRST_PERIODS = 6
 CHECK_PERIODS = 3
 SETTLE_STARTS = 6
@@ -55,19 +62,39 @@ FILL_BELOW_TAP_V = 0.0126
 # the tm=0 slice: one period from its operating point, then one that gives the reading points
 WARM_PERIODS = 1
 
-# trim step of one code, offset slice on the drawn core at typ
+# trim step of one code, offset slice on the drawn core at typ, the guess of the untrimmed search
 LSB_GUESS = 2.4e-3
+# the largest code's shift of the threshold, the guess of its search: 42.4 to 47.9 mV over the 40 dies
+# of the offset command at typ
+FULL_CODE_SHIFT_V = 45e-3
 # At the trim condition the largest code must move the threshold by this many times an amplifier's
 # untrimmed offset at the run's condition, and the search for that threshold runs this far from the
 # midpoint.
 REACH_MARGIN = 1.25
 REACH_LIMIT_V = 0.1
+# ngspice options of the slice alone, after the sign-off's own. The trapezoidal rule takes about 28 % fewer
+# Newton iterations than gear on the slice at the same tolerance, and the operating point goes straight
+# to gmin stepping, where the first direct iterations fail. On eight dies of the drawn core (four at 1.2 V,
+# 27 C, two each at 1.08 V, -40 C and 105 C) the two gave the same codes, the same offsets at low supply
+# and offsets within 0.19 mV at 1.2 V, 27 C, and reaches within 0.9 mV.
+SLICE_OPTIONS = "method=trap noopiter"
 # Read each decision this long after ev has fallen, and at least this long before trk rises.
 READ_AFTER_NS = 0.05
 READ_BEFORE_NS = 0.03
 RETRY_SHIFT_NS = 0.005
 # The shared data input of the core is set this long after the other half's sampler has opened.
 WRITE_AFTER_NS = 0.02
+
+# A die keeps the trim it was given at the trim condition, as a chip keeps its trim pins' code. A run that
+# trims a die leaves a record of its codes and how its tap settled, and the run at the trim condition adds
+# the thresholds that it found there; a run of the same die at another condition takes the codes from the
+# record instead of trimming again. The trim is the same simulation in every run of a die, so its codes
+# do not depend on which run made them. A record belongs to the die's models and cells (its deck less
+# temperature and supply), the reading time and the bench's own sources, so that a change to any of them
+# leaves no record to take.
+RECORDS = ROOT / "build" / "trim_records"
+RECORD_SOURCES = ("benches/offset.py", "linkchan/trim.py", "linkchan/ngspice.py", "linkchan/measure.py")
+CONDITION_LINES = ("*", ".temp", ".param vdd=")
 
 SLICE = """
 * supply and clock
@@ -176,7 +203,8 @@ def deck(header, netlist, vdd, temp, state=None, save_all=False, receiver="core"
         text = text.split("\n.save")[0]
     if state is not None:
         text = "\n".join(line for line in text.splitlines() if not line.startswith(".ic ")) + "\n" + ic_lines(state)
-    lines = ["* offset slice", f".include {header}", f".temp {temp}", f".param vdd={vdd}",
+    options = [f".option {SLICE_OPTIONS}"] if SLICE_OPTIONS else []
+    lines = ["* offset slice", f".include {header}", *options, f".temp {temp}", f".param vdd={vdd}",
              ".option rshunt=1e10", f".include {STDCELLS}", f".include {netlist}", text, ".end"]
     return "\n".join(lines)
 
@@ -260,6 +288,81 @@ def opening_time(time_ns, trk, edge_ns, vdd):
     if not len(low) or not np.any(window[:low[0]] & (trk[:low[0]] > vdd * 0.9)):
         raise SpiceError(f"no sampling edge within half a period of the clk edge at {edge_ns:.3f} ns")
     return float(time_ns[low[0]]) - edge_ns
+
+
+@dataclass
+class Trimmed:
+    """A die's production trim: the codes of both amplifiers, how its tap settled, and each amplifier's
+    thresholds at the trim condition out of trim mode by signed code, as far as they have been found."""
+    codes: list
+    settle_periods: int
+    starts: int
+    unsettled: float
+    tap_error: float
+    thresholds: list = field(default_factory=lambda: [{}, {}])
+    settle_cpu: float = 0.0
+    trim_cpu: float = 0.0
+    periods: int = 0
+    recorded: bool = False
+
+
+def die_key(header_text, netlist_text, receiver, read_after_ns, sources=RECORD_SOURCES):
+    """Name of a die's record: its deck's models and cells less the lines of the run's condition, the
+    receiver, the reading time and the bench's sources."""
+    digest = hashlib.sha256()
+    for line in header_text.splitlines():
+        if not line.startswith(CONDITION_LINES):
+            digest.update(line.encode() + b"\n")
+    digest.update(b"\0" + netlist_text.encode())
+    digest.update(f"\0{receiver}\0{read_after_ns:.6g}\0{TRIM_VDD}\0{TRIM_TEMP}".encode())
+    for name in sources:
+        digest.update(b"\0" + (ROOT / name).read_bytes())
+    return digest.hexdigest()[:32]
+
+
+def record_path(header, netlist, receiver, read_after_ns, folder=RECORDS):
+    return Path(folder) / f"{die_key(Path(header).read_text(), Path(netlist).read_text(), receiver, read_after_ns)}.json"
+
+
+def record_text(trimmed):
+    return json.dumps({
+        "codes": [[code.sign, code.magnitude] for code in trimmed.codes],
+        "settle_periods": trimmed.settle_periods, "starts": trimmed.starts,
+        "unsettled_v": trimmed.unsettled, "tap_error_v": trimmed.tap_error,
+        "thresholds_v": [{str(code): value for code, value in sorted(found.items())} for found in trimmed.thresholds],
+    }, indent=1) + "\n"
+
+
+def read_record(text):
+    """The trim of a record's text. A record that is not whole fails, so a run never takes half a trim."""
+    try:
+        data = json.loads(text)
+        codes = [trim.Code(int(sign), int(magnitude)) for sign, magnitude in data["codes"]]
+        thresholds = [{int(code): float(value) for code, value in found.items()} for found in data["thresholds_v"]]
+        trimmed = Trimmed(codes=codes, settle_periods=int(data["settle_periods"]), starts=int(data["starts"]),
+                          unsettled=float(data["unsettled_v"]), tap_error=float(data["tap_error_v"]),
+                          thresholds=thresholds, recorded=True)
+    except (ValueError, KeyError, TypeError, AttributeError) as error:
+        raise SettleError(f"a garbled trim record: {error!r}") from None
+    values = [trimmed.unsettled, trimmed.tap_error] + [value for found in thresholds for value in found.values()]
+    if len(codes) != 2 or len(thresholds) != 2 or not all(math.isfinite(value) for value in values):
+        raise SettleError("a trim record needs two codes, two sets of thresholds and finite values")
+    return trimmed
+
+
+def load_record(path):
+    """The die's recorded trim, or None where no run has left one."""
+    path = Path(path)
+    return read_record(path.read_text()) if path.is_file() else None
+
+
+def save_record(path, trimmed):
+    """Write the record whole, so that a run of the same die never reads half of one."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f"{path.stem}.{os.getpid()}.partial")
+    partial.write_text(record_text(trimmed))
+    os.replace(partial, path)
 
 
 class Slice:
@@ -511,13 +614,14 @@ def full_code(untrimmed, magnitude=trim.MAGNITUDE_MAX):
     return trim.Code(trim.RAISING_SIGN if untrimmed < 0 else 1 - trim.RAISING_SIGN, magnitude)
 
 
-def reach(untrimmed, zero, up, down):
+def reach(untrimmed, thresholds):
     """How far the largest code against an offset moves the threshold at the trim condition, from the
-    thresholds there at code 0 and at the largest code up and down."""
-    for value in (untrimmed, zero, up, down):
-        if not math.isfinite(value):
-            raise ValueError(f"no trim reach from thresholds {zero}, {up} and {down}")
-    return up - zero if full_code(untrimmed).signed() > 0 else zero - down
+    thresholds there by signed code (0 and that largest code)."""
+    code = full_code(untrimmed).signed()
+    values = [untrimmed] + [thresholds.get(key, float("nan")) for key in (0, code)]
+    if not all(math.isfinite(value) for value in values):
+        raise ValueError(f"no trim reach from thresholds {thresholds} against {untrimmed}")
+    return (thresholds[code] - thresholds[0]) * (1 if code > 0 else -1)
 
 
 def headroom(untrimmed, reached, margin=REACH_MARGIN):
@@ -533,89 +637,124 @@ def worst_headroom(untrimmed, reaches, margin=REACH_MARGIN):
     return min(headroom(offset, reached, margin) for offset, reached in zip(untrimmed, reaches))
 
 
-def thresholds_at_trim(slice_, codes):
-    """Thresholds of both amplifiers at code 0 and at the largest code up and down, on the trim slice
-    out of trim mode. Returns (zero, up, down) for each amplifier."""
+def thresholds_at(slice_, wanted, guesses):
+    """Thresholds of each amplifier at the codes it wants, on a slice out of trim mode, in the order given.
+    wanted[amplifier - 1] lists codes; guesses[amplifier - 1] takes a code and the thresholds found so far
+    and returns the guess of its search. Returns a dictionary by signed code for each amplifier."""
     slice_.set("tm", 0)
-    largest = trim.MAGNITUDE_MAX * LSB_GUESS
 
-    def zero(found, code):
-        return trim.Code(0, 0), -code.signed() * LSB_GUESS
+    def item(code, guess):
+        return lambda found: (code, guess(code, found), REACH_LIMIT_V)
 
-    def up(found):
-        return full_code(-1.0), found[0] + largest, REACH_LIMIT_V
-
-    def down(found):
-        return full_code(1.0), found[0] - largest, REACH_LIMIT_V
-
-    results = slice_.offsets([[lambda found, code=code: zero(found, code), up, down] for code in codes])
-    return [tuple(result) for result in results]
+    results = slice_.offsets([[item(code, guess) for code in codes] for codes, guess in zip(wanted, guesses)])
+    return [{code.signed(): value for code, value in zip(codes, found)} for codes, found in zip(wanted, results)]
 
 
-def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, receiver="core", reach=False):
-    """Trim both sense amplifiers at the trim condition, and return the trim slice, the codes and the
-    slice at the run's condition, which is the trim slice itself at the trim condition. With reach, the
-    thresholds at code 0 and at the largest codes are first found on the trim slice at another condition
-    (its attribute thresholds)."""
+def production_trim(session, header, netlist, read_after_ns, receiver="core"):
+    """Settle the trim slice at the trim condition and trim both sense amplifiers from code 0. Returns
+    the trim and the trim slice, still in trim mode."""
     started = time.process_time()
     print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
     at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, trim_mode=True, read_after_ns=read_after_ns,
                     receiver=receiver)
-    at_trim.settle_cpu = time.process_time() - started
+    settle_cpu = time.process_time() - started
     print(f"  tap settled in {at_trim.settle_periods} periods over {at_trim.starts} starts, "
-          f"{at_trim.unsettled * 1e3:.3f} mV from steady state ({at_trim.settle_cpu:.1f} CPU-s)", flush=True)
+          f"{at_trim.unsettled * 1e3:.3f} mV from steady state ({settle_cpu:.1f} CPU-s)", flush=True)
     codes = at_trim.trim()
-    at_trim.trim_cpu = time.process_time() - started - at_trim.settle_cpu
-    print(f"  codes {codes[0]} and {codes[1]} ({at_trim.trim_cpu:.1f} CPU-s)", flush=True)
-    at_trim.thresholds = None
+    trim_cpu = time.process_time() - started - settle_cpu
+    print(f"  codes {codes[0]} and {codes[1]} ({trim_cpu:.1f} CPU-s)", flush=True)
+    trimmed = Trimmed(codes=codes, settle_periods=at_trim.settle_periods, starts=at_trim.starts,
+                      unsettled=at_trim.unsettled, tap_error=at_trim.tap_error, settle_cpu=settle_cpu,
+                      trim_cpu=trim_cpu, periods=at_trim.periods)
+    return trimmed, at_trim
 
-    if vdd == TRIM_VDD and temp == TRIM_TEMP:
+
+def at_trim_condition(vdd, temp):
+    return vdd == TRIM_VDD and temp == TRIM_TEMP
+
+
+def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, receiver="core", records=RECORDS):
+    """The die's trim and its slice at the run's condition, out of trim mode, with the path of its record.
+    At the trim condition the die is trimmed here and the slice is the trim slice itself. Elsewhere the
+    codes come from the die's record where a run has left one, or the die is trimmed here and recorded."""
+    path = record_path(header, netlist, receiver, read_after_ns, records)
+    if at_trim_condition(vdd, temp):
+        trimmed, here = production_trim(session, header, netlist, read_after_ns, receiver)
+        save_record(path, trimmed)
         print(f"measuring offset at {vdd} V, {temp} C", flush=True)
-        here = at_trim
         here.set("tm", 0)
-        return at_trim, codes, here
-    if reach:
-        at_trim.thresholds = thresholds_at_trim(at_trim, codes)
-        for amplifier, (zero, up, down) in enumerate(at_trim.thresholds, 1):
-            print(f"  sense amplifier {amplifier}: {zero * 1e3:+.2f} mV at code 0, {up * 1e3:+.2f} and "
-                  f"{down * 1e3:+.2f} mV at the largest codes", flush=True)
+        return trimmed, here, path
+    trimmed = load_record(path)
+    if trimmed is None:
+        trimmed, _ = production_trim(session, header, netlist, read_after_ns, receiver)
+        save_record(path, trimmed)
+    else:
+        print(f"codes {trimmed.codes[0]} and {trimmed.codes[1]} from the die's trim at {TRIM_VDD} V, {TRIM_TEMP} C "
+              f"(record {path.name})", flush=True)
     print(f"measuring offset at {vdd} V, {temp} C", flush=True)
     here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns, receiver=receiver)
-    return at_trim, codes, here
+    return trimmed, here, path
 
 
-def trim_and_measure(session, header, netlist, vdd, temp, read_after_ns):
+def missing_thresholds(trimmed, untrimmed):
+    """The codes whose thresholds at the trim condition each amplifier still lacks for its reach: code 0
+    and the largest code against its untrimmed offset."""
+    return [[code for code in (trim.Code(0, 0), full_code(offset_)) if code.signed() not in found]
+            for found, offset_ in zip(trimmed.thresholds, untrimmed)]
+
+
+def trim_and_measure(session, header, netlist, vdd, temp, read_after_ns, records=RECORDS):
     """Trim both sense amplifiers at the trim condition, then find their offsets before and after trim
     at the run's condition, and the trim's reach against them at the trim condition."""
-    at_trim, codes, here = trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, reach=True)
+    trimmed, here, path = trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, records=records)
     started = time.process_time()
-    periods = 0 if here is at_trim else at_trim.periods
+    codes = trimmed.codes
+    here_at_trim = at_trim_condition(vdd, temp)
+    periods = 0 if here_at_trim else trimmed.periods
     # Start the untrimmed search where the trim code puts the offset. The trimmed search comes second,
     # some periods after the change of trim mode or the start of the slice. At the trim condition the
     # largest code against the untrimmed offset comes last.
     def against(found):
         code = full_code(found[0])
-        return code, found[0] + code.signed() * LSB_GUESS, REACH_LIMIT_V
+        return code, found[0] + math.copysign(FULL_CODE_SHIFT_V, code.signed()), REACH_LIMIT_V
 
     def searches(code):
         return [lambda found: (trim.Code(0, 0), -code.signed() * LSB_GUESS), lambda found: (code, 0.0)]
 
-    results = here.offsets([searches(code) + ([against] if here is at_trim else []) for code in codes])
+    results = here.offsets([searches(code) + ([against] if here_at_trim else []) for code in codes])
     before = [result[0] for result in results]
     after = [result[1] for result in results]
-    if here is at_trim:
-        # the untrimmed threshold is the one at code 0, and only the largest code against it is known
-        thresholds = [(result[0], result[2], result[2]) for result in results]
-    else:
-        thresholds = at_trim.thresholds
-    reaches = [reach(untrimmed, *found) for untrimmed, found in zip(before, thresholds)]
     periods += here.periods
+    if here_at_trim:
+        trimmed.thresholds = [{0: result[0], full_code(result[0]).signed(): result[2]} for result in results]
+        save_record(path, trimmed)
+    wanted = missing_thresholds(trimmed, before)
+    if any(wanted):
+        # A die whose record has no thresholds yet, or whose offset here lies the other way from the one
+        # recorded, finds those that its reach needs on a slice of its own at the trim condition. They are
+        # not recorded: only the run at the trim condition records thresholds, so that each run of a die
+        # takes the same ones once that run has ended.
+        print(f"thresholds at {TRIM_VDD} V, {TRIM_TEMP} C for the reach", flush=True)
+        at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, read_after_ns=read_after_ns)
+
+        def guess(code, found, amplifier):
+            if code.signed() == 0:
+                return -codes[amplifier].signed() * LSB_GUESS
+            zero = trimmed.thresholds[amplifier][0] if 0 in trimmed.thresholds[amplifier] else found[0]
+            return zero + math.copysign(FULL_CODE_SHIFT_V, code.signed())
+
+        found = thresholds_at(at_trim, wanted, [lambda code, found, amplifier=amplifier: guess(code, found, amplifier)
+                                                for amplifier in (0, 1)])
+        for known, new in zip(trimmed.thresholds, found):
+            known.update(new)
+        periods += at_trim.periods
+    reaches = [reach(untrimmed, found) for untrimmed, found in zip(before, trimmed.thresholds)]
     here.offset_cpu = time.process_time() - started
     for amplifier in (0, 1):
         print(f"  sense amplifier {amplifier + 1}: {before[amplifier] * 1e3:+.2f} mV untrimmed, "
               f"{after[amplifier] * 1e3:+.2f} mV trimmed, reach {reaches[amplifier] * 1e3:.2f} mV against it",
               flush=True)
-    return at_trim, codes, before, after, reaches, periods, here
+    return trimmed, before, after, reaches, periods, here
 
 
 def with_retry(run):
@@ -639,8 +778,9 @@ def main():
     started = time.process_time()
     with (folder / "ngspice.log").open("w") as log:
         session = Session(log=log)
-        at_trim, codes, before, after, reaches, periods, here = with_retry(
+        trimmed, before, after, reaches, periods, here = with_retry(
             lambda read_after_ns: trim_and_measure(session, header, netlist, vdd, temp, read_after_ns))
+    codes = trimmed.codes
     for amplifier in (0, 1):
         print(f"untrimmed{amplifier + 1}_mv = {before[amplifier] * 1e3:.4g}")
         print(f"trimmed{amplifier + 1}_mv = {after[amplifier] * 1e3:.4g}")
@@ -649,12 +789,13 @@ def main():
     print(f"untrimmed_mv = {max(abs(value) for value in before) * 1e3:.4g}")
     print(f"trimmed_mv = {max(abs(value) for value in after) * 1e3:.4g}")
     print(f"trim_headroom_mv = {worst_headroom(before, reaches) * 1e3:.4g}")
-    print(f"tap_settle_periods = {at_trim.settle_periods}")
-    print(f"tap_unsettled_mv = {at_trim.unsettled * 1e3:.3g}")
-    print(f"tap_error_mv = {at_trim.tap_error * 1e3:.4g}")
+    print(f"tap_settle_periods = {trimmed.settle_periods}")
+    print(f"tap_unsettled_mv = {trimmed.unsettled * 1e3:.3g}")
+    print(f"tap_error_mv = {trimmed.tap_error * 1e3:.4g}")
+    print(f"trim_recorded = {int(trimmed.recorded)}")
     print(f"periods = {periods}")
-    print(f"settle_cpu_s = {at_trim.settle_cpu:.3g}")
-    print(f"trim_cpu_s = {at_trim.trim_cpu:.3g}")
+    print(f"settle_cpu_s = {trimmed.settle_cpu:.3g}")
+    print(f"trim_cpu_s = {trimmed.trim_cpu:.3g}")
     print(f"offset_cpu_s = {here.offset_cpu:.3g}")
     print(f"cpu_s = {time.process_time() - started:.3g}")
 

@@ -64,9 +64,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 -1 -2 -3 -4 -5 -6 -7 -8 -9 -1
 
   * bisect the switching point around the last code
   let lo = last - 0.001
-  let hi = last + 0.004
+  let hi = last + 0.006
   if c lt 0
-    let lo = last - 0.004
+    let lo = last - 0.006
     let hi = last + 0.001
   end
   if c = 0

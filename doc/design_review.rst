@@ -280,8 +280,8 @@ case R3-1 is entered here with its run. The figures of each run are in the READM
        along the tap's drift to its steady state (the committed ``offset_state.ic`` is gone). The offset
        searches apply each input at the amplifier's own reading point, the model's levels run stops once
        the last zeros repeat, and the crossed-select fault aims at the output bench. A bus load on copies of
-       the lane's own phases saved 7% at slow_hot and moved vd_min by 12%, so it was dropped. The run now
-       takes 79.5 minutes, over the 60 minutes, and stays listed (review-FC-7).
+       the lane's own phases saved 7% at slow_hot and moved vd_min by 12%, so it was dropped. The run stays
+       over the 60 minutes and is listed (review-FC-7).
      - the CI log: the time of each bench, recorded in the README
    * - RV-6
      - On a fresh clone ``make sim`` stopped at once: the layout was not built, and gdstk was installed only

@@ -222,12 +222,20 @@ def test_opening_time_after_the_clk_edge():
 @pytest.mark.parametrize("untrimmed, expected", [(-12e-3, 33e-3), (8e-3, 35e-3), (-0.1e-3, 33e-3)])
 def test_reach_takes_the_largest_code_against_the_offset(untrimmed, expected):
     # thresholds at the trim condition: 2 mV at code 0, 35 mV and -33 mV at the largest codes
-    assert offset.reach(untrimmed, 2e-3, 35e-3, -33e-3) == pytest.approx(expected, abs=1e-12)
+    thresholds = {0: 2e-3, 15: 35e-3, -15: -33e-3}
+    assert offset.reach(untrimmed, thresholds) == pytest.approx(expected, abs=1e-12)
     assert offset.headroom(untrimmed, expected) == pytest.approx(expected - 1.25 * abs(untrimmed), abs=1e-12)
     # the code against a negative offset raises the threshold
     assert offset.full_code(untrimmed).signed() == (15 if untrimmed < 0 else -15)
     with pytest.raises(ValueError):
-        offset.reach(untrimmed, 2e-3, float("nan"), -33e-3)
+        offset.reach(untrimmed, {0: 2e-3, 15: float("nan"), -15: float("nan")})
+    # a threshold that was never found is no reach
+    with pytest.raises(ValueError):
+        offset.reach(untrimmed, {0: 2e-3})
+
+
+def test_reach_of_a_trim_that_moves_the_wrong_way_is_negative():
+    assert offset.reach(-10e-3, {0: 0.0, 15: -20e-3}) == pytest.approx(-20e-3, abs=1e-12)
 
 
 def test_worst_headroom_is_the_smaller_in_either_order():
@@ -257,14 +265,89 @@ def test_shared_input_waits_for_the_other_sampler(last_read, early, caught):
 
 
 @pytest.mark.parametrize("receiver", ["leaves", "core"])
-def test_thresholds_at_trim_take_both_largest_codes(receiver):
+def test_thresholds_at_take_the_codes_each_amplifier_wants(receiver):
     offsets = (-7.59e-3, 12.28e-3)
     session = Comparators(offsets, shared=receiver == "core")
     slice_ = paused_slice(session, 1, receiver)
-    found = offset.thresholds_at_trim(slice_, [trim.Code(0, 4), trim.Code(1, 7)])
+    wanted = [[trim.Code(0, 0), trim.Code(0, 15)], [trim.Code(1, 15)]]
+
+    def guess(code, found):
+        return (found[0] if found else 10e-3) + code.signed() * offset.LSB_GUESS
+
+    found = offset.thresholds_at(slice_, wanted, [guess, guess])
     span = 15 * Comparators.LSB
-    for (zero, up, down), value in zip(found, offsets):
-        assert zero == pytest.approx(value, abs=0.125e-3)
-        assert up == pytest.approx(value + span, abs=0.125e-3)
-        assert down == pytest.approx(value - span, abs=0.125e-3)
-    assert offset.reach(-20e-3, *found[0]) == pytest.approx(span, abs=0.25e-3)
+    assert set(found[0]) == {0, 15} and set(found[1]) == {-15}
+    assert found[0][0] == pytest.approx(offsets[0], abs=0.125e-3)
+    assert found[0][15] == pytest.approx(offsets[0] + span, abs=0.125e-3)
+    assert found[1][-15] == pytest.approx(offsets[1] - span, abs=0.125e-3)
+    assert offset.reach(-20e-3, found[0]) == pytest.approx(span, abs=0.25e-3)
+
+
+HEADER = """* typ sample 3
+.lib /kit/cornerMOSlv.lib mos_tt_mismatch
+.option seed=3 method=gear reltol=1e-4
+.temp 27
+.param vdd=1.2
+.param line_r_mm=5.5
+"""
+
+
+def test_die_key_ignores_the_condition_only():
+    netlist = ".subckt rx_core a b\n.ends\n"
+    key = offset.die_key(HEADER, netlist, "core", 0.05)
+    other_condition = HEADER.replace("typ sample 3", "typ temp=-40 vdd=1.08 sample 3").replace(
+        ".temp 27", ".temp -40").replace("vdd=1.2", "vdd=1.08")
+    assert offset.die_key(other_condition, netlist, "core", 0.05) == key
+    # another die, another corner, other cells, another receiver or reading time: another record
+    for changed in (offset.die_key(HEADER.replace("seed=3", "seed=4"), netlist, "core", 0.05),
+                    offset.die_key(HEADER.replace("mos_tt", "mos_ss"), netlist, "core", 0.05),
+                    offset.die_key(HEADER.replace("5.5", "7.25"), netlist, "core", 0.05),
+                    offset.die_key(HEADER, netlist.replace("a b", "a c"), "core", 0.05),
+                    offset.die_key(HEADER, netlist, "leaves", 0.05),
+                    offset.die_key(HEADER, netlist, "core", 0.055)):
+        assert changed != key
+
+
+def recorded_trim():
+    return offset.Trimmed(codes=[trim.Code(1, 3), trim.Code(0, 0)], settle_periods=9, starts=2,
+                          unsettled=0.236e-3, tap_error=-0.51e-3,
+                          thresholds=[{0: 8.1e-3, -15: -37.2e-3}, {0: -1.4e-3, 15: 42.7e-3}])
+
+
+def test_record_keeps_the_trim(tmp_path):
+    path = tmp_path / "records" / "die.json"
+    assert offset.load_record(path) is None
+    offset.save_record(path, recorded_trim())
+    back = offset.load_record(path)
+    assert back.recorded and [code.signed() for code in back.codes] == [-3, 0]
+    assert back.thresholds == recorded_trim().thresholds
+    assert (back.settle_periods, back.starts) == (9, 2)
+    assert back.tap_error == pytest.approx(-0.51e-3, abs=1e-15)
+    assert list(path.parent.iterdir()) == [path]
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[:len(text) // 2],
+    lambda text: text.replace('"codes"', '"code"'),
+    lambda text: text.replace("   1,\n   3\n", "   1,\n   16\n"),
+    lambda text: text.replace("0.0081", "NaN"),
+    lambda text: text.replace('"thresholds_v": [', '"thresholds_v": [{}, '),
+])
+def test_garbled_record_fails(tmp_path, garble):
+    text = offset.record_text(recorded_trim())
+    path = tmp_path / "die.json"
+    path.write_text(garble(text))
+    assert path.read_text() != text
+    with pytest.raises(offset.SettleError):
+        offset.load_record(path)
+
+
+def test_missing_thresholds_follow_the_offset_at_the_run():
+    trimmed = recorded_trim()
+    # amplifier 1 has code 0 and the code against a positive offset; amplifier 2 those against a negative one
+    assert offset.missing_thresholds(trimmed, [6e-3, -2e-3]) == [[], []]
+    missing = offset.missing_thresholds(trimmed, [-1e-3, 3e-3])
+    assert [[code.signed() for code in codes] for codes in missing] == [[15], [-15]]
+    fresh = offset.Trimmed(codes=trimmed.codes, settle_periods=9, starts=2, unsettled=0.0, tap_error=0.0)
+    assert [[code.signed() for code in codes] for codes in offset.missing_thresholds(fresh, [5e-3, -5e-3])] == \
+        [[0, -15], [0, 15]]

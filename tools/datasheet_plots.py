@@ -76,7 +76,7 @@ def offsets(rows, output):
     axes.axvline(5, color="red", linewidth=1)
     axes.axvline(12, color="red", linewidth=1, linestyle="--")
     axes.set_xlabel("worse sense amplifier's |offset| (mV)")
-    axes.set_title("Offset, 40 samples (schematic)")
+    axes.set_title("Offset, 40 samples (extracted core)")
     figure.tight_layout()
     figure.savefig(output)
     plt.close(figure)

@@ -21,33 +21,34 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 |---|---|---|---|---|---|---|
 | Errors on the 128-bit pattern at 800 Mb/s, through the datapath's two flip-flops (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted core |
 | Errors at 1.0 V (stretch, bits) | 0 | 0 | | | | channel bench, extracted core |
-| Setup margin of the decision registers (ps) | 100 | 1165 | 347 | 285 | 1542 | channel bench, extracted core |
-| Hold margin of the decision registers (ps) | 100 | 1100 | 1732 | 1802 | 787 | channel bench, extracted core |
-| Setup margin of the datapath flip-flops on clk and its inverse (ps) | 100 | 664 | 246 | 265 | 843 | channel bench, extracted core |
-| Hold margin of the datapath flip-flops on clk and its inverse (ps) | 100 | 378 | 649 | 624 | 257 | channel bench, extracted core |
+| Setup margin of the decision registers (ps) | 100 | 1175 | 372 | 310 | 1549 | channel bench, extracted core |
+| Hold margin of the decision registers (ps) | 100 | 1088 | 1713 | 1784 | 780 | channel bench, extracted core |
+| Setup margin of the datapath flip-flops on clk and its inverse (ps) | 100 | 664 | 246 | 266 | 843 | channel bench, extracted core |
+| Hold margin of the datapath flip-flops on clk and its inverse (ps) | 100 | 378 | 649 | 624 | 256 | channel bench, extracted core |
 | clk edge to dout (ns, for reading) | | 0.34 to 0.43 | 0.58 to 0.74 | 0.55 to 0.71 | 0.24 to 0.31 | channel bench, extracted core |
 | Errors and glitches of the output stage alone | 0 | 0, 0 | 0, 0 | 0, 0 | 0, 0 | output bench, schematic |
-| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.5 | 6.2 | 5.1 | channel bench, extracted core |
-| Channel power on PRBS7 data (uW) | 600 | 401 | 332 | 318 | 512 | channel bench, extracted core (the limit is at typ) |
+| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.7 | 6.3 | 5.2 | channel bench, extracted core |
+| Channel power on PRBS7 data (uW) | 600 | 401 | 332 | 317 | 512 | channel bench, extracted core (the limit is at typ) |
 | Reference pair power (uW, reported) | | 1216 | 755 | 662 | 2218 | channel bench, schematic pair |
 | Smallest held differential vd (mV, for reading) | | 127 | 135 | 71 | 142 | channel bench, extracted core |
-| Share residual at the start of evaluation (% of swing) | 5 | 0.41 | 0.38 | 0.61 | 0.42 | channel bench, extracted core |
-| One level spread at the sampling edges (% of mean) | 10 | 13.0 (unmet) | 12.9 (unmet) | 13.4 (unmet) | 10.3 (unmet) | channel bench, schematic driver |
-| Sampled r1 over the frame (mV) | 5 | 2.0 | 6.8 (unmet) | 5.6 (unmet) | 2.3 | channel bench, schematic pair |
+| Share residual at the start of evaluation (% of swing) | 5 | 0.41 | 0.40 | 0.61 | 0.40 | channel bench, extracted core |
+| One level spread at the sampling edges (% of mean) | 10 | 13.1 (unmet) | 12.9 (unmet) | 13.4 (unmet) | 10.3 (unmet) | channel bench, schematic driver |
+| Sampled r1 over the frame (mV) | 5 | 2.0 | 6.9 (unmet) | 5.6 (unmet) | 2.3 | channel bench, schematic pair |
 | Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
 | Reference start-up after a 100 ns ramp, against a steady run at full supply (ns) | 100 | 0 | 46.9 | 3.1 | 0 | startup bench, schematic |
 | Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
 | Trim tap: held v(hd) - hm in trim mode, lane under the bus (mV) | 1 at 1.2 V, 27 C (budget, with the hold part) | 0.30 | 0.65 | -1.85 | -4.95 | tap bench, schematic |
-| Held differential drift, core alone (%) | 10 | 4.58 | 4.37 | 4.50 | 4.93 | core bench, extracted core |
-| Untrimmed offset, 40 samples (mV, reported) | | mean -0.45, sigma 7.64, worst 17.9 | | | | offset command, schematic |
-| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 2.81 | | | | offset command, schematic |
-| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean -0.59, sigma 6.32, worst 15.4; 105 C: mean -4.18, sigma 7.44, worst 21.3 | | | | offset command, schematic |
-| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 4.31 (-40 C), 8.69 (105 C) | | | | offset command, schematic |
-| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.24 to 1.44 (over) | | | | offset command, schematic |
-| Eye margin, smallest of 40 samples (mV) | 30 | 94.3 | 132.8 | 45.5 | 98.6 | model command (schematic blocks) |
-| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.0 | 6.4 | agreement command, extracted core |
-| Sampler and comparator noise, .noise estimate, mean of 40 samples (mV) | 1.5 (budget) | 1.49 | 0.99 | 1.53 (over) | 2.36 (over) | model command (schematic blocks) |
-| Error rate bound, worst of 40 samples (log10) | | -1047 | -4448 | -470 | -507 | model command (schematic blocks) |
+| Held differential drift, core alone (%) | 10 | 4.67 | 4.45 | 4.58 | 4.97 | core bench, extracted core |
+| Untrimmed offset, 40 samples (mV, reported) | | mean 1.61, sigma 9.57, worst 26.5 | | | | offset command, extracted core |
+| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 4.31 | | | | offset command, extracted core |
+| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean 0.89, sigma 7.89, worst 21.0; 105 C: mean -3.37, sigma 9.35, worst 32.3 | | | | offset command, extracted core |
+| Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 8.06 (-40 C), 9.88 (105 C) | | | | offset command, extracted core |
+| Trim reach at 1.2 V, 27 C against the untrimmed offset, less 1.25 times it, 40 samples (mV) | 0 | 13.3 (27 C), 20.6 (-40 C), 6.5 (105 C) | | | | offset command, extracted core |
+| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.53 to 1.45 (over) | | | | offset command, extracted core |
+| Eye margin, smallest of 40 samples (mV) | 30 | 95.2 | 128.7 | 42.9 | 91.5 | model command (schematic blocks) |
+| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.1 | 6.4 | agreement command, extracted core |
+| Sampler and comparator noise, .noise estimate, mean of 40 samples (mV) | 1.5 (budget) | 1.49 | 1.00 | 1.55 (over) | 2.35 (over) | model command (schematic blocks) |
+| Error rate bound, worst of 40 samples (log10) | | -1091 | -4518 | -485 | -465 | model command (schematic blocks) |
 | Logic testbench failures | 0 | 0 | | | | logic command, Icarus |
 | Routed logic: worst setup and hold slack with a 5% derate (ns), violations | 0 | setup 0.191 (slow), hold 0.108 (fast), 0 violations | | | | flow command, routed lane_ctrl |
 | Full-swing baseline power on PRBS7 data (uW, reported) | | 195 | | | | baseline deck, kit cells |
@@ -68,22 +69,21 @@ has no periodic noise analysis and its devices are silent in transient. Every un
 `signoff/pending`, and `doc/crossings.md` has each block's figures at the crossings of the specification's
 ranges. `doc/datasheet.md` has the same figures for the user, with the energy per bit beside the baseline's.
 
-The whole of `.ci/run` on a clean clone took 79 minutes 32 s: the rows of `link.toml` 62.7 minutes, its
-four planted faults 16.0 minutes, and the build, the tests and `rx_core.toml` with its fault under a minute
+The whole of `.ci/run` on a clean clone took 146 minutes 52 s: the rows of `link.toml` 123.4 minutes, its
+four planted faults 22.2 minutes, and the build, the tests and `rx_core.toml` with its fault about a minute
 together. That is over the 60 minutes that the sign-off should take, and the item is listed in
-`signoff/pending`. Bench times in
-that run, one thread each with the 8 cores shared:
+`signoff/pending`. Bench times in that run, one thread each with the 8 cores shared:
 
 | Bench | Runs | Each |
 |---|---|---|
-| channel | 4 corners and 1.0 V | 443 to 506 s |
-| agreement (model part and a whole channel run) | 4 corners | 382 to 464 CPU-s |
-| model | 40 samples at 4 corners | 78 to 157 CPU-s, 93 to 100 on average by corner |
-| offset | 40 samples at 3 conditions | 46 to 98 CPU-s, 63 to 68 on average by condition |
-| startup | 4 corners | 44 to 57 s |
-| output | 4 corners | 46 to 53 s |
-| loop | 4 corners | 6 to 43 s |
-| flow, baseline, logic | 1 each | 78, 17 and 3 s |
+| channel | 4 corners and 1.0 V | 698 to 836 s |
+| agreement (model part and a whole channel run) | 4 corners | 490 to 581 CPU-s |
+| model | 40 samples at 4 corners | 99 to 227 CPU-s, 117 to 155 on average by corner |
+| offset (extracted core) | 40 samples at 3 conditions | 119 to 456 CPU-s, 180 at 1.2 V, 27 C, 279 and 244 at 1.08 V, -40 C and 105 C on average |
+| startup | 4 corners | 52 to 75 s |
+| output | 4 corners | 46 to 52 s |
+| loop | 4 corners | 10 to 74 s |
+| flow, baseline, logic | 1 each | 82, 18 and 3 s |
 
 ## Sign-off
 
@@ -157,7 +157,7 @@ decision is registered at edge n + 3, one full period after its sampling edge, a
 dout after edge n + 4, 0.24 ns (fast_hot) to 0.74 ns (slow_cold) after the edge at the lane's clk pin on
 the extracted core. The datapath takes it on edge n + 5, with a flip-flop on clk where clk rises there and
 with one on the inverse of clk where it falls, so two flip-flops together take every bit, each of them
-every other bit. In the sign-off run these datapath flip-flops keep at least 246 ps of setup and 257 ps of
+every other bit. In the sign-off run these datapath flip-flops keep at least 246 ps of setup and 256 ps of
 hold beyond the kit's figures at every corner, and 238 ps of hold at ff, 1.32 V, -40 C
 (`doc/crossings.md`). The latency from the launching edge to the datapath's edge is five half-periods,
 6.25 ns.
@@ -165,15 +165,16 @@ hold beyond the kit's figures at every corner, and 238 ps of hold at ff, 1.32 V,
 The decision registers are kit flip-flops (sg13g2_dfrbpq_1 in `circuits/rx_reg.sp`, sense amplifier 1's
 clocked through a kit inverter) and sit outside the drawn core for now, so rx_core has the decisions q1
 and q2 as outputs and the registered f1 and f2 as inputs. Their setup is the tighter margin at the slow
-corners (285 ps at slow_hot), because a decision reaches q 1.7 to 2.0 ns after its sampling edge there
+corners (310 ps at slow_hot), because a decision reaches q 1.7 to 2.0 ns after its sampling edge there
 (note "Output: dout that no clock edge could take").
 
 ### Trim
 
 Each sense amplifier has a 5-bit trim (sign s and bits b0 to b3) that switches binary-weighted PMOS
 gate capacitors onto its output nodes. On the drawn core a code moves the threshold by about 3.0 mV at
-1.2 V and 27 C, and the largest code by about 44 mV either way (offset slice, nominal die). The trim is
-weaker at low supply (about 30 mV at 1.08 V, -40 C), but the procedure uses it only at 1.2 V and 27 C.
+1.2 V and 27 C, and the largest code against a sense amplifier's offset moves it by 42.4 to 47.9 mV over
+the 40 samples (offset command, extracted core). The trim is weaker at low supply (about 30 mV at 1.08 V,
+-40 C, on the nominal die), but the procedure uses it only at 1.2 V and 27 C.
 The production procedure (`linkchan/trim.py`) runs at 1.2 V and 27 C with tm high, which feeds
 the data samplers from the tap of the rhigh divider between r1 and r0. It waits until the tap has settled
 (its time constant is about 50 ns at typ), sets the sign from the decision at code 0, finds b3 to b0 from

@@ -51,10 +51,10 @@ edge n + 5, by a flip-flop on clk where clk rises there and by one on the invers
 | Figure (channel bench, extracted core) | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
 | clk edge to dout (ns) | 0.34 to 0.43 | 0.58 to 0.74 | 0.55 to 0.71 | 0.24 to 0.31 |
-| Setup margin of a datapath flip-flop on clk or its inverse (ps) | 664 | 246 | 265 | 843 |
-| Hold margin of a datapath flip-flop on clk or its inverse (ps) | 378 | 649 | 624 | 257 |
-| Setup margin of the decision registers (ps) | 1165 | 347 | 285 | 1542 |
-| Hold margin of the decision registers (ps) | 1100 | 1732 | 1802 | 787 |
+| Setup margin of a datapath flip-flop on clk or its inverse (ps) | 664 | 246 | 266 | 843 |
+| Hold margin of a datapath flip-flop on clk or its inverse (ps) | 378 | 649 | 624 | 256 |
+| Setup margin of the decision registers (ps) | 1175 | 372 | 310 | 1549 |
+| Hold margin of the decision registers (ps) | 1088 | 1713 | 1784 | 780 |
 
 Each margin is what is left beyond the setup or hold time of sg13g2_dfrbpq_1 in the kit's Liberty of the
 corner's process, with the flip-flops clocked straight from the lane's clk pin (through one sg13g2_inv_1
@@ -65,9 +65,10 @@ fastest end of the ranges, the hold margin is 238 ps (`doc/crossings.md`).
 ## Trim procedure
 
 Each sense amplifier has a 5-bit offset trim, a sign s and four binary-weighted capacitors b0 to b3 on
-its output nodes. A code moves the threshold by about 3.0 mV at 1.2 V and 27 C, and the largest code by
-about 44 mV either way, which covers 1.25 times the untrimmed offsets at 1.2 V, 27 C and at 1.08 V, -40 C
-and 105 C. You trim every lane once at 1.2 V and 27 C, one lane at a time:
+its output nodes. A code moves the threshold by about 3.0 mV at 1.2 V and 27 C, and the largest code
+against a sense amplifier's offset by 42.4 to 47.9 mV over the 40 samples (offset command, extracted
+core). That covers 1.25 times the untrimmed offsets at 1.2 V, 27 C and at 1.08 V, -40 C and 105 C. You
+trim every lane once at 1.2 V and 27 C, one lane at a time:
 
 1. Load tm high with code 0 through lane_ctrl, and wait until the trim tap has settled (its time constant
    is about 50 ns at typical, so allow 250 ns).
@@ -91,24 +92,26 @@ alone, and "model" means `linkchan/model.py` fed by block simulations of schemat
 |---|---|---|---|---|---|---|
 | Errors on the 128-bit pattern at 800 Mb/s (bits) | 0 | 0 | 0 | 0 | 0 | channel bench, extracted |
 | Errors at 1.0 V (stretch, bits) | 0 | 0 | | | | channel bench, extracted |
-| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.5 | 6.2 | 5.1 | channel bench, extracted |
-| Smallest held differential vd (mV) | | 126.8 | 134.8 | 71.1 | 141.9 | channel bench, extracted |
+| Held differential drift in evaluation (% of swing) | 10 | 4.5 | 6.7 | 6.3 | 5.2 | channel bench, extracted |
+| Smallest held differential vd (mV) | | 126.8 | 134.8 | 71.0 | 141.9 | channel bench, extracted |
 | Sampled swing v(h1) - v(h0), smallest (mV) | | 306 | 241 | 175 | 290 | channel bench, extracted |
-| Channel power on PRBS7 data (uW) | 600 at typ | 401 | 332 | 318 | 512 | channel bench, extracted |
+| Channel power on PRBS7 data (uW) | 600 at typ | 401 | 332 | 317 | 512 | channel bench, extracted |
 | Reference pair power, for the bus (uW) | | 1216 | 755 | 662 | 2218 | channel bench, schematic pair |
-| Eye margin, smallest of 40 samples (mV) | 30 | 94.3 | 132.8 | 45.5 | 98.6 | model command |
-| Error rate, worst of 40 samples (log10, bound) | | -1047 | -4448 | -470 | -507 | model command |
-| Noise sigma, .noise estimate, mean of 40 samples (mV) | | 1.49 | 0.99 | 1.53 | 2.36 | model command |
-| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.0 | 6.4 | agreement command, extracted |
+| Eye margin, smallest of 40 samples (mV) | 30 | 95.2 | 128.7 | 42.9 | 91.5 | model command |
+| Error rate, worst of 40 samples (log10, bound) | | -1091 | -4518 | -485 | -465 | model command |
+| Noise sigma, .noise estimate, mean of 40 samples (mV) | | 1.49 | 1.00 | 1.55 | 2.35 | model command |
+| Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.1 | 6.4 | agreement command, extracted |
 | Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
 | Reference start-up after a 100 ns ramp, against a steady run at full supply (ns) | 100 | 0 | 46.9 | 3.1 | 0 | startup bench, schematic |
 
 | Offset of the worse sense amplifier, 40 samples (mV) | Limit | Range | From |
 |---|---|---|---|
-| Untrimmed, 1.2 V, 27 C (reported) | | 1.4 to 17.9 | offset command, schematic |
-| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 2.81 | offset command, schematic |
-| Trimmed, 1.08 V, -40 C | 12 | 0.38 to 4.31 | offset command, schematic |
-| Trimmed, 1.08 V, 105 C | 12 | 0.62 to 8.69 | offset command, schematic |
+| Untrimmed, 1.2 V, 27 C (reported) | | 4.7 to 26.5 | offset command, extracted |
+| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 4.31 | offset command, extracted |
+| Trimmed, 1.08 V, -40 C | 12 | 1.88 to 8.06 | offset command, extracted |
+| Trimmed, 1.08 V, 105 C | 12 | 1.88 to 9.88 | offset command, extracted |
+| Trim reach at 1.2 V, 27 C less 1.25 times the untrimmed offset at 1.2 V, 27 C | 0 | 13.3 to 38.6 | offset command, extracted |
+| The same against the untrimmed offset at 1.08 V, -40 C and 105 C | 0 | 20.6 to 41.4, 6.5 to 44.5 | offset command, extracted |
 
 | Logic (lane_ctrl) | Limit | Result | From |
 |---|---|---|---|
@@ -124,7 +127,7 @@ sense amplifier integrates for only 26 ps there. The eye margin holds it at seve
 
 ### Energy per bit
 
-At typ the channel draws 401 uW on PRBS7 data, 502 fJ a bit, and its share of the reference pair over a
+At typ the channel draws 401 uW on PRBS7 data, 501 fJ a bit, and its share of the reference pair over a
 bus of 64 lanes adds 19 uW (24 fJ a bit). In the same run, `benches/baseline.sp` drives the same line
 and pattern with a full-swing sg13g2_buf_8 into two sg13g2_dfrbp_1 flip-flops, one for each clock edge, and
 receives it without error with 195 uW, 244 fJ a bit. On this short shielded line the plain kit buffer

@@ -89,16 +89,17 @@ The wiring of a hold node includes the hold units' own plate capacitance as Magi
 | LVS (signoff, Magic and netgen) | match, with parallel fingers merged and the vdd-tied dummies dropped |
 | Rule script (LU.b, wide-metal spacing) | no violation |
 | Planted fault (second hd unit left open) | LVS fails on it |
-| Area | 2976 um2 |
+| Area | 3232 um2 |
 
 The held differential drift of the `core` testbench, with clkgen as a schematic, in one
 `signoff run signoff/rx_core.toml` (no mismatch):
 
 | Corner | typ | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|
-| drift_pct, extracted core (limit 10) | 4.58 | 4.37 | 4.50 | 4.93 |
+| drift_pct, extracted core (limit 10) | 4.67 | 4.45 | 4.58 | 4.97 |
 
-The same testbench gives 4.82% at typ with the schematic core, since the wiring adds to the hold nodes.
+The same testbench gives 4.84% at typ with the schematic core (`signoff sim` with `--schematic`), since
+the wiring adds to the hold nodes.
 
 The channel testbench (`signoff sim signoff/link.toml channel --corner typ`, which also runs the 1.0 V
 condition, with and without `--schematic`) compares the extracted core with its schematic. Everything
@@ -117,9 +118,9 @@ but rx_core is a schematic in both runs.
 
 These runs had 16 reference drivers and read dout 2.4 ns after the sampling edge. At 1.0 V every bit of
 the extracted run was right but reached dout after that read point (see the note "rx_core layout: dout
-late at 1.0 V"). These runs also predate the registered output and the redrawn mux. The bench now takes
-dout with two kit flip-flops on clk and its inverse (note "Output: dout that no clock edge could take"),
-and the README gives the figures of the present core. The drift row is held at the corners only.
+late at 1.0 V"). These runs also predate the registered output, the redrawn mux and the PMOS trim units.
+The bench now takes dout with two kit flip-flops on clk and its inverse (note "Output: dout that no clock
+edge could take"), and the README gives the figures of the present core. The drift row is held at the corners only.
 
 ## Commands
 

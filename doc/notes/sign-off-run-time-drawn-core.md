@@ -1,0 +1,57 @@
+# Sign-off run time with the offset rows on the drawn core
+
+## Symptom
+Once the offset command ran on the extracted rx_core, `.ci/run` on a clean clone took 146 minutes 52 s
+(2026-12-25, 8 cores): the rows of `link.toml` 123.4 minutes and its faults 22.2, against 79.5 minutes
+before. That is past the two hours that CI allows, and CI stopped it.
+
+## Cause
+Three benches made most of the 999 CPU-minutes of that run:
+
+| Bench | Runs | CPU-minutes | CPU-s a run on average |
+|---|---|---|---|
+| offset (extracted core) | 40 samples at 3 conditions | 471 | 180 at 1.2 V, 27 C; 279 and 244 at 1.08 V, -40 C and 105 C |
+| model | 40 samples at 4 corners | 375 | 117 to 155 by corner |
+| channel and agreement | 9 | 98 | 490 to 836 |
+
+- **The slice.** It holds 416 devices on the drawn core: 274 in the core, of which 156 are the trim
+  units and their AND gates, and 128 in clkgen. A period of 2.5 ns takes about 3.5 CPU-s, and 90 % of
+  that is device evaluation (ngspice's own count).
+- **The tap.** The trim slice restarted until its tap was within 0.1 mV of steady state. The tap moves by
+  0.1 to 0.3 mV from start to start with the fast settling that each start brings. So the
+  starts wandered around the steady state: 21 periods and 4.5 starts on average, and up to 78 periods.
+- **Repeated trims.** Every offset run trimmed its die again at 1.2 V, 27 C, three times a die in all.
+  Each run at 1.08 V then searched three thresholds at 27 C for the reach, whose guesses were 9 mV short.
+  The model's runs at slow_cold and slow_hot trimmed the same ss die twice.
+- **Operating points.** Each operating point of the slice first spent 3 to 6 CPU-s in direct iterations
+  that failed, before gmin stepping found it.
+- **Faults.** signoff gives each of the four planted faults a quarter of the cores. The agreement fault
+  therefore ran its four channel runs two at a time, for 22 minutes.
+
+## Fix
+- The tap is taken as settled within 0.3 mV, a tenth of a trim code. On four dies at typ this gave the same
+  codes and offsets (within 0.125 mV) in 9 periods and two starts.
+- The slice alone runs with the trapezoidal rule and goes straight to gmin stepping for its operating point.
+  That takes about 28 % fewer Newton iterations. On eight dies it gave the same codes and offsets (within
+  0.19 mV at 27 C, the same at 1.08 V), with reaches within 0.9 mV. The model's driver, line and
+  reference runs stay on gear, like the channel that the agreement row compares them with.
+- A die keeps its trim: the run that trims a die records its codes in `build/trim_records`, and the run at
+  the trim condition adds the thresholds it found there. A run of the same die at another condition takes
+  them instead of trimming again. It still searches a threshold at 27 C itself where the record has none
+  against its own offset.
+- The search for the largest code's threshold starts 45 mV from the threshold at code 0, which the reach
+  measures on the drawn core (42.4 to 47.9 mV). Before, it started 36 mV from it.
+- `make check` runs signoff with twice the machine's cores. Each fault then gets four of them.
+
+On the dies above, a run at 1.2 V, 27 C took 85 to 89 CPU-s, and a run at 1.08 V with its die's record
+about 45 CPU-s, with the same codes as the sign-off run. A model run at slow_hot took 130 CPU-s with the
+same figures. The runs were made six at a time on the shared machine (offset and model commands, typ
+sample 1 to 4 and the low-supply runs of samples 1 to 4, 2026-12-26).
+
+A record's name is a hash of the die's models and cells (its header less temperature and supply), the
+receiver, the reading time and the bench's own sources. A changed cell, corner, seed or bench therefore
+finds no record. A garbled record fails the run.
+
+The ideas not taken were these. Loosening reltol to 1e-3 or 3e-4 moved thresholds by up to 1.25 mV and
+changed trim codes. Trap with gear's accuracy on the model's driver and line runs moved the largest zero at
+slow_hot by 0.5 mV. Ideal phases in place of clkgen would no longer be the receiver as built.
