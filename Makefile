@@ -48,15 +48,10 @@ plots:
 test: stimulus layout
 	$(PYTHON) -m pytest -q tests
 
-# signoff shares its cores among the planted faults, so with four faults and eight cores the agreement
-# row's fault would run its four corners two at a time after the rows. Twice the machine's cores let each
-# fault run its corners at once; the rows' runs queue on the cores alike either way.
-SIGNOFF_JOBS ?= $(shell echo $$(( 2 * $$(nproc) )))
-
 signoff: build
 	@for config in $(CONFIGS); do \
-		echo "== signoff run $$config -j $(SIGNOFF_JOBS)"; \
-		signoff run $$config -j $(SIGNOFF_JOBS) || exit 1; \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
 	done
 	@echo "== open items (signoff/pending)"
 	@cat signoff/pending

@@ -92,6 +92,14 @@ NEWTON_RETRY = 100
 # shares within 2.4 ns of the change, its second after 3.6 ns (typ).
 GAIN_READS = 5
 SECOND_SAMPLE_NS = 3.0
+# ngspice options of the model's offset slice beside the sign-off's own. The trapezoidal rule takes about
+# 28 % fewer Newton iterations than gear on the slice at the same tolerance, and the operating point goes
+# straight to gmin stepping, where the first direct iterations fail. On the dies checked it moved a
+# trimmed offset by at most 0.25 mV (slow_cold and slow_hot, sample 1), against eye margins of 43 mV and
+# more (limit 30). It can move a die's tap in trim mode by about 1 mV, and with it a trim code of a die
+# near a code's edge, so the offset command keeps the sign-off's gear. The driver, line and reference runs
+# keep gear too, like the channel that the agreement row compares them with.
+SLICE_OPTIONS = "method=trap noopiter"
 
 
 def deck(title, header, netlist, vdd, temp, body, includes=()):
@@ -208,7 +216,8 @@ def gain(slice_, one_level, zero_level):
 def trim_and_offset(session, header, netlist, vdd, temp, levels_of_line, read_after_ns, cpu):
     """Production trim at 1.2 V and 27 C, then the trimmed offsets and the sampler's gain between the
     line levels (one, zero) at the run's condition."""
-    trimmed, here, _ = offset.trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, "leaves")
+    trimmed, here, _ = offset.trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, "leaves",
+                                              options=SLICE_OPTIONS)
     codes = trimmed.codes
     after = [result[0] for result in here.offsets([[lambda found, code=code: (code, 0.0)] for code in codes])]
     print(f"  trimmed offsets {after[0] * 1e3:+.2f} and {after[1] * 1e3:+.2f} mV", flush=True)

@@ -72,12 +72,6 @@ FULL_CODE_SHIFT_V = 45e-3
 # midpoint.
 REACH_MARGIN = 1.25
 REACH_LIMIT_V = 0.1
-# ngspice options of the slice alone, after the sign-off's own. The trapezoidal rule takes about 28 % fewer
-# Newton iterations than gear on the slice at the same tolerance, and the operating point goes straight
-# to gmin stepping, where the first direct iterations fail. On eight dies of the drawn core (four at 1.2 V,
-# 27 C, two each at 1.08 V, -40 C and 105 C) the two gave the same codes, the same offsets at low supply
-# and offsets within 0.19 mV at 1.2 V, 27 C, and reaches within 0.9 mV.
-SLICE_OPTIONS = "method=trap noopiter"
 # Read each decision this long after ev has fallen, and at least this long before trk rises.
 READ_AFTER_NS = 0.05
 READ_BEFORE_NS = 0.03
@@ -90,8 +84,8 @@ WRITE_AFTER_NS = 0.02
 # the thresholds that it found there; a run of the same die at another condition takes the codes from the
 # record instead of trimming again. The trim is the same simulation in every run of a die, so its codes
 # do not depend on which run made them. A record belongs to the die's models and cells (its deck less
-# temperature and supply), the reading time and the bench's own sources, so that a change to any of them
-# leaves no record to take.
+# temperature and supply), the reading time, the slice's own ngspice options and the bench's sources, so
+# that a change to any of them leaves no record to take.
 RECORDS = ROOT / "build" / "trim_records"
 RECORD_SOURCES = ("benches/offset.py", "linkchan/trim.py", "linkchan/ngspice.py", "linkchan/measure.py")
 CONDITION_LINES = ("*", ".temp", ".param vdd=")
@@ -194,7 +188,7 @@ def ic_lines(state):
     return "\n".join(f".ic v({node})={value:.9g}" for node, value in sorted(state.items()))
 
 
-def deck(header, netlist, vdd, temp, state=None, save_all=False, receiver="core"):
+def deck(header, netlist, vdd, temp, state=None, save_all=False, receiver="core", options=""):
     """The slice at a supply and temperature, started from the node voltages of `state` if given. With
     save_all every node is kept, so that the state can be read back."""
     # later lines win, so the trim condition overrides the run's corner
@@ -203,8 +197,8 @@ def deck(header, netlist, vdd, temp, state=None, save_all=False, receiver="core"
         text = text.split("\n.save")[0]
     if state is not None:
         text = "\n".join(line for line in text.splitlines() if not line.startswith(".ic ")) + "\n" + ic_lines(state)
-    options = [f".option {SLICE_OPTIONS}"] if SLICE_OPTIONS else []
-    lines = ["* offset slice", f".include {header}", *options, f".temp {temp}", f".param vdd={vdd}",
+    own = [f".option {options}"] if options else []
+    lines = ["* offset slice", f".include {header}", *own, f".temp {temp}", f".param vdd={vdd}",
              ".option rshunt=1e10", f".include {STDCELLS}", f".include {netlist}", text, ".end"]
     return "\n".join(lines)
 
@@ -306,22 +300,23 @@ class Trimmed:
     recorded: bool = False
 
 
-def die_key(header_text, netlist_text, receiver, read_after_ns, sources=RECORD_SOURCES):
+def die_key(header_text, netlist_text, receiver, read_after_ns, options="", sources=RECORD_SOURCES):
     """Name of a die's record: its deck's models and cells less the lines of the run's condition, the
-    receiver, the reading time and the bench's sources."""
+    receiver, the reading time, the slice's own ngspice options and the bench's sources."""
     digest = hashlib.sha256()
     for line in header_text.splitlines():
         if not line.startswith(CONDITION_LINES):
             digest.update(line.encode() + b"\n")
     digest.update(b"\0" + netlist_text.encode())
-    digest.update(f"\0{receiver}\0{read_after_ns:.6g}\0{TRIM_VDD}\0{TRIM_TEMP}".encode())
+    digest.update(f"\0{receiver}\0{read_after_ns:.6g}\0{options}\0{TRIM_VDD}\0{TRIM_TEMP}".encode())
     for name in sources:
         digest.update(b"\0" + (ROOT / name).read_bytes())
     return digest.hexdigest()[:32]
 
 
-def record_path(header, netlist, receiver, read_after_ns, folder=RECORDS):
-    return Path(folder) / f"{die_key(Path(header).read_text(), Path(netlist).read_text(), receiver, read_after_ns)}.json"
+def record_path(header, netlist, receiver, read_after_ns, folder=RECORDS, options=""):
+    key = die_key(Path(header).read_text(), Path(netlist).read_text(), receiver, read_after_ns, options)
+    return Path(folder) / f"{key}.json"
 
 
 def record_text(trimmed):
@@ -372,9 +367,10 @@ class Slice:
     otherwise from its operating point."""
 
     def __init__(self, session, header, netlist, vdd, temp, trim_mode=False, read_after_ns=READ_AFTER_NS,
-                 receiver="core"):
+                 receiver="core", options=""):
         self.session = session
         self.receiver = receiver
+        self.options = options
         self.prefix = PREFIX[receiver]
         self.pending = {1: 0.0, 2: 0.0}
         self.header, self.netlist = header, netlist
@@ -407,7 +403,7 @@ class Slice:
         included, and the states at the periods listed in capture."""
         session = self.session
         session.load(deck(self.header, self.netlist, self.vdd, self.temp, state, save_all=self.trim_mode,
-                          receiver=self.receiver))
+                          receiver=self.receiver, options=self.options))
         self.starts += 1
         self.set("tm", int(self.trim_mode))
         stop = (FIRST_RISE_NS + 400 * PERIOD_NS) * 1e-9
@@ -650,13 +646,13 @@ def thresholds_at(slice_, wanted, guesses):
     return [{code.signed(): value for code, value in zip(codes, found)} for codes, found in zip(wanted, results)]
 
 
-def production_trim(session, header, netlist, read_after_ns, receiver="core"):
+def production_trim(session, header, netlist, read_after_ns, receiver="core", options=""):
     """Settle the trim slice at the trim condition and trim both sense amplifiers from code 0. Returns
     the trim and the trim slice, still in trim mode."""
     started = time.process_time()
     print(f"trimming at {TRIM_VDD} V, {TRIM_TEMP} C", flush=True)
     at_trim = Slice(session, header, netlist, TRIM_VDD, TRIM_TEMP, trim_mode=True, read_after_ns=read_after_ns,
-                    receiver=receiver)
+                    receiver=receiver, options=options)
     settle_cpu = time.process_time() - started
     print(f"  tap settled in {at_trim.settle_periods} periods over {at_trim.starts} starts, "
           f"{at_trim.unsettled * 1e3:.3f} mV from steady state ({settle_cpu:.1f} CPU-s)", flush=True)
@@ -673,26 +669,29 @@ def at_trim_condition(vdd, temp):
     return vdd == TRIM_VDD and temp == TRIM_TEMP
 
 
-def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, receiver="core", records=RECORDS):
+def trim_then_slice(session, header, netlist, vdd, temp, read_after_ns, receiver="core", records=RECORDS,
+                    options=""):
     """The die's trim and its slice at the run's condition, out of trim mode, with the path of its record.
     At the trim condition the die is trimmed here and the slice is the trim slice itself. Elsewhere the
-    codes come from the die's record where a run has left one, or the die is trimmed here and recorded."""
-    path = record_path(header, netlist, receiver, read_after_ns, records)
+    codes come from the die's record where a run has left one, or the die is trimmed here and recorded.
+    options are ngspice options of the slice beside the sign-off's own."""
+    path = record_path(header, netlist, receiver, read_after_ns, records, options)
     if at_trim_condition(vdd, temp):
-        trimmed, here = production_trim(session, header, netlist, read_after_ns, receiver)
+        trimmed, here = production_trim(session, header, netlist, read_after_ns, receiver, options)
         save_record(path, trimmed)
         print(f"measuring offset at {vdd} V, {temp} C", flush=True)
         here.set("tm", 0)
         return trimmed, here, path
     trimmed = load_record(path)
     if trimmed is None:
-        trimmed, _ = production_trim(session, header, netlist, read_after_ns, receiver)
+        trimmed, _ = production_trim(session, header, netlist, read_after_ns, receiver, options)
         save_record(path, trimmed)
     else:
         print(f"codes {trimmed.codes[0]} and {trimmed.codes[1]} from the die's trim at {TRIM_VDD} V, {TRIM_TEMP} C "
               f"(record {path.name})", flush=True)
     print(f"measuring offset at {vdd} V, {temp} C", flush=True)
-    here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns, receiver=receiver)
+    here = Slice(session, header, netlist, vdd, temp, read_after_ns=read_after_ns, receiver=receiver,
+                 options=options)
     return trimmed, here, path
 
 

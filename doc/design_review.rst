@@ -307,3 +307,9 @@ case R3-1 is entered here with its run. The figures of each run are in the READM
      - blocking
      - PMOS trim units, matched StrongARM couplings, offset rows on the extracted core.
      - rows ``trim_headroom`` and ``trim_headroom_low_supply``
+   * - RV-10
+     - With the offset rows on the drawn core, ``.ci/run`` took 146.9 minutes, past CI's 120.
+     - blocking
+     - Dies keep trim records, the tap settles to 0.3 mV, the model's slice runs trapezoidal, the
+       agreement keeps its channel runs.
+     - the CI log's time of each bench, recorded in the README

@@ -304,8 +304,16 @@ def test_die_key_ignores_the_condition_only():
                     offset.die_key(HEADER.replace("5.5", "7.25"), netlist, "core", 0.05),
                     offset.die_key(HEADER, netlist.replace("a b", "a c"), "core", 0.05),
                     offset.die_key(HEADER, netlist, "leaves", 0.05),
-                    offset.die_key(HEADER, netlist, "core", 0.055)):
+                    offset.die_key(HEADER, netlist, "core", 0.055),
+                    offset.die_key(HEADER, netlist, "core", 0.05, "method=trap")):
         assert changed != key
+
+
+def test_slice_options_follow_the_header():
+    lines = offset.deck("header.spice", "cells.spice", 1.2, 27, options="method=trap noopiter").splitlines()
+    assert lines.index(".option method=trap noopiter") == lines.index(".include header.spice") + 1
+    assert not any(line.startswith(".option method") for line in offset.deck("header.spice", "cells.spice", 1.2, 27)
+                   .splitlines())
 
 
 def recorded_trim():

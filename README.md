@@ -69,6 +69,14 @@ has no periodic noise analysis and its devices are silent in transient. Every un
 `signoff/pending`, and `doc/crossings.md` has each block's figures at the crossings of the specification's
 ranges. `doc/datasheet.md` has the same figures for the user, with the energy per bit beside the baseline's.
 
+The offset command trims each die once. Its run at 1.2 V and 27 C records the die's codes and the
+thresholds it found there (`build/trim_records`), and the runs of the same die at 1.08 V take the codes
+from that record, as a chip keeps its trim code. They search a threshold at 27 C themselves where the
+record has none against their own offset. The agreement command keeps its channel run's figures
+(`build/channel_memos`), named by a hash of the deck, the circuits that it instantiates, the models, the
+supply and the sources that read it. So a planted fault in a cell that the channel does not use takes the
+channel's figures from the sign-off's own run, and simulates only the model.
+
 The whole of `.ci/run` on a clean clone took 146 minutes 52 s: the rows of `link.toml` 123.4 minutes, its
 four planted faults 22.2 minutes, and the build, the tests and `rx_core.toml` with its fault about a minute
 together. That is over the 60 minutes that the sign-off should take, and the item is listed in

@@ -24,8 +24,8 @@ The trim slice settles from its own operating point at 1.2 V and 27 C, with the 
 out, and the tap's change over the last two, continued as one exponential of 50 ns, gives the rest of its
 settling. The tap, both data hold nodes, the fill hold node and the divider's leg nodes (and the internal
 nodes of their capacitors) are moved by that amount, and the slice starts again from every node's
-voltage at that phase. A start is accepted once the tap's change over its last two periods leaves it within
-0.1 mV of steady state, which took one restart and three periods for each of samples 1 to 3 at typ, nine
+voltage at that phase. A start was accepted once the tap's change over its last two periods left it within
+0.1 mV of steady state (0.3 mV since the note on the sign-off run time with the drawn core), which took one restart and three periods for each of samples 1 to 3 at typ, nine
 periods in all. At the fast process the time constant at the trim condition is about 35 ns, so the first
 restart overshoots, and from the second restart on the factor from drift to distance is the one that the
 restart before showed (a secant step). That took sample 2 of the model at fast_hot to steady state in four

@@ -26,22 +26,30 @@ Three benches made most of the 999 CPU-minutes of that run:
 - **Operating points.** Each operating point of the slice first spent 3 to 6 CPU-s in direct iterations
   that failed, before gmin stepping found it.
 - **Faults.** signoff gives each of the four planted faults a quarter of the cores. The agreement fault
-  therefore ran its four channel runs two at a time, for 22 minutes.
+  therefore ran its four channel runs two at a time, for 22 minutes, though the fault does not touch
+  the channel's circuits.
 
 ## Fix
 - The tap is taken as settled within 0.3 mV, a tenth of a trim code. On four dies at typ this gave the same
   codes and offsets (within 0.125 mV) in 9 periods and two starts.
-- The slice alone runs with the trapezoidal rule and goes straight to gmin stepping for its operating point.
-  That takes about 28 % fewer Newton iterations. On eight dies it gave the same codes and offsets (within
-  0.19 mV at 27 C, the same at 1.08 V), with reaches within 0.9 mV. The model's driver, line and
-  reference runs stay on gear, like the channel that the agreement row compares them with.
+- The model's offset slice runs with the trapezoidal rule and goes straight to gmin stepping for its
+  operating point, which takes about 28 % fewer Newton iterations. It moved the model's trimmed offsets
+  by at most 0.25 mV (slow_cold and slow_hot, sample 1). The offset command keeps gear. On eight dies trap
+  gave it the same codes, but with the looser settling it moved sample 40's tap in trim mode by 1.1 mV
+  against gear. That die then kept code 0 and +4.9 mV at 1.2 V, 27 C, where gear gave code -1 and
+  1.6 mV. The model's driver, line and reference runs stay on gear, like the channel that the agreement
+  row compares them with.
 - A die keeps its trim: the run that trims a die records its codes in `build/trim_records`, and the run at
   the trim condition adds the thresholds it found there. A run of the same die at another condition takes
   them instead of trimming again. It still searches a threshold at 27 C itself where the record has none
   against its own offset.
 - The search for the largest code's threshold starts 45 mV from the threshold at code 0, which the reach
   measures on the drawn core (42.4 to 47.9 mV). Before, it started 36 mV from it.
-- `make check` runs signoff with twice the machine's cores. Each fault then gets four of them.
+- The agreement command keeps its channel run's figures in `build/channel_memos`, named by a hash of
+  the deck, the circuits that it instantiates from the run's cells, the header's models, the supply and
+  process, and the sources that read its waveforms. The planted fault in the sampler's schematic leaves
+  the channel's circuits as they were, so its agreement runs take the channel's figures from the memo of
+  the sign-off's own run and simulate only the model.
 
 On the dies above, a run at 1.2 V, 27 C took 85 to 89 CPU-s, and a run at 1.08 V with its die's record
 about 45 CPU-s, with the same codes as the sign-off run. A model run at slow_hot took 130 CPU-s with the
@@ -52,6 +60,8 @@ A record's name is a hash of the die's models and cells (its header less tempera
 receiver, the reading time and the bench's own sources. A changed cell, corner, seed or bench therefore
 finds no record. A garbled record fails the run.
 
-The ideas not taken were these. Loosening reltol to 1e-3 or 3e-4 moved thresholds by up to 1.25 mV and
-changed trim codes. Trap with gear's accuracy on the model's driver and line runs moved the largest zero at
+The ideas not taken were these. Running signoff with twice the machine's cores ran each fault's corners
+at once, but 16 simulations on 8 cores took 27 % more CPU time each (107 to 113 CPU-s against 85 to 89 for
+the same dies at 1.2 V, 27 C). Loosening reltol to 1e-3 or 3e-4 moved thresholds by up to 1.25 mV and
+changed trim codes. The trapezoidal rule on the model's driver, line and reference runs moved the largest zero at
 slow_hot by 0.5 mV. Ideal phases in place of clkgen would no longer be the receiver as built.
