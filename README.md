@@ -39,22 +39,22 @@ Voltage Swing On-Chip BUS", Sections II to IV.
 | Holding current of a driver (uA) | 10 at typ | 6.5 | 0.58 | 2.5 | 20 | vtdrv bench, schematic |
 | Trim tap: held v(hd) - hm in trim mode, lane under the bus (mV) | 1 at 1.2 V, 27 C (budget, with the hold part) | 0.30 | 0.65 | -1.85 | -4.95 | tap bench, schematic |
 | Held differential drift, core alone (%) | 10 | 4.67 | 4.45 | 4.58 | 4.97 | core bench, extracted core |
-| Untrimmed offset, 40 samples (mV, reported) | | mean 1.61, sigma 9.57, worst 26.5 | | | | offset command, extracted core |
-| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 4.31 | | | | offset command, extracted core |
-| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean 0.89, sigma 7.89, worst 21.0; 105 C: mean -3.37, sigma 9.35, worst 32.3 | | | | offset command, extracted core |
+| Untrimmed offset, 40 samples (mV, reported) | | mean 1.60, sigma 9.57, worst 26.5 | | | | offset command, extracted core |
+| Trimmed offset at 1.2 V, 27 C, 40 samples (mV) | 5 | 0.38 to 4.44 | | | | offset command, extracted core |
+| Untrimmed offset at 1.08 V, -40 C and 105 C (mV, reported) | | -40 C: mean 0.88, sigma 7.89, worst 21.0; 105 C: mean -3.31, sigma 9.38, worst 32.3 | | | | offset command, extracted core |
 | Trimmed offset at 1.08 V, -40 C and 105 C, 40 samples (mV) | 12 | 8.06 (-40 C), 9.88 (105 C) | | | | offset command, extracted core |
-| Trim reach at 1.2 V, 27 C against the untrimmed offset, less 1.25 times it, 40 samples (mV) | 0 | 13.3 (27 C), 20.6 (-40 C), 6.5 (105 C) | | | | offset command, extracted core |
-| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.53 to 1.45 (over) | | | | offset command, extracted core |
-| Eye margin, smallest of 40 samples (mV) | 30 | 95.2 | 128.7 | 42.9 | 91.5 | model command (schematic blocks) |
+| Trim reach at 1.2 V, 27 C against the untrimmed offset, less 1.25 times it, 40 samples (mV) | 0 | 13.3 (27 C), 20.3 (-40 C), 6.1 (105 C) | | | | offset command, extracted core |
+| Trim tap less the sampled midpoint, hold part, 40 samples (mV) | 1 (budget) | -1.53 to 1.38 (over) | | | | offset command, extracted core |
+| Eye margin, smallest of 40 samples (mV) | 30 | 91.0 | 128.7 | 42.9 | 91.5 | model command (schematic blocks) |
 | Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.1 | 6.4 | agreement command, extracted core |
 | Sampler and comparator noise, .noise estimate, mean of 40 samples (mV) | 1.5 (budget) | 1.49 | 1.00 | 1.55 (over) | 2.35 (over) | model command (schematic blocks) |
-| Error rate bound, worst of 40 samples (log10) | | -1091 | -4518 | -485 | -465 | model command (schematic blocks) |
+| Error rate bound, worst of 40 samples (log10) | | -997 | -4518 | -493 | -465 | model command (schematic blocks) |
 | Logic testbench failures | 0 | 0 | | | | logic command, Icarus |
 | Routed logic: worst setup and hold slack with a 5% derate (ns), violations | 0 | setup 0.191 (slow), hold 0.108 (fast), 0 violations | | | | flow command, routed lane_ctrl |
 | Full-swing baseline power on PRBS7 data (uW, reported) | | 195 | | | | baseline deck, kit cells |
 
 Every figure in the table comes from one `signoff run signoff/link.toml` in `.ci/run` on a clean clone
-with an empty HOME on 2026-12-25, except the holding currents (vtdrv bench) and the tap figures. The
+with an empty HOME on 2026-12-26, except the holding currents (vtdrv bench) and the tap figures. The
 holding currents come from `signoff sim` runs on 2026-12-24 and the tap figures from `signoff sim` runs of
 the tap bench on 2026-12-25 (600 ns, nominal die), since no row of the sign-off uses those benches. The
 core bench's drift comes from `signoff run signoff/rx_core.toml` in the same `.ci/run`. The
@@ -77,21 +77,24 @@ record has none against their own offset. The agreement command keeps its channe
 supply and the sources that read it. So a planted fault in a cell that the channel does not use takes the
 channel's figures from the sign-off's own run, and simulates only the model.
 
-The whole of `.ci/run` on a clean clone took 146 minutes 52 s: the rows of `link.toml` 123.4 minutes, its
-four planted faults 22.2 minutes, and the build, the tests and `rx_core.toml` with its fault about a minute
-together. That is over the 60 minutes that the sign-off should take, and the item is listed in
-`signoff/pending`. Bench times in that run, one thread each with the 8 cores shared:
+The whole of `.ci/run` on a clean clone took 103 minutes 11 s (746 CPU-minutes on 8 cores): the rows of
+`link.toml` 98.7 minutes, its four planted faults 3.1 minutes, and the build, the tests and `rx_core.toml`
+with its fault about a minute together. The machine ran 10 to 20 % slower than for the run before it (the
+same channel runs took 807 to 952 s against 697 to 836). That is over the 60 minutes that the sign-off
+should take, and the item is listed in `signoff/pending`. The rows run in the order of the locked limits,
+so the four agreement runs come last and run alone for their last 12 minutes. Bench times in that run, one
+thread each with the 8 cores shared:
 
 | Bench | Runs | Each |
 |---|---|---|
-| channel | 4 corners and 1.0 V | 698 to 836 s |
-| agreement (model part and a whole channel run) | 4 corners | 490 to 581 CPU-s |
-| model | 40 samples at 4 corners | 99 to 227 CPU-s, 117 to 155 on average by corner |
-| offset (extracted core) | 40 samples at 3 conditions | 119 to 456 CPU-s, 180 at 1.2 V, 27 C, 279 and 244 at 1.08 V, -40 C and 105 C on average |
-| startup | 4 corners | 52 to 75 s |
-| output | 4 corners | 46 to 52 s |
-| loop | 4 corners | 10 to 74 s |
-| flow, baseline, logic | 1 each | 82, 18 and 3 s |
+| channel | 4 corners and 1.0 V | 807 to 952 s |
+| agreement (model part and a whole channel run) | 4 corners | 805 to 977 CPU-s; 73 to 97 under the planted fault, with the channel's figures from the memo |
+| model | 40 samples at 4 corners | 92 to 233 CPU-s, 111 to 146 on average by corner |
+| offset (extracted core) | 40 samples at 3 conditions | 121 to 243 CPU-s at 1.2 V, 27 C (162 on average); 42 to 234 at 1.08 V (87 and 79 on average at -40 C and 105 C), 79 of the 80 runs with their die's trim record |
+| startup | 4 corners | 63 to 94 s |
+| output | 4 corners | 77 to 85 s |
+| loop | 4 corners | 11 to 86 s |
+| flow, baseline, logic | 1 each | 115, 27 and 4 s |
 
 ## Sign-off
 

@@ -84,7 +84,7 @@ benches run it.
 ## Results
 
 Every figure below comes from one `signoff run signoff/link.toml` in `.ci/run` on a clean clone on
-2026-12-25, which ended in SIGNOFF PASS. "Extracted" means the channel with rx_core extracted from its layout and the
+2026-12-26, which ended in SIGNOFF PASS. "Extracted" means the channel with rx_core extracted from its layout and the
 decision registers, driver, lines, clkgen, trim divider and reference pair from their schematics. "Schematic" means the blocks' schematics
 alone, and "model" means `linkchan/model.py` fed by block simulations of schematics at the same corner.
 
@@ -97,8 +97,8 @@ alone, and "model" means `linkchan/model.py` fed by block simulations of schemat
 | Sampled swing v(h1) - v(h0), smallest (mV) | | 306 | 241 | 175 | 290 | channel bench, extracted |
 | Channel power on PRBS7 data (uW) | 600 at typ | 401 | 332 | 317 | 512 | channel bench, extracted |
 | Reference pair power, for the bus (uW) | | 1216 | 755 | 662 | 2218 | channel bench, schematic pair |
-| Eye margin, smallest of 40 samples (mV) | 30 | 95.2 | 128.7 | 42.9 | 91.5 | model command |
-| Error rate, worst of 40 samples (log10, bound) | | -1091 | -4518 | -485 | -465 | model command |
+| Eye margin, smallest of 40 samples (mV) | 30 | 91.0 | 128.7 | 42.9 | 91.5 | model command |
+| Error rate, worst of 40 samples (log10, bound) | | -997 | -4518 | -493 | -465 | model command |
 | Noise sigma, .noise estimate, mean of 40 samples (mV) | | 1.49 | 1.00 | 1.55 | 2.35 | model command |
 | Model against transistors on the smallest vd (%) | 15 | 2.3 | 12.3 | 1.1 | 6.4 | agreement command, extracted |
 | Holding-loop phase margin, worst loop (deg) | 45 | 63.7 | 63.5 | 61.7 | 73.5 | loop bench, schematic |
@@ -107,11 +107,11 @@ alone, and "model" means `linkchan/model.py` fed by block simulations of schemat
 | Offset of the worse sense amplifier, 40 samples (mV) | Limit | Range | From |
 |---|---|---|---|
 | Untrimmed, 1.2 V, 27 C (reported) | | 4.7 to 26.5 | offset command, extracted |
-| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 4.31 | offset command, extracted |
+| Trimmed, 1.2 V, 27 C | 5 | 0.38 to 4.44 | offset command, extracted |
 | Trimmed, 1.08 V, -40 C | 12 | 1.88 to 8.06 | offset command, extracted |
 | Trimmed, 1.08 V, 105 C | 12 | 1.88 to 9.88 | offset command, extracted |
 | Trim reach at 1.2 V, 27 C less 1.25 times the untrimmed offset at 1.2 V, 27 C | 0 | 13.3 to 38.6 | offset command, extracted |
-| The same against the untrimmed offset at 1.08 V, -40 C and 105 C | 0 | 20.6 to 41.4, 6.5 to 44.5 | offset command, extracted |
+| The same against the untrimmed offset at 1.08 V, -40 C and 105 C | 0 | 20.3 to 41.5, 6.1 to 44.5 | offset command, extracted |
 
 | Logic (lane_ctrl) | Limit | Result | From |
 |---|---|---|---|

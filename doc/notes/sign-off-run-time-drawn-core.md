@@ -35,8 +35,8 @@ Three benches made most of the 999 CPU-minutes of that run:
 - The model's offset slice runs with the trapezoidal rule and goes straight to gmin stepping for its
   operating point, which takes about 28 % fewer Newton iterations. It moved the model's trimmed offsets
   by at most 0.25 mV (slow_cold and slow_hot, sample 1). The offset command keeps gear. On eight dies trap
-  gave it the same codes, but with the looser settling it moved sample 40's tap in trim mode by 1.1 mV
-  against gear. That die then kept code 0 and +4.9 mV at 1.2 V, 27 C, where gear gave code -1 and
+  gave it the same codes, but with the looser settling it moved sample 40's tap in trim mode by 1.1 to
+  1.4 mV against gear. That die then kept code 0 and +4.9 mV at 1.2 V, 27 C, where gear gave code -1 and
   1.6 mV. The model's driver, line and reference runs stay on gear, like the channel that the agreement
   row compares them with.
 - A die keeps its trim: the run that trims a die records its codes in `build/trim_records`, and the run at
@@ -51,13 +51,18 @@ Three benches made most of the 999 CPU-minutes of that run:
   the channel's circuits as they were, so its agreement runs take the channel's figures from the memo of
   the sign-off's own run and simulate only the model.
 
-On the dies above, a run at 1.2 V, 27 C took 85 to 89 CPU-s, and a run at 1.08 V with its die's record
-about 45 CPU-s, with the same codes as the sign-off run. A model run at slow_hot took 130 CPU-s with the
-same figures. The runs were made six at a time on the shared machine (offset and model commands, typ
-sample 1 to 4 and the low-supply runs of samples 1 to 4, 2026-12-26).
+The sign-off run that followed (`.ci/run` on a clean clone, 2026-12-26) took 103.2 minutes and 746
+CPU-minutes, on a machine that ran the same channel runs 10 to 20 % slower than the day before. The rows
+took 98.7 minutes and the faults 3.1. The offset command took 162 CPU-s a sample on average at 1.2 V,
+27 C, and 87 and 79 at 1.08 V, where 79 of the 80 runs took their die's record. The model took 111 to 146
+CPU-s on average by corner, and the agreement fault's runs 73 to 97 CPU-s each. The offset figures moved
+by at most 0.4 mV against the run before (worst trimmed offset 4.44 mV at 1.2 V, 27 C, against 4.31). The
+agreement and every channel figure came out the same, and the model's smallest eye margin at typ was
+91.0 mV against 95.2. The run is still over the 60 minutes (review-FC-7). Its rows run in the order of
+the locked limits, so the four agreement runs come last, and they run alone for their last 12 minutes.
 
 A record's name is a hash of the die's models and cells (its header less temperature and supply), the
-receiver, the reading time and the bench's own sources. A changed cell, corner, seed or bench therefore
+receiver, the reading time, the slice's own ngspice options and the bench's sources. A changed cell, corner, seed or bench therefore
 finds no record. A garbled record fails the run.
 
 The ideas not taken were these. Running signoff with twice the machine's cores ran each fault's corners
