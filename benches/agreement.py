@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
-from linkchan import model, timing  # noqa: E402
+from linkchan import model, net_loads, timing  # noqa: E402
 from linkchan.ngspice import Session, kit_osdi  # noqa: E402
 from linkchan.waves import read_wrdata  # noqa: E402
 import channel_post  # noqa: E402
@@ -39,22 +39,6 @@ class MemoError(RuntimeError):
     """A memo that cannot be read, or a deck whose circuits cannot be told."""
 
 
-def logical_lines(text):
-    """The lines of a SPICE text with continuation lines joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MemoError(f"a continuation line with nothing to continue: {raw!r}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.strip())
-    return lines
-
-
 def instance_cell(line):
     """The subcircuit that an X line instantiates: its last word before the first parameter."""
     words = line.split()
@@ -68,7 +52,7 @@ def subcircuits(text):
     """Definitions of a SPICE text by lower-case name (their logical lines), and the cells instantiated at
     its top level."""
     definitions, top, current = {}, [], None
-    for line in logical_lines(text):
+    for line in net_loads.lines(text):
         lower = line.lower()
         if lower.startswith(".subckt"):
             words = line.split()
@@ -151,11 +135,7 @@ def read_memo(path):
 
 
 def write_memo(path, figures):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    partial = path.with_name(f"{path.stem}.{os.getpid()}.partial")
-    partial.write_text(json.dumps({name: float(value) for name, value in figures.items()}, indent=1) + "\n")
-    os.replace(partial, path)
+    offset.write_whole(path, json.dumps({name: float(value) for name, value in figures.items()}, indent=1) + "\n")
 
 
 def channel_deck(header, netlist):

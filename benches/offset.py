@@ -351,13 +351,18 @@ def load_record(path):
     return read_record(path.read_text()) if path.is_file() else None
 
 
-def save_record(path, trimmed):
-    """Write the record whole, so that a run of the same die never reads half of one."""
+def write_whole(path, text):
+    """Write a file through a partial copy of this process's own, so that a run that reads it at the same
+    time finds either none or all of it."""
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_name(f"{path.stem}.{os.getpid()}.partial")
-    partial.write_text(record_text(trimmed))
+    partial.write_text(text)
     os.replace(partial, path)
+
+
+def save_record(path, trimmed):
+    write_whole(path, record_text(trimmed))
 
 
 class Slice:

@@ -29,7 +29,7 @@ def lines(text):
         if line.lstrip().startswith("+"):
             if not joined:
                 raise NetlistError("continuation line with nothing to continue")
-            joined[-1] += " " + line.lstrip()[1:]
+            joined[-1] += " " + line.lstrip()[1:].strip()
         else:
             joined.append(line.strip())
     return joined

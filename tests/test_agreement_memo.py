@@ -36,13 +36,6 @@ def deck_text(folder, cells=CELLS, header=HEADER, body="Xcore in out vdd 0 core\
                       body.replace("$ROOT", str(agreement.ROOT))])
 
 
-def test_logical_lines_join_continuations_and_drop_comments():
-    lines = agreement.logical_lines("* title\nXcore a b\n+ c core ; the core\n\nR1 a 0 1k\n")
-    assert lines == ["Xcore a b c core", "R1 a 0 1k"]
-    with pytest.raises(agreement.MemoError):
-        agreement.logical_lines("+ a b\n")
-
-
 @pytest.mark.parametrize("line, cell", [("Xcore a b c rx_core", "rx_core"), ("Xone a b vtdrv mult=48", "vtdrv"),
                                         ("XCnear1 a b cap_cmim w=1u l=2u", "cap_cmim")])
 def test_instance_cell_is_the_last_word_before_the_parameters(line, cell):

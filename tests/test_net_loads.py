@@ -94,3 +94,10 @@ def test_device_capacitance_refuses_a_gate_tied_to_its_drain():
     readings = {"xmd": {"cgg": 1e-15, "cgdol": 0.1e-15, "cgsol": 0.2e-15, "cdd": 0.3e-15, "cjd": 0.4e-15}}
     with pytest.raises(net_loads.NetlistError):
         net_loads.device_capacitance(net_loads.device_terms(devices, "bias"), readings)
+
+
+def test_lines_join_continuations_and_drop_comments():
+    lines = net_loads.lines("* title\nXcore a b\n+ c core ; the core\n\nR1 a 0 1k\n")
+    assert lines == ["Xcore a b c core", "R1 a 0 1k"]
+    with pytest.raises(net_loads.NetlistError):
+        net_loads.lines("+ a b\n")
